@@ -1,0 +1,46 @@
+# KUSTRA build and checks
+
+CELLS := nvc active_diode sub_bias comparator bias trim
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all netlists test signoff check sim clean
+
+all: netlists
+
+# Netlist each leaf cell
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  --tcl 'set top_is_subckt 1' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Unit tests of the measurement code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Whole sign-off on every configuration
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# Tests, then sign-off
+check: test signoff
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+# One bench at one corner, for example: make sim BENCH=pce CORNER=tt
+sim: netlists
+	signoff sim signoff/kustra.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

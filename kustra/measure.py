@@ -1,0 +1,208 @@
+"""Rectifier bench measurements."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A bench output that cannot give a figure."""
+
+
+def load_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(header) < 2 or header[0] != "time":
+        raise MeasurementError(f"{path} has no wrdata header")
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds fewer than two time points")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path} holds a value that is not a number") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds nan or inf")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path} has time points out of order")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def load_conditions(path, names):
+    """Read 'name value' lines that a deck echoed, and check that each name is there."""
+    values = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) == 2:
+                    values[fields[0]] = float(fields[1])
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"the bench output lacks {name}")
+    return table[name]
+
+
+def value_at(time, signal, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasurementError(f"t = {instant:g} s lies outside the simulated time")
+    return float(np.interp(instant, time, signal))
+
+
+def integrate(time, signal, start, stop):
+    """Trapezoidal integral of signal over [start, stop], with the ends interpolated."""
+    if stop <= start:
+        raise MeasurementError("an integration window must have positive length")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the simulated time")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    return float(np.trapezoid(values, points))
+
+
+def efficiency(time, v_input, i_input, v_rail, frequency, resistance, capacitance,
+               first_cycle=20, last_cycle=30):
+    """PCE and output ratio over whole cycles.
+
+    Input power is taken at the rectifier's terminals. Output energy is the load's plus the
+    change of energy stored in the rail capacitor over the window.
+    """
+    start = first_cycle / frequency
+    stop = last_cycle / frequency
+    energy_in = integrate(time, v_input * i_input, start, stop)
+    if energy_in <= 0:
+        raise MeasurementError("no input energy in the window")
+    energy_load = integrate(time, v_rail ** 2, start, stop) / resistance
+    v_start = value_at(time, v_rail, start)
+    v_stop = value_at(time, v_rail, stop)
+    energy_stored = 0.5 * capacitance * (v_stop ** 2 - v_start ** 2)
+    pce = (energy_load + energy_stored) / energy_in
+    mean_rail = integrate(time, v_rail, start, stop) / (stop - start)
+    return 100.0 * pce, mean_rail
+
+
+def gate_pulses(time, v_gate, v_rail, start, stop, low=0.2, high=0.8):
+    """Count full pass-gate pulses that begin in [start, stop).
+
+    A pulse is PG falling below low x VREC and then rising above high x VREC again.
+    """
+    pulses = []
+    state = "high" if v_gate[0] > high * v_rail[0] else "unknown"
+    fall_time = None
+    for instant, gate, rail in zip(time, v_gate, v_rail):
+        if state != "low" and gate < low * rail:
+            if state == "high":
+                fall_time = instant
+            state = "low"
+        elif state == "low" and gate > high * rail:
+            if fall_time is not None:
+                pulses.append((fall_time, instant))
+            fall_time = None
+            state = "high"
+        elif state == "unknown" and gate > high * rail:
+            state = "high"
+    return [pulse for pulse in pulses if start <= pulse[0] < stop]
+
+
+def reverse_charge(time, i_output, v_rail, capacitance, frequency,
+                   first_cycle=20, last_cycle=30, drift_limit=0.010):
+    """Reverse over forward charge at the rail pin, in percent.
+
+    The forward charge is corrected by C x dV of the window, so that a rail that still
+    charges does not dilute the reverse charge. A drift above drift_limit gives no figure.
+    """
+    start = first_cycle / frequency
+    stop = last_cycle / frequency
+    drift = value_at(time, v_rail, stop) - value_at(time, v_rail, start)
+    if abs(drift) > drift_limit:
+        raise MeasurementError(f"the rail drifts {drift * 1e3:.1f} mV over the window")
+    forward = integrate(time, np.clip(i_output, 0.0, None), start, stop)
+    reverse = integrate(time, np.clip(-i_output, 0.0, None), start, stop)
+    forward -= capacitance * drift
+    if forward <= 0:
+        raise MeasurementError("no forward charge in the window")
+    return 100.0 * reverse / forward
+
+
+def startup(time, v_rail, v_gate, frequency, settled, cycles, fraction=0.8,
+            low=0.2, high=0.8):
+    """First whole cycle in which the rail stays above fraction x settled.
+
+    Returns (cycles_to_crossing, active): the end of that cycle counted in cycles from the
+    start, or None if no cycle qualifies, and 1 if PG makes a full pulse in each half of
+    that cycle, else 0.
+    """
+    if settled <= 0:
+        raise MeasurementError("the settled rail value must be positive")
+    level = fraction * settled
+    period = 1.0 / frequency
+    for cycle in range(int(cycles)):
+        start = max(cycle * period, time[0])
+        stop = (cycle + 1) * period
+        if stop > time[-1] * (1 + 1e-9):
+            break
+        inside = (time >= start) & (time <= stop)
+        lowest = min(value_at(time, v_rail, start), value_at(time, v_rail, min(stop, time[-1])),
+                     float(np.min(v_rail[inside])) if np.any(inside) else math.inf)
+        if lowest < level:
+            continue
+        middle = (cycle + 0.5) * period
+        halves = [(start, middle), (middle, stop)]
+        active = 1
+        for first, last in halves:
+            window = (time >= first) & (time <= last)
+            if not full_pulse(time[window], v_gate[window], v_rail[window], low, high):
+                active = 0
+        return cycle + 1, active
+    return None, 0
+
+
+def full_pulse(time, v_gate, v_rail, low=0.2, high=0.8):
+    """True if PG falls below low x VREC and rises above high x VREC after it."""
+    fell = False
+    for gate, rail in zip(v_gate, v_rail):
+        if not fell and gate < low * rail:
+            fell = True
+        elif fell and gate > high * rail:
+            return True
+    return False
+
+
+def settle_time(time, current, ramp_end, nominal, band=0.10, floor=0.5):
+    """Time after ramp_end until current stays within band of its final value.
+
+    The final value is the mean of the last tenth of the record. Returns None if it is
+    below floor x nominal, so that a bias stuck at zero gives no figure.
+    """
+    if nominal <= 0:
+        raise MeasurementError("the nominal bias current must be positive")
+    tail = time >= time[-1] - 0.1 * (time[-1] - ramp_end)
+    final = float(np.mean(current[tail]))
+    if final < floor * nominal:
+        return None, final
+    outside = np.abs(current - final) > band * abs(final)
+    outside &= time >= ramp_end
+    if not np.any(outside):
+        return 0.0, final
+    last = time[np.nonzero(outside)[0][-1]]
+    later = time[time > last]
+    if later.size == 0:
+        raise MeasurementError("the bias current never settles within the record")
+    return float(later[0] - ramp_end), final

@@ -1,0 +1,137 @@
+"""Bench post-processing."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from kustra import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasurementError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def read(name, conditions):
+    folder = run_folder()
+    table = measure.load_table(os.path.join(folder, name))
+    values = measure.load_conditions(os.path.join(folder, "conditions.txt"), conditions)
+    return table, values
+
+
+def pce():
+    table, values = read("pce.dat", ["frequency", "capacitance", "resistance", "amplitude"])
+    time = measure.column(table, "time")
+    v_input = measure.column(table, "v(INP)") - measure.column(table, "v(INN)")
+
+    # Source current flows out of its positive node into the 100 ohm
+    i_input = -measure.column(table, "i(VSRC)")
+    v_rail = measure.column(table, "v(RAIL)")
+    frequency = values["frequency"]
+    pce_pct, mean_rail = measure.efficiency(time, v_input, i_input, v_rail, frequency,
+                                            values["resistance"], values["capacitance"])
+    pulses = measure.gate_pulses(time, measure.column(table, "v(xdut.PG)"), v_rail,
+                                 20 / frequency, 30 / frequency)
+    return {"pce_pct": pce_pct,
+            "output_ratio_pct": 100.0 * mean_rail / values["amplitude"],
+            "gate_pulses": len(pulses)}
+
+
+def reverse():
+    table, values = read("reverse.dat", ["frequency", "capacitance"])
+    time = measure.column(table, "time")
+    v_rail = measure.column(table, "v(RAIL)")
+    frequency = values["frequency"]
+    percent = measure.reverse_charge(time, measure.column(table, "i(VSENSE)"), v_rail,
+                                     values["capacitance"], frequency)
+    pulses = measure.gate_pulses(time, measure.column(table, "v(xdut.PG)"), v_rail,
+                                 20 / frequency, 30 / frequency)
+    return {"reverse_charge_pct": percent, "gate_pulses": len(pulses)}
+
+
+def pulses():
+    table, values = read("pulses.dat", ["frequency", "first", "last"])
+    time = measure.column(table, "time")
+    frequency = values["frequency"]
+    found = measure.gate_pulses(time, measure.column(table, "v(xdut.PG)"),
+                                measure.column(table, "v(RAIL)"),
+                                values["first"] / frequency, values["last"] / frequency)
+    return {"gate_pulses": len(found),
+            "half_cycles": 2 * (values["last"] - values["first"])}
+
+
+def startup():
+    table, values = read("startup.dat", ["frequency", "cycles"])
+    time = measure.column(table, "time")
+    frequency = values["frequency"]
+
+    # Settled value from the precharged twin, over its last ten cycles
+    start = (values["cycles"] - 10) / frequency
+    stop = values["cycles"] / frequency
+    settled = measure.integrate(time, measure.column(table, "v(SETTLED)"), start, stop)
+    settled /= stop - start
+
+    cycles, active = measure.startup(time, measure.column(table, "v(RAIL)"),
+                                     measure.column(table, "v(xdut.PG)"), frequency, settled,
+                                     values["cycles"])
+    figures = {"settled_v": settled, "active_at_80pct": active}
+    if cycles is not None:
+        figures["cycles_to_80pct"] = cycles
+    else:
+        print("the rail never stays above 80% of its settled value for a whole cycle")
+    return figures
+
+
+def bias_startup():
+    table, values = read("bias_startup.dat", ["ramp", "nominal"])
+    time = measure.column(table, "time")
+    current = measure.column(table, "i_bias")
+    settle, final = measure.settle_time(time, current, values["ramp"], values["nominal"])
+    figures = {"bias_na": final * 1e9}
+    if settle is None:
+        print(f"the bias current settles at {final * 1e9:.1f} nA, under half of nominal")
+    else:
+        figures["settle_us"] = settle * 1e6
+    return figures
+
+
+def quiescent():
+    table, values = read("quiescent.dat", ["settle"])
+    time = measure.column(table, "time")
+    current = measure.column(table, "i_rail")
+    stop = time[-1]
+    start = values["settle"]
+    if start >= stop:
+        raise measure.MeasurementError("the record ends before the idle window")
+    return {"iq_ua": 1e6 * measure.integrate(time, current, start, stop) / (stop - start)}
+
+
+BENCHES = {"pce": pce, "reverse": reverse, "startup": startup,
+           "bias_startup": bias_startup, "quiescent": quiescent, "pulses": pulses}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one KUSTRA bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    print(f"post-processing bench {arguments.bench}")
+    try:
+        figures = BENCHES[arguments.bench]()
+    except measure.MeasurementError as error:
+        print(f"no figures: {error}")
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"no figures: {name} is not finite")
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+* KUSTRA top cell
+
+.subckt kustra INP INN VREC VDDC VSS TRIM0 TRIM1 TRIM2 TRIM3
+
+* Power path
+xnvc INP INN VNVC VSS nvc
+xdiode VNVC VREC PG VMAX active_diode
+xsub_bias VNVC VREC VMAX sub_bias
+
+* Control
+xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG VSS comparator
+xbias VDDC NBIAS READY VSS bias
+xtrim VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS trim
+
+* Estimated wire loads
+* Input pads to the NVC, two straps of about 150 um
+CINP INP VSS 150f
+CINN INN VSS 150f
+* NVC to pass device and comparator source, wide strap of about 200 um
+CVNVC VNVC VSS 200f
+* Pass device to the rail pin and the comparator, about 200 um
+CVREC VREC VSS 200f
+* Driver to the pass gate, about 100 um
+CPG PG VSS 30f
+* Well tie of the pass device
+CVMAX VMAX VSS 20f
+* Bias, trim and READY routing inside the control block
+CNBIAS NBIAS VSS 15f
+CREADY READY VSS 10f
+CITA ITA VSS 5f
+CITB ITB VSS 5f
+CVDDC VDDC VSS 20f
+
+.ends kustra
