@@ -3,11 +3,11 @@ KUSTRA gate pulses at 1.8 V and 800 Hz
 .include netlist/kustra.spice
 
 * Conditions
-.param freq=800 rload=5.5k cload=2u precharge={0.9*vdd} first=3 last=6
+.param freq=800 rload=5.5k cload=2u precharge={0.9*vdd} start_cycle=3 stop_cycle=6
 
-* Code 9, one step above the nominal code, stands for the largest trimmed offset
+* Code 11 gives 12.8 mV of offset at ff_hot (trim bench, schematic), above the largest trimmed offset of 8.5 mV
 VTRIM0 TRIM0 RAIL 0
-VTRIM1 TRIM1 0 0
+VTRIM1 TRIM1 RAIL 0
 VTRIM2 TRIM2 0 0
 VTRIM3 TRIM3 RAIL 0
 
@@ -24,8 +24,8 @@ RLOAD RAIL 0 {rload}
 
 * Constants for the post-processing
 VFREQ NFREQ 0 {freq}
-VFIRST NFIRST 0 {first}
-VLAST NLAST 0 {last}
+VFIRST NFIRST 0 {start_cycle}
+VLAST NLAST 0 {stop_cycle}
 
 .control
 set wr_singlescale

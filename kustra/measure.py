@@ -143,35 +143,35 @@ def reverse_charge(time, i_output, v_rail, capacitance, frequency,
 
 def startup(time, v_rail, v_gate, frequency, settled, cycles, fraction=0.8,
             low=0.2, high=0.8):
-    """First whole cycle in which the rail stays above fraction x settled.
+    """Cycle in which the rail passes fraction x settled for good.
 
-    Returns (cycles_to_crossing, active): the end of that cycle counted in cycles from the
-    start, or None if no cycle qualifies, and 1 if PG makes a full pulse in each half of
-    that cycle, else 0.
+    The crossing is the last upward crossing of the level, after which the rail stays above
+    it to the end of the record, so that an early peak that falls back does not count.
+    Returns (cycles_to_crossing, active): the end of the crossing cycle counted in cycles
+    from the start, or None if the rail ends below the level or crosses after the last whole
+    cycle, and 1 if PG makes a full pulse in each half of that cycle, else 0.
     """
     if settled <= 0:
         raise MeasurementError("the settled rail value must be positive")
     level = fraction * settled
+    if v_rail[-1] < level:
+        return None, 0
+    below = np.nonzero(v_rail < level)[0]
+    if below.size == 0:
+        raise MeasurementError("the rail starts above the start-up level")
+    crossing = time[below[-1] + 1]
     period = 1.0 / frequency
-    for cycle in range(int(cycles)):
-        start = max(cycle * period, time[0])
-        stop = (cycle + 1) * period
-        if stop > time[-1] * (1 + 1e-9):
-            break
-        inside = (time >= start) & (time <= stop)
-        lowest = min(value_at(time, v_rail, start), value_at(time, v_rail, min(stop, time[-1])),
-                     float(np.min(v_rail[inside])) if np.any(inside) else math.inf)
-        if lowest < level:
-            continue
-        middle = (cycle + 0.5) * period
-        halves = [(start, middle), (middle, stop)]
-        active = 1
-        for first, last in halves:
-            window = (time >= first) & (time <= last)
-            if not full_pulse(time[window], v_gate[window], v_rail[window], low, high):
-                active = 0
-        return cycle + 1, active
-    return None, 0
+    cycle = int(crossing // period)
+    if cycle + 1 > cycles or (cycle + 1) * period > time[-1] * (1 + 1e-9):
+        return None, 0
+    active = 1
+    for half in (0, 1):
+        first = (cycle + 0.5 * half) * period
+        last = first + 0.5 * period
+        window = (time >= first) & (time <= last)
+        if not full_pulse(time[window], v_gate[window], v_rail[window], low, high):
+            active = 0
+    return cycle + 1, active
 
 
 def full_pulse(time, v_gate, v_rail, low=0.2, high=0.8):

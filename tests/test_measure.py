@@ -145,13 +145,13 @@ def startup_waveforms(rail_of_time, pulses_from_cycle, skip_second_half=None):
     return time, rail, gate
 
 
-def test_startup_finds_the_first_cycle_that_stays_above_80_percent():
+def test_startup_finds_the_cycle_that_passes_80_percent():
     tau = 5 * PERIOD
     time, rail, gate = startup_waveforms(lambda t: 1.1 * (1 - np.exp(-t / tau)), 3)
 
-    # 0.8 x 1.1 V is passed at 5 ln 5 = 8.05 cycles, so cycle 10 is the first whole one
+    # 0.8 x 1.1 V is passed at 5 ln 5 = 8.05 cycles, in the ninth cycle
     cycles, active = measure.startup(time, rail, gate, FREQUENCY, 1.1, 30)
-    assert cycles == 10
+    assert cycles == 9
     assert active == 1
 
 
@@ -163,15 +163,29 @@ def test_startup_ignores_an_early_peak_that_falls_back():
     cycles, active = measure.startup(time, rail, gate, FREQUENCY, 1.1, 30)
 
     # 0.6 + 0.5 (1 - exp(-t / 6T)) reaches 0.88 V at 6 ln(0.5 / 0.22) = 4.93 cycles
-    assert cycles == 6
+    assert cycles == 5
     assert active == 1
 
 
 def test_startup_needs_a_pulse_in_both_halves():
     tau = 5 * PERIOD
     time, rail, gate = startup_waveforms(lambda t: 1.1 * (1 - np.exp(-t / tau)), 3,
-                                         skip_second_half=9)
-    assert measure.startup(time, rail, gate, FREQUENCY, 1.1, 30) == (10, 0)
+                                         skip_second_half=8)
+    assert measure.startup(time, rail, gate, FREQUENCY, 1.1, 30) == (9, 0)
+
+
+def test_startup_pulses_that_begin_after_the_crossing_do_not_count():
+    tau = 5 * PERIOD
+    time, rail, gate = startup_waveforms(lambda t: 1.1 * (1 - np.exp(-t / tau)), 9)
+    assert measure.startup(time, rail, gate, FREQUENCY, 1.1, 30) == (9, 0)
+
+
+def test_startup_crossing_after_the_limit_gives_no_cycle():
+    tau = 20 * PERIOD
+    time, rail, gate = startup_waveforms(lambda t: 1.1 * (1 - np.exp(-t / tau)), 0)
+
+    # 20 ln 5 = 32 cycles, past the 30-cycle record
+    assert measure.startup(time, rail, gate, FREQUENCY, 1.1, 30) == (None, 0)
 
 
 def test_startup_without_a_crossing_gives_no_cycle():

@@ -1,0 +1,255 @@
+"""Comparator trim search."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET_MV = 6.5
+CODES = range(16)
+UNTRIMMED_CODE = 8
+
+# Turn-off ramp, relative to VREC
+CONDUCT_MV = 200.0
+RAMP_START_MV = 60.0
+RAMP_STOP_MV = -50.0
+RAMP_RATE_MV_PER_US = 0.2
+RAIL_RISE_US = 10.0
+SETTLE_US = 150.0
+STEP_US = 1.0
+MAX_STEP_US = 0.5
+
+RAIL_FRACTION = 0.9
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILURE_LINE = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"meas\w*\s+\w+\s+\S+.*failed!", re.IGNORECASE)
+
+
+class TrimError(Exception):
+    pass
+
+
+# Arithmetic
+
+def parse_measures(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise TrimError(f"measure {name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise TrimError(f"measure {name} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise TrimError(f"measure {name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise TrimError("missing measures: " + " ".join(missing))
+    return values
+
+
+def measure_names(code):
+    return (f"trip_c{code}", f"pg_start_c{code}", f"ready_c{code}")
+
+
+def offsets_from_measures(values, vrec, vddc, codes=CODES):
+    offsets = []
+    for code in codes:
+        trip, pg_start, ready = (values[name] for name in measure_names(code))
+        if pg_start > 0.2 * vddc:
+            raise TrimError(f"code {code}: PG was not low when the ramp started")
+        if ready < 0.5 * vddc:
+            raise TrimError(f"code {code}: READY was low when the ramp started")
+        offsets.append(1e3 * (trip - vrec))
+    return offsets
+
+
+def best_code(offsets, target=TARGET_MV):
+    errors = [abs(offset - target) for offset in offsets]
+    code = min(range(len(offsets)), key=errors.__getitem__)
+    return code, errors[code]
+
+
+def step_max(offsets):
+    if len(offsets) < 2:
+        raise TrimError("need two codes for a step")
+    return max(abs(high - low) for low, high in zip(offsets, offsets[1:]))
+
+
+def trim_window(offsets, target=TARGET_MV, untrimmed_code=UNTRIMMED_CODE):
+    shifts = [offset - offsets[untrimmed_code] for offset in offsets]
+    low = target - max(shifts)
+    high = target - min(shifts)
+    return (low + high) / 2, (high - low) / 2
+
+
+def coverage(offsets, target=TARGET_MV, untrimmed_code=UNTRIMMED_CODE):
+    centre, half = trim_window(offsets, target, untrimmed_code)
+    if half <= 0:
+        raise TrimError("the trim does not move the offset")
+    return (offsets[untrimmed_code] - centre) / half
+
+
+def figures(offsets, target=TARGET_MV, untrimmed_code=UNTRIMMED_CODE):
+    if len(offsets) != len(CODES):
+        raise TrimError(f"expected {len(CODES)} offsets, got {len(offsets)}")
+    code, residual = best_code(offsets, target)
+    return {
+        "residual_mv": residual,
+        "step_max_mv": step_max(offsets),
+        "untrimmed_mv": offsets[untrimmed_code],
+        "coverage": coverage(offsets, target, untrimmed_code),
+        "best_code": code,
+    }
+
+
+# Deck
+
+def ramp_times():
+    start = RAIL_RISE_US + SETTLE_US + STEP_US
+    stop = start + (RAMP_START_MV - RAMP_STOP_MV) / RAMP_RATE_MV_PER_US
+    return start, stop
+
+
+def build_deck(header, netlist, vdd, codes=CODES):
+    vrail = RAIL_FRACTION * vdd
+    start_us, stop_us = ramp_times()
+    settle_us = RAIL_RISE_US + SETTLE_US
+    vnvc = [(0, 0), (RAIL_RISE_US, vrail + CONDUCT_MV / 1e3), (settle_us, vrail + CONDUCT_MV / 1e3),
+            (start_us, vrail + RAMP_START_MV / 1e3), (stop_us, vrail + RAMP_STOP_MV / 1e3)]
+    pwl = " ".join(f"{t:g}u {v:.6f}" for t, v in vnvc)
+    half = vrail / 2
+
+    lines = [
+        "* KUSTRA comparator trim search",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* rail (VREC and VDDC) and sensed node",
+        f"vrail vrail 0 pwl(0 0 {RAIL_RISE_US:g}u {vrail:.6f})",
+        f"vnvc vnvc 0 pwl({pwl})",
+        "",
+        "* trim pins follow the rail, gain 0 or 1",
+    ]
+    lines += [f"etrim{bit} trim{bit} 0 vrail 0 0" for bit in range(4)]
+    lines += [
+        "",
+        "xbias vrail nbias ready 0 bias",
+        "xtrim vrail nbias trim0 trim1 trim2 trim3 ita itb 0 trim",
+        "xcomp vnvc vrail vrail nbias ready ita itb pg 0 comparator",
+        "xpass vnvc vrail pg vrail active_diode",
+        "",
+        ".save v(pg) v(vnvc) v(ready)",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    # Rerun per code with altered pins, so that every code sees the same mismatch draw
+    for code in codes:
+        trip, pg_start, ready = measure_names(code)
+        lines += [f"alter etrim{bit} gain = {(code >> bit) & 1}" for bit in range(4)]
+        lines += [
+            f"tran 1u {stop_us:g}u 0 {MAX_STEP_US:g}u",
+            f"meas tran {trip} find v(vnvc) when v(pg)={half:.6f} rise=1 from={start_us:g}u",
+            f"meas tran {pg_start} find v(pg) at={start_us:g}u",
+            f"meas tran {ready} find v(ready) at={start_us:g}u",
+            "destroy all",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), vrail
+
+
+# ngspice
+
+def check_log(text):
+    for line in text.splitlines():
+        if FAILURE_LINE.search(line):
+            raise TrimError(f"ngspice reported a failure: {line.strip()}")
+
+
+def run_ngspice(deck_path, log_path):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
+                                    stderr=subprocess.STDOUT, cwd=deck_path.parent)
+        except OSError as error:
+            raise TrimError(f"ngspice did not start: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with status {result.returncode}, see {log_path}")
+    check_log(text)
+    return text, cpu
+
+
+def search(work_dir, header, netlist, vdd):
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    deck, vrail = build_deck(header, netlist, vdd)
+    deck_path = work_dir / "trim_search.sp"
+    deck_path.write_text(deck)
+
+    print(f"trim search: 16 codes, rail {vrail:.3f} V, ramp {RAMP_RATE_MV_PER_US:g} mV/us", flush=True)
+    text, cpu = run_ngspice(deck_path, work_dir / "trim_search.log")
+    print(f"ngspice cpu time {cpu:.1f} s", flush=True)
+
+    names = [name for code in CODES for name in measure_names(code)]
+    values = parse_measures(text, names)
+    return offsets_from_measures(values, vrail, vrail)
+
+
+def write_offsets(path, offsets):
+    rows = ["code,offset_mv"] + [f"{code},{offset:.4f}" for code, offset in zip(CODES, offsets)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        work_dir = Path(environment("SIGNOFF_DIR"))
+        header = Path(environment("SIGNOFF_HEADER")).resolve()
+        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        try:
+            vdd = float(environment("SIGNOFF_VDD"))
+        except ValueError:
+            raise TrimError("SIGNOFF_VDD is not a number") from None
+        for path in (header, netlist):
+            if not path.is_file():
+                raise TrimError(f"missing file {path}")
+
+        offsets = search(work_dir, header, netlist, vdd)
+        write_offsets(work_dir / "trim_offsets.csv", offsets)
+        results = figures(offsets)
+    except TrimError as error:
+        print(f"trim search failed: {error}".replace("=", " "), file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        if name == "best_code":
+            print(f"{name} = {value:d}")
+        else:
+            print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
