@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists test signoff check sim clean
+.PHONY: all netlists test signoff check sim record clean
 
 all: netlists
 
@@ -41,6 +41,12 @@ check: test signoff
 # One bench at one corner, for example: make sim BENCH=pce CORNER=tt
 sim: netlists
 	signoff sim signoff/kustra.toml $(BENCH) --corner $(CORNER)
+
+# Recorded runs over trim codes, outside CI
+record: netlists
+	$(PYTHON) -m kustra.record reverse ss_cold 7 8 9 --output doc/records/reverse_ss_cold_codes.csv
+	$(PYTHON) -m kustra.record quiescent tt 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 \
+	  --output doc/records/quiescent_tt_codes.csv
 
 clean:
 	rm -rf build
