@@ -23,8 +23,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - The comparator holds PG low until the bias asserts READY, so the pass device conducts
        fully and the NVC lifts the rail to about one PMOS threshold plus 0.15 V. READY is a
        port of bias and comparator.
-     - Rows startup_cycles and startup_active at every corner. The run of bias and comparator
-       at a rail held at 0.6 V at ss_cold is still open (listed).
+     - Rows startup_cycles and startup_active at every corner, and the project rows of bench
+       low_rail (bias, trim and comparator on a rail held at 0.6 V at ss_cold).
    * - R2
      - A start-up bench that takes the settled value from its own run passes a rail stalled
        at 0.47 V, a bias stuck at zero passes a 10% settling test at once, and one PG edge of
@@ -33,8 +33,9 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - The startup bench takes the settled value from a precharged twin at the same corner,
        active_at_80pct needs a full PG pulse in both half-cycles, and bias_startup gives no
        figure below half the nominal bias current.
-     - Benches startup and bias_startup, with the unit tests of their measurements. The
-       planted fault that cuts the bias start-up is not built yet (listed).
+     - Benches startup and bias_startup, with the unit tests of their measurements, and the
+       planted fault bias_startup_gate, which gates the bias start-up device with READY
+       instead of its complement and must fail bias_startup.
    * - R3
      - At 12.8 kHz a rail that still charges inflates the forward charge, so a true 3.9%
        reverse charge reads 3.0%.
@@ -65,8 +66,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - medium
      - The target offset (6.5 mV) compensates the whole delay at tt, and the hysteresis is
        about 100 mV so that the turn-on threshold stays far above the turn-off threshold.
-     - Rows reverse_charge and single_pulse_fast at every corner. The ss_cold run at the
-       nominal code and one code either side is still open (listed).
+     - Rows reverse_charge and single_pulse_fast at every corner, and the recorded reverse
+       bench at ss_cold at codes 7, 8 and 9 (make record).
    * - R7
      - PCE at the terminals hardly moves with turn-off timing, so a model without a
        comparator passes model_agreement.
@@ -87,7 +88,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
        current moves with the trim code.
      - low
      - The quiescent row is measured at the nominal code.
-     - Row quiescent. The sweep of quiescent current over codes is still open (listed).
+     - Row quiescent, and the recorded sweep of quiescent current over all codes at tt
+       (make record).
    * - C1
      - Hysteresis sized for 15 ohm and a 7 mV offset lets the diode chatter at 1.8 V and
        800 Hz, where the on-resistance falls to about 10 ohm and a trimmed offset of 9 mV
@@ -104,7 +106,10 @@ A case that is still open is listed in ``signoff/pending`` as well.
        first-crossing definition then reports about one cycle with PG still held low, and
        fails startup_active for a circuit that starts properly.
      - medium
-     - The crossing cycle is the first whole cycle in which the rail stays above 80% of its
-       settled value. cycles_to_80pct is the end of that cycle, and active_at_80pct checks
-       PG in both halves of it. No such cycle gives no figure, which fails the row.
+     - The crossing is the last upward crossing of 80% of the settled value, after which the
+       rail stays above it to the end of the run. cycles_to_80pct is the end of the cycle that
+       holds it, and active_at_80pct checks PG in both halves of that cycle. A rail that ends
+       below 80% gives no figure, which fails the row. The suggested rule (a whole cycle above
+       80% with pulses in both halves) was not taken, because at 55 kOhm a settled rail needs
+       charge in only one half-cycle of two, so a sound circuit would fail it.
      - Bench startup, and the unit test of a rail that peaks early and falls back.

@@ -9,3 +9,79 @@ NVC switch without a model
 The first NVC used one PMOS of 1200 um (30 fingers) on each side, and ngspice stopped with
 "could not find a valid modelname". The kit's pfet_01v8 bins end near 1000 um of total
 width for one device. Each side is now two devices of 600 um (15 fingers each).
+
+Bias start-up stalled at a few tens of picoamps
+-----------------------------------------------
+
+The first READY detector of the bias cell sensed the PMOS mirror, which rises before NBIAS.
+READY fired early and switched the start-up device off while the loop still carried about
+30 pA. The detector's source resistor was moved to the PMOS side, so that READY now needs
+NBIAS to be up.
+
+READY followed the rail during a fast ramp
+------------------------------------------
+
+On a 1 us ramp the READY inverters raced the rail, and READY rose to 0.43 V at ss_cold before
+the bias was running. Two MIM capacitors (DET and RDYB to VDDC, READY to VSS) now hold the
+chain in its reset state while the rail ramps.
+
+Bias cell leakage at ff_hot
+---------------------------
+
+The READY inverters first used short low-threshold devices, and the cell drew 0.69 uA at
+ff_hot against 0.3 uA at tt. Their gates are now 1 um long.
+
+READY chattered on a slow ramp
+------------------------------
+
+On the 10 ms ramp at ss_cold READY toggled once near its trip point. The detector now has
+hysteresis (M14 and M15), which lowers the falling trip to about a quarter of nominal.
+
+Trim step too large with bodies at the sources
+----------------------------------------------
+
+With each common-gate PMOS body tied to its own source, the low-threshold PMOS slope factor
+(about 1.7) made the trim step 3.6 to 4 mV. Both bodies now sit at VREC, so VNVC acts through
+the source alone and the step fell to about 3 mV. The base sinks were then raised from 17 to
+20 units, which brought the step to 2.7 mV with ideal trim currents (3.1 to 3.4 mV at code 8
+with the real bias and trim cells, 30 samples at tt).
+
+Hysteresis lost at ff_hot
+-------------------------
+
+The hysteresis switch MSW first had PG on its gate and leaked about 300 nA at ff_hot, which
+cut the hysteresis to 60 mV. Its gate is now driven from VNVC by its own small inverter, so it
+is fully off while PG is high, and the hysteresis is 106 mV at ff_hot.
+
+PG followed a low VDDC while READY was low
+------------------------------------------
+
+With VDDC under 0.35 V the low-threshold PG pull-up leaked as much as the weak hold could
+sink, so PG rose with VDDC and the pass device was no longer held on. The PG pull-up is now a
+standard-threshold device, and the pull-down is longer.
+
+Comparator gate leakage at ff_hot
+---------------------------------
+
+The NAND that combines the comparator output and READY first used short low-threshold
+pull-ups and drew 372 nA from VDDC at ff_hot. They are now 1 um long, with a
+standard-threshold NMOS in the stack, and draw 2 nA.
+
+Trim ratio error at a 0.6 V rail
+--------------------------------
+
+With every steering switch 1 um wide, the 8-unit group lost 0.9% of its current at
+VDDC = 0.6 V at ss_cold, because eight units through the same switch pulled its sinks' drains
+lower. The switch widths now scale with the group (1, 2, 4 and 8 um).
+
+Diode latched on at a negative-offset code
+------------------------------------------
+
+The recorded quiescent sweep over codes (doc/records) drew 950 uA at code 1 at tt, against
+about 0.5 uA at every other code. Codes 0 to 6 give a negative offset for a mismatch-free
+comparator, and with a negative offset the state in which the pass device conducts is
+self-sustaining: current flows back from the rail through the pass device and the NVC into
+the source until its drop across R_on equals the offset (16.5 mV over about 17 ohm). The
+nominal code and every code that the trim search picks have a positive offset, so the rows
+are not affected. No circuit fix is made in this release, and the trim procedure forbids any
+code whose measured offset is below zero.

@@ -185,17 +185,18 @@ def full_pulse(time, v_gate, v_rail, low=0.2, high=0.8):
     return False
 
 
-def settle_time(time, current, ramp_end, nominal, band=0.10, floor=0.5):
+def settle_time(time, current, ramp_end, nominal, band=0.10, floor=0.5, ceiling=2.0):
     """Time after ramp_end until current stays within band of its final value.
 
     The final value is the mean of the last tenth of the record. Returns None if it is
-    below floor x nominal, so that a bias stuck at zero gives no figure.
+    below floor x nominal or above ceiling x nominal, so that a bias stuck at zero or
+    latched high gives no figure.
     """
     if nominal <= 0:
         raise MeasurementError("the nominal bias current must be positive")
     tail = time >= time[-1] - 0.1 * (time[-1] - ramp_end)
     final = float(np.mean(current[tail]))
-    if final < floor * nominal:
+    if not floor * nominal <= final <= ceiling * nominal:
         return None, final
     outside = np.abs(current - final) > band * abs(final)
     outside &= time >= ramp_end

@@ -93,7 +93,8 @@ def bias_startup():
     settle, final = measure.settle_time(time, current, values["ramp"], values["nominal"])
     figures = {"bias_na": final * 1e9}
     if settle is None:
-        print(f"the bias current settles at {final * 1e9:.1f} nA, under half of nominal")
+        print(f"the bias current settles at {final * 1e9:.1f} nA, outside 0.5 to 2 times "
+              f"the nominal {values['nominal'] * 1e9:.1f} nA")
     else:
         figures["settle_us"] = settle * 1e6
     return figures

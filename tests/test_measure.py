@@ -210,6 +210,20 @@ def test_settle_time_of_a_stuck_bias_gives_no_figure():
     assert settle is None
 
 
+def test_settle_time_of_a_bias_latched_high_gives_no_figure():
+    time = np.linspace(0, 500e-6, 5001)
+    settle, final = measure.settle_time(time, np.full_like(time, 4e-6), 10e-6, 100e-9)
+    assert settle is None
+    assert final == pytest.approx(4e-6)
+
+
+def test_settle_time_limits_are_half_and_twice_nominal():
+    time = np.linspace(0, 500e-6, 5001)
+    for level, settles in ((0.45e-7, False), (0.55e-7, True), (1.9e-7, True), (2.1e-7, False)):
+        settle, _ = measure.settle_time(time, np.full_like(time, level), 10e-6, 100e-9)
+        assert (settle is not None) == settles
+
+
 # Inputs
 
 def test_load_table_reads_wrdata(tmp_path):
