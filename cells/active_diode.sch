@@ -13,4 +13,4 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_MPASS_0 lab=VNVC}
 C {lab_pin.sym} -20 0 0 0 {name=l_MPASS_1 lab=PG}
 C {lab_pin.sym} 20 30 0 1 {name=l_MPASS_2 lab=VREC}
 C {lab_pin.sym} 20 0 0 1 {name=l_MPASS_3 lab=VMAX}
-T {10 x 40 um, about 15 ohm at tt: low loss, yet enough i x R_on for the comparator to sense} 60 -10 0 0 0.2 0.2 {}
+T {10 x 40 um, about 15 ohm at tt, low loss yet enough i x R_on for the comparator to sense} 60 -10 0 0 0.2 0.2 {}

@@ -49,8 +49,10 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - With a 4 mV centre step, the logarithmic trim law and 3% unit mismatch make the
        largest step about 5.1 mV.
      - high
-     - The centre step is at most 2.7 mV at tt with 17 units of base current in each
-       branch against a 1 unit step, and the unit sinks are matched to 3%.
+     - The trim law is kept logarithmic with 20 units of base current in each branch against
+       a 1 unit step, both pair bodies at VREC, and unit sinks matched to about 2.4%. With the
+       real bias and trim cells the centre step is 3.1 to 3.4 mV, above the 2.7 mV budget, and
+       the largest step of 30 samples is 3.8 mV, so the margin on trim_step is thin.
      - Rows trim_step, trimmed_offset and trim_range, and the trim search test on a
        synthetic logarithmic law.
    * - R5
@@ -79,7 +81,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - About 4000 um of power devices in 5 to 10 um fingers extracts to several hundred
        devices and makes a start-up run too slow for CI.
      - medium
-     - Power devices use 40 um fingers (70 fingers in NVC and pass device), the start-up run
+     - Power devices use 40 um fingers (94 fingers in NVC and pass device), the start-up run
        is 30 cycles, and faults aim at the short benches.
      - The CPU time of every bench at ss_cold, recorded in the README. The drawn core is not
        built yet (listed).

@@ -1,0 +1,1 @@
+"""KUSTRA bench measurements, trim search and records."""
