@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the circuit was designed, with its cause and the fix.
+Unless a note names a project bench, its figures come from block runs of the schematic in
+scratch testbenches that the project does not keep.
 
 NVC switch without a model
 --------------------------
