@@ -87,3 +87,11 @@ the source until its drop across R_on equals the offset (16.5 mV over about 17 o
 nominal code and every code that the trim search picks have a positive offset, so the rows
 are not affected. No circuit fix is made in this release, and the trim procedure forbids any
 code whose measured offset is below zero.
+
+Bias ratio off with multi-finger devices
+----------------------------------------
+
+The first bias cell drew its wide devices as single instances with several fingers (nf),
+which carried 31% more current than the same number of separate unit devices, because the
+kit model does not scale narrow long devices by finger count as it does by instance count.
+The reference and the ratio devices are now unit devices of W = 2 um, L = 8 um in parallel.
