@@ -92,6 +92,5 @@ Bias ratio off with multi-finger devices
 ----------------------------------------
 
 The first bias cell drew its wide devices as single instances with several fingers (nf),
-which carried 31% more current than the same number of separate unit devices, because the
-kit model does not scale narrow long devices by finger count as it does by instance count.
-The reference and the ratio devices are now unit devices of W = 2 um, L = 8 um in parallel.
+which carried 31% more current in the kit model than the same number of separate unit
+devices, so the mirror ratios were off. The reference and the ratio devices are now unit devices of W = 2 um, L = 8 um in parallel.
