@@ -417,3 +417,26 @@ C {lab_pin.sym} 1120 330 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 300 0 1 {name=l138 sig_type=std_logic lab=RDYB}
 C {lab_pin.sym} 1120 300 0 0 {name=l139 sig_type=std_logic lab=VSS}
 T {start-up, pulls PB down while READY is low, long to limit the kick} 1160 240 0 0 0.2 0.2 {}
+T {94 um, loop resistor segment} -188 205 0 0 0.1 0.1 {}
+T {94 um, loop resistor segment} -88 205 0 0 0.1 0.1 {}
+T {94 um, loop resistor segment} 12 205 0 0 0.1 0.1 {}
+T {94 um, loop resistor segment} 112 205 0 0 0.1 0.1 {}
+T {94 um, loop resistor segment} 212 205 0 0 0.1 0.1 {}
+T {94 um, loop resistor segment} 312 205 0 0 0.1 0.1 {}
+T {94 um, loop resistor segment} 412 205 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} -188 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} -88 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 12 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 112 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 212 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 312 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 412 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 512 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 612 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 712 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 812 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 912 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 1012 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 1112 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 1212 -695 0 0 0.1 0.1 {}
+T {95 um, READY source resistor segment} 1312 -695 0 0 0.1 0.1 {}

@@ -576,3 +576,34 @@ C {lab_pin.sym} 2320 -270 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 -300 0 1 {name=l124 sig_type=std_logic lab=VSS}
 T {Unit sinks: W/L = 1/4 sets 10 nA at NBIAS. W=3 L=12 (36 um2) keeps the unit sigma below 3% (about 2.4%)} 200 -380 0 0 0.2 0.2 {}
 T {MU1: TRIM0, MU2-3: TRIM1, MU4-7: TRIM2, MU8-15: TRIM3} 200 -220 0 0 0.2 0.2 {}
+T {L=0.5 for low leakage} 225 -765 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 225 -645 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 525 -765 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 525 -645 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 825 -765 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 825 -645 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 1125 -765 0 0 0.1 0.1 {}
+T {L=0.5 for low leakage} 1125 -645 0 0 0.1 0.1 {}
+T {W=1, 1-unit group} 225 -465 0 0 0.1 0.1 {}
+T {W=1, 1-unit group} 375 -465 0 0 0.1 0.1 {}
+T {W=2, 2-unit group} 525 -465 0 0 0.1 0.1 {}
+T {W=2, 2-unit group} 675 -465 0 0 0.1 0.1 {}
+T {W=4, 4-unit group} 825 -465 0 0 0.1 0.1 {}
+T {W=4, 4-unit group} 975 -465 0 0 0.1 0.1 {}
+T {W=8, 8-unit group} 1125 -465 0 0 0.1 0.1 {}
+T {W=8, 8-unit group} 1275 -465 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM0)} 225 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM1)} 375 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM1)} 525 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM2)} 675 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM2)} 825 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM2)} 975 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM2)} 1125 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 1275 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 1425 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 1575 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 1725 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 1875 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 2025 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 2175 -265 0 0 0.1 0.1 {}
+T {unit, 3/12 for 2.4% (TRIM3)} 2325 -265 0 0 0.1 0.1 {}

@@ -4,6 +4,8 @@ Design review
 The plan of KUSTRA was reviewed before any circuit was designed, and a second set of cases
 was raised against it later. Each failing case below was worked by hand on the plan. The
 table gives its severity, what was done about it, and the bench, row or run that covers it.
+Figures in the failing cases are the hand estimates of the reviews. Figures in the fixes come
+from the schematic, in the run that each names.
 A case that is still open is listed in ``signoff/pending`` as well.
 
 .. list-table::
@@ -50,9 +52,10 @@ A case that is still open is listed in ``signoff/pending`` as well.
        largest step about 5.1 mV.
      - high
      - The trim law is kept logarithmic with 20 units of base current in each branch against
-       a 1 unit step, both pair bodies at VREC, and unit sinks matched to about 2.4%. With the
-       real bias and trim cells the centre step is 3.1 to 3.4 mV, above the 2.7 mV budget, and
-       the largest step of 30 samples is 3.8 mV, so the margin on trim_step is thin.
+       a 1 unit step, both pair bodies at VREC, and unit sinks matched to about 2.4% (trim
+       cell block run, 30 seeds). The centre step is 3.1 mV at tt without mismatch (trim
+       bench), above the 2.7 mV budget, and the largest step of the 30 samples of row
+       trim_step is 3.8 mV, so its margin is thin.
      - Rows trim_step, trimmed_offset and trim_range, and the trim search test on a
        synthetic logarithmic law.
    * - R5
@@ -66,8 +69,10 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - At ss_cold the comparator delay, the PTAT offset and the code error leave about 2.8%
        reverse charge against 3%, and 3.3% if the delay is 1.5 us.
      - medium
-     - The target offset (6.5 mV) compensates the whole delay at tt, and the hysteresis is
-       about 100 mV so that the turn-on threshold stays far above the turn-off threshold.
+     - The target offset is 6.5 mV. The comparator decides in 0.21 us at tt (comparator block
+       run), well inside the 1.1 us that the target was sized for, and the hysteresis is
+       105 mV at tt and 102 mV at ss_cold at code 8 (comparator block runs), far above nine
+       times the turn-off threshold.
      - Rows reverse_charge and single_pulse_fast at every corner, and the recorded reverse
        bench at ss_cold at codes 7, 8 and 9 (make record).
    * - R7
@@ -99,9 +104,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
        turn-on threshold.
      - medium
      - The hysteresis is sized for the lowest on-resistance and the largest trimmed offset,
-       with no help from delay: about 100 mV at tt.
+       with no help from delay: 105 mV at tt and 106 mV at ff_hot at code 8 (comparator
+       block runs).
      - Project row single_pulse_slow: one pulse per half-cycle at 1.8 V, 800 Hz and ff_hot
-       at code 9, one step above the nominal code.
+       at code 11, whose offset at ff_hot is 12.8 mV (trim bench at ff_hot without
+       mismatch).
    * - C2
      - With READY low the pass device is held on, so the 200 nF rail follows the input and
        passes 80% of its settled value in the first cycle, before the comparator is alive. A
@@ -112,6 +119,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
        rail stays above it to the end of the run. cycles_to_80pct is the end of the cycle that
        holds it, and active_at_80pct checks PG in both halves of that cycle. A rail that ends
        below 80% gives no figure, which fails the row. The suggested rule (a whole cycle above
-       80% with pulses in both halves) was not taken, because at 55 kOhm a settled rail needs
+       80% with pulses in both halves) was not taken, because in the startup bench at tt and
+       ss_cold a settled rail at 55 kOhm needs
        charge in only one half-cycle of two, so a sound circuit would fail it.
      - Bench startup, and the unit test of a rail that peaks early and falls back.

@@ -45,8 +45,9 @@ Trim step too large with bodies at the sources
 With each common-gate PMOS body tied to its own source, the low-threshold PMOS slope factor
 (about 1.7) made the trim step 3.6 to 4 mV. Both bodies now sit at VREC, so VNVC acts through
 the source alone and the step fell to about 3 mV. The base sinks were then raised from 17 to
-20 units, which brought the step to 2.7 mV with ideal trim currents (3.1 to 3.4 mV at code 8
-with the real bias and trim cells, 30 samples at tt).
+20 units, which brought the step to 2.7 mV with ideal trim currents. With the real bias and
+trim cells the centre step is 3.1 mV without mismatch (trim bench at tt), and the largest
+step of 30 samples is 3.8 mV (row trim_step).
 
 Hysteresis lost at ff_hot
 -------------------------

@@ -38,7 +38,7 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 | TRIM0 to TRIM3 | static digital in | VSS or VDDC | Offset trim code, TRIM3 the most significant |
 
 Code 8 (TRIM3 high, the others low) is the nominal code. The offset rises by about 3 mV for
-each code, and the target offset is +6.5 mV, so that the diode turns off slightly before its
+each code (trim bench at tt without mismatch, schematic), and the target offset is +6.5 mV, so that the diode turns off slightly before its
 current reverses. Choose the code that puts the measured offset nearest the target. Never
 use a code whose offset is below zero, because the diode then conducts backwards from the rail
 (see the failure notes).
@@ -69,7 +69,7 @@ Every figure below comes from the schematic netlists with estimated wire loads, 
 | Model PCE against transistors (points) | model | at most 3 | not built | | |
 
 The project adds rows of its own. At 1.8 V and 800 Hz at ff_hot, with the trim at code 11
-(12.8 mV of offset), the diode makes exactly one pulse in each of 6 half-cycles
+(12.8 mV of offset in the trim bench at ff_hot without mismatch), the diode makes exactly one pulse in each of 6 half-cycles
 (pulses_slow). On a rail held at 0.6 V at ss_cold, the bias current is 69 nA against a
 107 nA nominal, READY is high, and the comparator switches PG rail to rail with a turn-off
 offset of 23.9 mV (low_rail).
@@ -82,8 +82,8 @@ pulse.
 
 ### Recorded runs
 
-These runs are not part of CI. `make record` repeats them and writes the tables in
-doc/records.
+These runs are not part of CI. `make record` repeats them on the schematic and writes the
+tables in doc/records.
 
 | Run | Result |
 |---|---|
@@ -105,7 +105,7 @@ schematic, user time of the whole command including its own start-up of about on
 | trim | 1 sample, 16 codes | 12.0 |
 | pulses_slow | 1 | 23.5 |
 
-A whole `signoff run` took about a minute on 8 cores, plus 84 s for the planted fault.
+A whole `.ci/run` in a fresh clone, planted fault included, took 1.5 minutes on 8 cores.
 
 ## Using the project
 
