@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff check sim record clean
+.PHONY: all netlists layout test signoff check sim record sweep clean
 
 all: netlists layout
 
@@ -59,6 +59,32 @@ record: netlists
 	$(PYTHON) -m kustra.record reverse ss_cold 7 8 9 --output doc/records/reverse_ss_cold_codes.csv
 	$(PYTHON) -m kustra.record quiescent tt 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 \
 	  --output doc/records/quiescent_tt_codes.csv
+
+# Recorded sweeps, outside CI
+SWEEP := $(PYTHON) -m kustra.sweep
+CROSSINGS := ss_cold,ff_hot,ff_hot_high_rc,ss_cold_low_rc,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold
+
+sweep: netlists layout
+	$(SWEEP) step_pce --bench pce --corner tt --at maxstep=0.5u,0.25u \
+	  --output doc/records/step_pce_tt.csv
+	$(SWEEP) step_reverse --bench reverse --corner tt --at maxstep=0.2u,0.1u \
+	  --output doc/records/step_reverse_tt.csv
+	$(SWEEP) loads --bench pce --corner tt --at rload=500,1k,2k,5.5k,15.5k \
+	  --output doc/records/loads_tt.csv
+	$(SWEEP) quiescent --bench quiescent --corner tt,ss_cold,ff_hot \
+	  --output doc/records/quiescent_corners.csv
+	$(SWEEP) latch_code1 --bench latch --corner tt,ss_cold,ff_hot --at peak=0,1 --at code=1 \
+	  --output doc/records/latch_code1.csv
+	$(SWEEP) crossings_pce --config sweeps/crossings.toml --bench pce --corner $(CROSSINGS) \
+	  --at freq=800 --at vdd=1.2,1.8 --output doc/records/crossings_pce_800hz.csv
+	$(SWEEP) crossings_reverse --config sweeps/crossings.toml --bench reverse --corner $(CROSSINGS) \
+	  --at vdd=1.2,1.8 --output doc/records/crossings_reverse.csv
+	$(SWEEP) crossings_startup --config sweeps/crossings.toml --bench startup --corner $(CROSSINGS) \
+	  --output doc/records/crossings_startup.csv
+	$(SWEEP) crossings_bias --config sweeps/crossings.toml --bench bias_startup --corner $(CROSSINGS) \
+	  --output doc/records/crossings_bias_startup.csv
+	$(SWEEP) crossings_trim --config sweeps/crossings.toml --bench trim --corner $(CROSSINGS) \
+	  --samples 0 --output doc/records/crossings_trim.csv
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ KUSTRA power conversion efficiency at 3.2 kHz
 
 * Conditions
 .param freq=3.2k rload=5.5k cload=2u precharge={0.88*vdd}
+.param maxstep=0.5u
 
 * Floating harvester through 100 ohm
 VSRC SRC INN sin(0 {vdd} {freq})
@@ -24,11 +25,13 @@ VCLOAD NCLOAD 0 {cload}
 VRLOAD NRLOAD 0 {rload}
 VAMPL NAMPL 0 {vdd}
 
+.tran 0.2u {30/freq} 0 {maxstep} uic
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(INP) v(INN) i(VSRC) v(RAIL) v(xdut.PG) i(VSENSE) v(NFREQ) v(NCLOAD) v(NRLOAD) v(NAMPL)
-tran 0.2u 9.375m 0 0.5u uic
+run
 wrdata pce.dat v(INP) v(INN) i(VSRC) v(RAIL) v(xdut.PG) i(VSENSE)
 let frequency = v(NFREQ)[0]
 let capacitance = v(NCLOAD)[0]

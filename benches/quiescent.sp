@@ -11,10 +11,11 @@ VSRC SRC INN 0
 RSRC SRC INP 100
 RLEAK INN 0 1G
 
-* Rail held by a source that ramps up in 10 us
+* Rail held by a source that ramps up in 10 us, sensed apart at VREC and VDDC
 VRAIL SUPPLY 0 pwl(0 0 10u {rail})
-VSENSE SUPPLY RAIL 0
-xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+VSENSE_VREC SUPPLY VREC 0
+VSENSE_VDDC SUPPLY RAIL 0
+xdut INP INN VREC RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
 
 * Constants for the post-processing
 VSETTLE NSETTLE 0 {settle}
@@ -22,10 +23,11 @@ VSETTLE NSETTLE 0 {settle}
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VSENSE) v(NSETTLE)
+save i(VSENSE_VREC) i(VSENSE_VDDC) v(NSETTLE)
 tran 1u 2m 0 2u
-let i_rail = i(VSENSE)
-wrdata quiescent.dat i_rail
+let i_vrec = i(VSENSE_VREC)
+let i_vddc = i(VSENSE_VDDC)
+wrdata quiescent.dat i_vrec i_vddc
 let settle = v(NSETTLE)[0]
 echo "settle $&settle" > conditions.txt
 .endc

@@ -5,6 +5,7 @@ KUSTRA reverse charge at 12.8 kHz
 
 * Conditions
 .param freq=12.8k rload=5.5k cload=2u precharge={0.9*vdd}
+.param maxstep=0.2u
 
 * Floating harvester through 100 ohm
 VSRC SRC INN sin(0 {vdd} {freq})
@@ -22,11 +23,13 @@ RLOAD RAIL 0 {rload}
 VFREQ NFREQ 0 {freq}
 VCLOAD NCLOAD 0 {cload}
 
+.tran 0.05u {30/freq} 0 {maxstep} uic
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(RAIL) v(xdut.PG) i(VSENSE) v(NFREQ) v(NCLOAD)
-tran 0.05u 2.34375m 0 0.2u uic
+run
 wrdata reverse.dat v(RAIL) v(xdut.PG) i(VSENSE)
 let frequency = v(NFREQ)[0]
 let capacitance = v(NCLOAD)[0]

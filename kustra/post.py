@@ -100,19 +100,55 @@ def bias_startup():
     return figures
 
 
+def mean_after(time, current, start):
+    stop = time[-1]
+    if start >= stop:
+        raise measure.MeasurementError("the record ends before the idle window")
+    return measure.integrate(time, current, start, stop) / (stop - start)
+
+
 def quiescent():
     table, values = read("quiescent.dat", ["settle"])
     time = measure.column(table, "time")
-    current = measure.column(table, "i_rail")
-    stop = time[-1]
-    start = values["settle"]
-    if start >= stop:
-        raise measure.MeasurementError("the record ends before the idle window")
-    return {"iq_ua": 1e6 * measure.integrate(time, current, start, stop) / (stop - start)}
+    vrec = mean_after(time, measure.column(table, "i_vrec"), values["settle"])
+    vddc = mean_after(time, measure.column(table, "i_vddc"), values["settle"])
+    return {"iq_ua": 1e6 * (vrec + vddc), "iq_vrec_ua": 1e6 * vrec, "iq_vddc_ua": 1e6 * vddc}
+
+
+def latch():
+    table, values = read("latch.dat", ["frequency", "stop", "idle", "peak", "ramp"])
+    time = measure.column(table, "time")
+    rail = measure.column(table, "v(RAIL)")
+    gate = measure.column(table, "v(xdut.PG)")
+
+    # Entry: the pass device must conduct when the input stops, or halfway up the rail ramp
+    if values["peak"]:
+        entry = values["stop"]
+    else:
+        entry = time[np.nonzero(rail >= 0.5 * rail[-1])[0][0]]
+    if measure.value_at(time, gate, entry) >= 0.2 * measure.value_at(time, rail, entry):
+        raise measure.MeasurementError(f"PG was not low at the entry, t = {entry:g} s")
+
+    period = 1.0 / values["frequency"]
+    stop = values["stop"] + values["idle"] * period
+    current = measure.integrate(time, measure.column(table, "i_rail"), stop - period, stop)
+    return {"idle_ua": 1e6 * current / period}
+
+
+def restart():
+    table, values = read("restart.dat", ["frequency", "restart", "first", "count"])
+    time = measure.column(table, "time")
+    period = 1.0 / values["frequency"]
+    start = values["restart"] + values["first"] * period
+    found = measure.gate_pulses(time, measure.column(table, "v(xdut.PG)"),
+                                measure.column(table, "v(RAIL)"), start,
+                                start + values["count"] * period)
+    return {"gate_pulses": len(found), "half_cycles": 2 * values["count"]}
 
 
 BENCHES = {"pce": pce, "reverse": reverse, "startup": startup,
-           "bias_startup": bias_startup, "quiescent": quiescent, "pulses": pulses}
+           "bias_startup": bias_startup, "quiescent": quiescent, "pulses": pulses,
+           "latch": latch, "restart": restart}
 
 
 def main(argv=None):
