@@ -1,0 +1,111 @@
+# Active diode pass device
+
+units microns
+
+# Start from an empty cell, because Magic would load a stale .mag left here
+file delete -force active_diode.mag
+load active_diode
+box values 0 0 0 0
+
+# Place the pass PMOS, 10 fingers of 40 um with its n-well tap ring
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 pass w 40 l 0.15 nf 10 \
+    guard 1 full_metal 1 viagr 100
+select cell pass
+puts "active_diode: pass device placed at [box values]"
+select clear
+
+# Geometry of the generated device, in um from the placement origin.
+# Source and drain stripes are metal1, 0.23 wide at a 0.48 pitch, and even
+# stripes (six of them) are the source. Metal1 is widened to 0.32 under each
+# via1 column because a bare stripe is too narrow for the via enclosure.
+set stripe_x0 0.57
+set stripe_pitch 0.48
+set stripes 11
+set diff_bottom 0.83
+set diff_top 40.83
+
+# Join the gate contacts, which alternate between bottom and top
+box values -1.6 0.395 4.795 0.625
+paint metal1
+box values -1.6 41.035 5.275 41.265
+paint metal1
+box values -1.6 0.395 -0.9 41.265
+paint metal1
+
+# Draw alternating VNVC and VREC bands on metal2 across the fingers.
+# A band is 4.7 um of metal2 (13 mA at the kit's 2.8 mA/um for met1 and met2),
+# so no finger stripe carries current further than half a band.
+set bands 8
+set band_height 4.7
+set band_pitch 5.0
+set band_bottom 0.98
+for {set band 0} {$band < $bands} {incr band} {
+    set y0 [expr {$band_bottom + $band * $band_pitch}]
+    set y1 [expr {$y0 + $band_height}]
+    if {$band % 2 == 0} {
+        set first 0
+        box values -6.0 $y0 5.6 $y1
+    } else {
+        set first 1
+        box values 0.4 $y0 11.6 $y1
+    }
+    paint metal2
+    for {set stripe $first} {$stripe < $stripes} {incr stripe 2} {
+        set xc [expr {$stripe_x0 + $stripe * $stripe_pitch}]
+        box values [expr {$xc - 0.16}] [expr {$y0 + 0.1}] [expr {$xc + 0.16}] [expr {$y1 - 0.1}]
+        paint metal1
+        box grow e -0.03
+        box grow w -0.03
+        paint via1
+    }
+}
+
+# Gather the bands into 4 um straps on metal3, 27 mA at 6.8 mA/um.
+# The 10 mA they must carry is the peak of a 500 ohm load at 1.8 V amplitude
+# with margin.
+set strap_bottom $band_bottom
+set strap_top [expr {$band_bottom + ($bands - 1) * $band_pitch + $band_height}]
+box values -6.0 $strap_bottom -2.0 $strap_top
+paint metal3
+box values 7.6 $strap_bottom 11.6 $strap_top
+paint metal3
+for {set band 0} {$band < $bands} {incr band} {
+    set y0 [expr {$band_bottom + $band * $band_pitch + 0.2}]
+    set y1 [expr {$y0 + $band_height - 0.4}]
+    if {$band % 2 == 0} {
+        box values -5.8 $y0 -2.2 $y1
+    } else {
+        box values 7.8 $y0 11.4 $y1
+    }
+    paint via2
+}
+
+# Tie the well tap ring to the VMAX strap
+box values 6.6 -0.085 7.2 41.745
+paint metal1
+box values 5.9 0.3 6.7 1.0
+paint metal1
+box values 5.9 40.7 6.7 41.4
+paint metal1
+
+# Label the ports
+box values -6.0 $strap_bottom -2.0 $strap_top
+label VNVC c metal3
+port make 1
+box values 7.6 $strap_bottom 11.6 $strap_top
+label VREC c metal3
+port make 2
+box values -1.6 0.395 -0.9 41.265
+label PG c metal1
+port make 3
+box values 6.6 -0.085 7.2 41.745
+label VMAX c metal1
+port make 4
+
+# Check the rules and write the layout
+select top cell
+drc check
+drc catchup
+puts "active_diode: [drc list count total] Magic DRC errors"
+gds write active_diode
+quit -noprompt
