@@ -95,3 +95,19 @@ Bias ratio off with multi-finger devices
 The first bias cell drew its wide devices as single instances with several fingers (nf),
 which carried 31% more current in the kit model than the same number of separate unit
 devices, so the mirror ratios were off. The reference and the ratio devices are now unit devices of W = 2 um, L = 8 um in parallel.
+
+Via1 enclosure on the pass device's finger stripes
+--------------------------------------------------
+
+The first active diode layout placed via1 columns of 0.26 um straight onto the generator's
+source and drain stripes, which are metal1 only 0.23 um wide. Magic's DRC in the layout script
+(`make layout`, build/layout/active_diode.log) reported 352 errors of via.5a, metal1 overlap
+of via1. Metal1 is now widened to 0.32 um under each via1 column, which leaves 0.2 um to the
+neighbouring stripe.
+
+Stale Magic cell in the layout build folder
+-------------------------------------------
+
+A layout script that saved its cell as a .mag in build/layout read that file back on the next
+`make layout`, without the generated device cell, and wrote an empty GDS. The active diode
+script now deletes any old active_diode.mag first and writes the GDS only.

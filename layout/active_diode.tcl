@@ -21,10 +21,10 @@ select clear
 set stripe_x0 0.57
 set stripe_pitch 0.48
 set stripes 11
-set diff_bottom 0.83
-set diff_top 40.83
 
-# Join the gate contacts, which alternate between bottom and top
+# Join the gate contacts, which alternate between bottom and top.
+# The tap ring has metal1 on its right side only, so the gate bars leave
+# over its left side on metal1.
 box values -1.6 0.395 4.795 0.625
 paint metal1
 box values -1.6 41.035 5.275 41.265
@@ -33,8 +33,8 @@ box values -1.6 0.395 -0.9 41.265
 paint metal1
 
 # Draw alternating VNVC and VREC bands on metal2 across the fingers.
-# A band is 4.7 um of metal2 (13 mA at the kit's 2.8 mA/um for met1 and met2),
-# so no finger stripe carries current further than half a band.
+# A finger's current runs at most one band height along its metal1 stripe
+# before it reaches a band of its own net.
 set bands 8
 set band_height 4.7
 set band_pitch 5.0
@@ -60,9 +60,11 @@ for {set band 0} {$band < $bands} {incr band} {
     }
 }
 
-# Gather the bands into 4 um straps on metal3, 27 mA at 6.8 mA/um.
-# The 10 mA they must carry is the peak of a 500 ohm load at 1.8 V amplitude
-# with margin.
+# Gather the bands into VNVC and VREC straps on metal3.
+# Size every band and strap for 10 mA, above the 3.6 mA peak of a 500 ohm load
+# at 1.8 V amplitude. At the kit's average current density limits for 90 C
+# (2.8 mA/um on met1 and met2, 6.8 mA/um on met3) a 4.7 um band carries 13 mA
+# and a 4 um strap 27 mA.
 set strap_bottom $band_bottom
 set strap_top [expr {$band_bottom + ($bands - 1) * $band_pitch + $band_height}]
 box values -6.0 $strap_bottom -2.0 $strap_top
