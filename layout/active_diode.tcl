@@ -7,8 +7,8 @@ file delete -force active_diode.mag
 load active_diode
 box values 0 0 0 0
 
-# Place the pass PMOS, 10 fingers of 40 um with its n-well tap ring
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 pass w 40 l 0.15 nf 10 \
+# Place the pass PMOS, 12 fingers of 40 um with its n-well tap ring
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 pass w 40 l 0.18 nf 12 \
     guard 1 full_metal 1 viagr 100
 select cell pass
 puts "active_diode: pass device placed at [box values]"
@@ -16,18 +16,18 @@ select clear
 
 # Geometry of the generated device, in um from the placement origin.
 # Source and drain stripes are metal1, 0.23 wide at a 0.48 pitch, and even
-# stripes (six of them) are the source. Metal1 is widened to 0.32 under each
+# stripes (seven of them) are the source. Metal1 is widened to 0.32 under each
 # via1 column because a bare stripe is too narrow for the via enclosure.
 set stripe_x0 0.57
 set stripe_pitch 0.48
-set stripes 11
+set stripes 13
 
 # Join the gate contacts, which alternate between bottom and top.
 # The tap ring has metal1 on its right side only, so the gate bars leave
 # over its left side on metal1.
-box values -1.6 0.395 4.795 0.625
+box values -1.6 0.395 5.755 0.625
 paint metal1
-box values -1.6 41.035 5.275 41.265
+box values -1.6 41.035 6.235 41.265
 paint metal1
 box values -1.6 0.395 -0.9 41.265
 paint metal1
@@ -44,10 +44,10 @@ for {set band 0} {$band < $bands} {incr band} {
     set y1 [expr {$y0 + $band_height}]
     if {$band % 2 == 0} {
         set first 0
-        box values -6.0 $y0 5.6 $y1
+        box values -6.0 $y0 6.56 $y1
     } else {
         set first 1
-        box values 0.4 $y0 11.6 $y1
+        box values 0.4 $y0 12.56 $y1
     }
     paint metal2
     for {set stripe $first} {$stripe < $stripes} {incr stripe 2} {
@@ -69,7 +69,7 @@ set strap_bottom $band_bottom
 set strap_top [expr {$band_bottom + ($bands - 1) * $band_pitch + $band_height}]
 box values -6.0 $strap_bottom -2.0 $strap_top
 paint metal3
-box values 7.6 $strap_bottom 11.6 $strap_top
+box values 8.56 $strap_bottom 12.56 $strap_top
 paint metal3
 for {set band 0} {$band < $bands} {incr band} {
     set y0 [expr {$band_bottom + $band * $band_pitch + 0.2}]
@@ -77,30 +77,30 @@ for {set band 0} {$band < $bands} {incr band} {
     if {$band % 2 == 0} {
         box values -5.8 $y0 -2.2 $y1
     } else {
-        box values 7.8 $y0 11.4 $y1
+        box values 8.76 $y0 12.36 $y1
     }
     paint via2
 }
 
 # Tie the well tap ring to the VMAX strap
-box values 6.6 -0.085 7.2 41.745
+box values 7.56 -0.085 8.16 41.745
 paint metal1
-box values 5.9 0.3 6.7 1.0
+box values 6.86 0.3 7.66 1.0
 paint metal1
-box values 5.9 40.7 6.7 41.4
+box values 6.86 40.7 7.66 41.4
 paint metal1
 
 # Label the ports
 box values -6.0 $strap_bottom -2.0 $strap_top
 label VNVC c metal3
 port make 1
-box values 7.6 $strap_bottom 11.6 $strap_top
+box values 8.56 $strap_bottom 12.56 $strap_top
 label VREC c metal3
 port make 2
 box values -1.6 0.395 -0.9 41.265
 label PG c metal1
 port make 3
-box values 6.6 -0.085 7.2 41.745
+box values 7.56 -0.085 8.16 41.745
 label VMAX c metal1
 port make 4
 
