@@ -1,16 +1,5 @@
 # Negative voltage converter layout
 
-# Units are um. Each device is drawn by the kit's generator with its own guard ring (p+ tap
-# to VSS around the NMOS, n+ tap to VNVC around the PMOS) and placed by its centre.
-# Source and drain strips are tied by horizontal metal2 straps, and the straps by vertical
-# metal3 trunks between the devices. Gate contacts alternate top and bottom, so each device
-# has a gate bar at both ends joined by a metal3 spine.
-#
-# Straps, trunks and buses carry the NVC's whole input current. They are sized for 10 mA
-# peak with the kit's DC current density (metal1 and metal2 2.8 mA/um, metal3 6.8 mA/um,
-# via1 0.29 mA and via2 0.48 mA per cut): metal3 trunks 3 um, metal2 straps 3 um (four a
-# terminal), metal2 buses 5 um.
-
 # Start from an empty cell, never from a stale nvc.mag in the build folder
 file delete -force nvc.mag
 drc off
@@ -22,18 +11,22 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Device geometry from the generator
+# Device geometry from the generator, in um about the device centre
+# place stops if the kit's generator draws another outline.
 set pitch 0.48
 set nmos_half {3.45 20.785}
 set pmos_half {4.17 20.83}
 set nmos_strips 13
 set pmos_strips 16
-set strip_top 20.0
 set ring_x(n) 3.45
 set ring_x(p) 4.17
 set gate_pad_y 20.16
 
 # Floor plan
+# Straps, trunks and buses carry the whole input current. They are sized for 10 mA peak at
+# the kit's DC current density (metal1 and metal2 2.8 mA/um, metal3 6.8 mA/um, via1 0.29 mA
+# and via2 0.48 mA a cut): metal3 trunks 3 um, metal2 buses 5 um, and four metal2 straps of
+# 3 um on each terminal, which also keep every 0.23 um metal1 strip under 0.5 mA.
 set trunk_width 3.0
 set column_pitch 12.54
 set pmos_y 50.0
@@ -56,10 +49,15 @@ proc place {kind name x y nf} {
     magic::gencell $gencell $name w 40 l 0.15 nf $nf
     set def [instance list celldef $name]
     set params [cellname list property $def parameters]
+    set outline [cellname list property $def FIXED_BBOX]
+    set drawn [list [expr {[lindex $outline 2] * 0.005}] [expr {[lindex $outline 3] * 0.005}]]
+    if {abs([lindex $drawn 0] - [lindex $half 0]) > 0.001 || abs([lindex $drawn 1] - [lindex $half 1]) > 0.001} {
+        error "$name is drawn $drawn um about its centre, the script expects $half"
+    }
     puts "placed $name: [dict get $params w] um x [dict get $params nf] fingers, l [dict get $params l] um"
 }
 
-# Straps over one device; side is where its source trunk lies (-1 left, 1 right)
+# Wire one device, its source trunk on side -1 (left) or 1 (right)
 proc wire_device {kind x y side source_trunk drain_trunk gate_line_y} {
     set pitch $::pitch
     set strips [expr {$kind eq "n" ? $::nmos_strips : $::pmos_strips}]
@@ -101,6 +99,7 @@ proc wire_device {kind x y side source_trunk drain_trunk gate_line_y} {
     }
 
     # Join the gate contacts at both ends and run the spine to the gate line
+    # The generator contacts alternate fingers at the top and the rest at the bottom.
     set bar_left [expr {$first}]
     set bar_right [expr {$last}]
     foreach end {1 -1} {
