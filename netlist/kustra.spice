@@ -12,7 +12,8 @@ xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG VSS comparator
 xbias VDDC NBIAS READY VSS bias
 xtrim VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS trim
 
-* Estimated wire loads
+* Estimated wire loads between blocks
+* Wiring inside a drawn cell comes from its extracted netlist, so only the straps between cells are here.
 * Input pads to the NVC, two straps of about 150 um
 CINP INP VSS 150f
 CINN INN VSS 150f
