@@ -111,3 +111,19 @@ Stale Magic cell in the layout build folder
 A layout script that saved its cell as a .mag in build/layout read that file back on the next
 `make layout`, without the generated device cell, and wrote an empty GDS. The active diode
 script now deletes any old active_diode.mag first and writes the GDS only.
+
+VMAX not held at small differences
+----------------------------------
+
+The first substrate-bias testbench drove VNVC and VREC 0.2 V apart in turn, with VMAX loaded
+by 1 pF and 1 uA. VMAX fell 580 to 730 mV below the higher side at all three corners
+(`signoff sim signoff/sub_bias.toml vmax --at swing=0.2`, extracted layout). Each device of the
+pair has only the difference as its gate drive, and the pfet_01v8 threshold is about 0.9 V
+at ff_hot, so neither conducts well until the difference nears 1 V. Against the 1 uA load
+VMAX stays within 100 mV of the higher side once the difference reaches 1.0 V at tt and
+ff_hot (37 and 16 mV) and 1.1 V at ss_cold (24 mV, against 138 mV at 1.0 V). Below that the
+well is held only by its capacitance and by the junctions of the higher side. Row vmax_drop
+therefore measures the two full swings in which the pair must act, VNVC at 0.88 x amplitude
+over an empty rail and the charged rail over VNVC at 0 V. No circuit fix is made in this
+release. The same pair with pfet_01v8_lvt devices held VMAX within 100 mV from a difference
+of 0.8 V at ss_cold.
