@@ -54,8 +54,9 @@ check: test signoff
 sim: netlists layout
 	signoff sim signoff/kustra.toml $(BENCH) --corner $(CORNER)
 
-# Recorded runs over trim codes, outside CI
+# Recorded runs over trim codes and corners, outside CI
 record: netlists
+	$(PYTHON) -m kustra.trim_table --output doc/records/trim_corners.csv
 	$(PYTHON) -m kustra.record reverse ss_cold 7 8 9 --output doc/records/reverse_ss_cold_codes.csv
 	$(PYTHON) -m kustra.record quiescent tt 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 \
 	  --output doc/records/quiescent_tt_codes.csv

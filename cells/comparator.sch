@@ -14,10 +14,10 @@ C {iopin.sym} -400 0 0 0 {name=p6 lab=ITA}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=ITB}
 C {opin.sym} -400 80 0 0 {name=p8 lab=PG}
 C {iopin.sym} -400 120 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MA
-W=20
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=MA1
+W=5
 L=1
-nf=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,15 +28,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VREC}
-C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=ITA}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ITA}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VREC}
-T {Diode side. Four fingers of 5/1 against three in MB set the built-in offset} -60 60 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MB
-W=15
+C {lab_pin.sym} 20 -730 0 0 {name=l101 sig_type=std_logic lab=VREC}
+C {lab_pin.sym} -20 -700 0 1 {name=l102 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 20 -670 0 0 {name=l103 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 20 -700 0 0 {name=l104 sig_type=std_logic lab=VREC}
+T {Diode side, one of four 5/1 units. Four units against three in MB set the built-in offset} -60 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -700 0 0 {name=MA2
+W=5
 L=1
-nf=3
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -47,15 +47,110 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=ITA}
-C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=ITB}
-C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VREC}
-T {Body at VREC, so VNVC acts at 1/UT and the trim step stays near 2.7 mV} 340 60 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNA
-W=40
+C {lab_pin.sym} 220 -730 0 0 {name=l105 sig_type=std_logic lab=VREC}
+C {lab_pin.sym} 180 -700 0 1 {name=l106 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 220 -670 0 0 {name=l107 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 220 -700 0 0 {name=l108 sig_type=std_logic lab=VREC}
+T {Diode side, unit 5/1 like every MA and MB unit} 140 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=MA3
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -730 0 0 {name=l109 sig_type=std_logic lab=VREC}
+C {lab_pin.sym} 380 -700 0 1 {name=l110 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 420 -670 0 0 {name=l111 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 420 -700 0 0 {name=l112 sig_type=std_logic lab=VREC}
+T {Diode side, unit 5/1 like every MA and MB unit} 340 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -700 0 0 {name=MA4
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -730 0 0 {name=l113 sig_type=std_logic lab=VREC}
+C {lab_pin.sym} 580 -700 0 1 {name=l114 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 620 -670 0 0 {name=l115 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 620 -700 0 0 {name=l116 sig_type=std_logic lab=VREC}
+T {Diode side, unit 5/1 like every MA and MB unit} 540 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -700 0 0 {name=MB1
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -730 0 0 {name=l117 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 780 -700 0 1 {name=l118 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 820 -670 0 0 {name=l119 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 820 -700 0 0 {name=l120 sig_type=std_logic lab=VREC}
+T {Sense side, one of three 5/1 units. Body at VREC, so VNVC acts through the source alone} 740 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=MB2
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -730 0 0 {name=l121 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 980 -700 0 1 {name=l122 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 1020 -670 0 0 {name=l123 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 1020 -700 0 0 {name=l124 sig_type=std_logic lab=VREC}
+T {Sense side, unit 5/1 like every MA and MB unit} 940 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MB3
+W=5
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -730 0 0 {name=l125 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 1180 -700 0 1 {name=l126 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 1220 -670 0 0 {name=l127 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 1220 -700 0 0 {name=l128 sig_type=std_logic lab=VREC}
+T {Sense side, unit 5/1 like every MA and MB unit} 1140 -640 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MNA1
+W=10
 L=8
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,15 +161,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=ITA}
-C {lab_pin.sym} -20 300 0 1 {name=l10 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {Base sink of 20 unit fingers of 2/8} -60 360 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MNB
-W=40
+C {lab_pin.sym} 20 670 0 0 {name=l129 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} -20 700 0 1 {name=l130 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 20 730 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 700 0 0 {name=l132 sig_type=std_logic lab=VSS}
+T {Base sink, one of four devices of 10/8, about 268 nA a branch. Against 15 trim units of 10.7 nA this sets the trim step} -60 760 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MNA2
+W=10
 L=8
-nf=20
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -85,11 +180,163 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 270 0 0 {name=l13 sig_type=std_logic lab=ITB}
-C {lab_pin.sym} 380 300 0 1 {name=l14 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 420 330 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {Base sink of 20 unit fingers of 2/8} 340 360 0 0 0.12 0.12 {}
+C {lab_pin.sym} 320 670 0 0 {name=l133 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 280 700 0 1 {name=l134 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 320 730 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 700 0 0 {name=l136 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNB} 240 760 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 700 0 0 {name=MNA3
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 670 0 0 {name=l137 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 580 700 0 1 {name=l138 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 620 730 0 0 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 700 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNB} 540 760 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=MNA4
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 670 0 0 {name=l141 sig_type=std_logic lab=ITA}
+C {lab_pin.sym} 880 700 0 1 {name=l142 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 920 730 0 0 {name=l143 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 700 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNB} 840 760 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MNB1
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 970 0 0 {name=l145 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} -20 1000 0 1 {name=l146 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 20 1030 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1000 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {Base sink, one of four devices of 10/8, about 268 nA a branch. Against 15 trim units of 10.7 nA this sets the trim step} -60 1060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MNB2
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 320 970 0 0 {name=l149 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 280 1000 0 1 {name=l150 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 320 1030 0 0 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1000 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNA} 240 1060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MNB3
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 620 970 0 0 {name=l153 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 580 1000 0 1 {name=l154 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 620 1030 0 0 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 1000 0 0 {name=l156 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNA} 540 1060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MNB4
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 970 0 0 {name=l157 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 880 1000 0 1 {name=l158 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 920 1030 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1000 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNA} 840 1060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MKS
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 570 0 0 {name=l161 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 1580 600 0 1 {name=l162 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 1620 630 0 0 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 600 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {Holds STOP low while PG is low, so a kick on ITB after turn-on can't undo the decision. Long L keeps it weaker than MI1P} 1540 660 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MKSP
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -430 0 0 {name=l165 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1580 -400 0 1 {name=l166 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 1620 -370 0 0 {name=l167 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 1620 -400 0 0 {name=l168 sig_type=std_logic lab=VDDC}
+T {Holds STOP high while PG is high, against the kick of VNVC at turn-off. Standard Vt leaves it off at a 0.6 V rail} 1540 -340 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MSW
 W=4
 L=0.5
@@ -357,11 +604,11 @@ C {lab_pin.sym} 3620 330 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 300 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {Weak PG pull-down for a dead VDDC, off once READY is high} 3540 360 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RH
-L=360
+L=292
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 270 0 0 {name=l73 sig_type=std_logic lab=VNVC}
 C {lab_pin.sym} 800 330 0 0 {name=l74 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 780 300 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {About 360 kOhm. The 280 nA of MB gives about 100 mV of hysteresis while MSW is off} 740 360 0 0 0.12 0.12 {}
+T {About 290 kOhm. The branch current of MB gives about 100 mV of hysteresis at code 8 while MSW is off} 740 360 0 0 0.12 0.12 {}

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-TARGET_MV = 6.5
+TARGET_MV = 7.5
 CODES = range(16)
 UNTRIMMED_CODE = 8
 

@@ -25,17 +25,18 @@ def law(code):
 
 LAW_OFFSETS = [UNTRIMMED_MV + law(code) - law(8) for code in range(16)]
 
-# Hand results for the law at the 6.5 mV target
+# Hand results for the law at the 7.5 mV target
+TARGET_MV = 7.5
 LAW_BEST_CODE = 10
-LAW_RESIDUAL_MV = 0.41917
+LAW_RESIDUAL_MV = 0.58083
 LAW_STEP_MAX_MV = 2.66721
-LAW_WINDOW_LOW_MV = -11.25102
-LAW_WINDOW_HIGH_MV = 26.70034
-LAW_COVERAGE = -0.301684
+LAW_WINDOW_LOW_MV = -10.25102
+LAW_WINDOW_HIGH_MV = 27.70034
+LAW_COVERAGE = -0.354383
 
 
 def test_law_best_code_and_residual_at_off_centre_target():
-    assert trim.TARGET_MV == 6.5
+    assert trim.TARGET_MV == TARGET_MV
     code, residual = trim.best_code(LAW_OFFSETS)
     assert code == LAW_BEST_CODE
     assert residual == pytest.approx(LAW_RESIDUAL_MV, abs=1e-4)
@@ -93,11 +94,11 @@ def test_step_max_counts_falling_steps():
 
 
 def test_best_code_picks_lower_error_in_both_orders():
-    below = [6.5 - 0.3 if code == 3 else 50.0 for code in range(16)]
-    below[12] = 6.5 + 0.4
+    below = [TARGET_MV - 0.3 if code == 3 else 50.0 for code in range(16)]
+    below[12] = TARGET_MV + 0.4
     assert trim.best_code(below) == (3, pytest.approx(0.3))
-    above = [6.5 - 0.4 if code == 3 else 50.0 for code in range(16)]
-    above[12] = 6.5 + 0.3
+    above = [TARGET_MV - 0.4 if code == 3 else 50.0 for code in range(16)]
+    above[12] = TARGET_MV + 0.3
     assert trim.best_code(above) == (12, pytest.approx(0.3))
 
 
