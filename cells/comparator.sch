@@ -604,7 +604,7 @@ C {lab_pin.sym} 3620 330 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 300 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {Weak PG pull-down for a dead VDDC, off once READY is high} 3540 360 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RH
-L=292
+L=284
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

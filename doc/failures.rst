@@ -105,13 +105,15 @@ Under gear integration the headline bench at tt counted 21 pulses in 20 half-cyc
 the trip point of the first inverter. A dip of about 15 mV on ITB as the pass device turned
 on lifted STOP back over the trip point of the gate, and the comparator turned off again
 within about 70 ns. The first fix was a weak keeper (MKS) that pulls STOP low while GATEB is
-high, which gives about 0.1 V of hysteresis at ITB. With it the turn-on glitch was gone, but
-at ff_hot on code 9 the same race appeared at turn-off: PG rose half-way, VNVC jumped, SB
+high, which gives about 0.1 V of hysteresis at ITB. With it the glitch at turn-on was gone,
+but at ff_hot on code 9 the same race appeared at turn-off. PG rose half-way, VNVC jumped, SB
 followed it before RH took over, ITB was kicked back up by about 55 mV and PG fell again
-(21 pulses at 1.5 V and 22 at 1.8 V). A second keeper (MKSP) now holds STOP high while GATEB
-is low, so the first inverter and the gate form a latch in both directions. Both keepers are
-long and standard-threshold, so they are off at a 0.6 V rail and the first inverter can still
-overturn them. The off-state hysteresis (RH) is not widened.
+(21 pulses at 1.5 V and 22 at 1.8 V in bench pce). A second keeper (MKSP) now holds STOP
+high while GATEB is low, so the first inverter and the gate form a latch in both directions.
+Both keepers are long standard-threshold devices, so the first inverter can still overturn
+them, and they are off at a 0.6 V rail (rows low_rail_* still met). The off-state
+hysteresis (RH) is not widened. Bench pce now counts 20 pulses at tt, ss_cold and ff_hot at
+1.2, 1.5 and 1.8 V, and at tt with a 15.5 kOhm load.
 
 Trim step near its limit
 ------------------------
@@ -120,10 +122,12 @@ The largest step of 30 mismatch samples was 3.8 mV at tt and 4.06 mV at ff_hot, 
 limit of 4 mV, while the trim window covered the untrimmed spread about three times over.
 The base sinks of the common-gate pair were raised from 20 fingers of 2/8 (194 nA) to four
 devices of 10/8 (268 nA) in each branch, so that one trim unit moves the branch ratio less.
-The narrow fingers carried less current per micron, so the wider fingers give 38% more current
-in the same gate area. RH was shortened from 360 to 292 um to keep the hysteresis near
-105 mV. The common-gate pair is now four and three separate unit devices of 5/1, so that the
-schematic matches the devices that extraction will write.
+The wide devices carry 38% more current than the narrow fingers in the same gate area. RH was
+shortened from 360 to 284 um, which keeps the hysteresis at 104 mV at code 8. The
+common-gate pair is now four and three separate unit devices of 5/1, so that the schematic
+matches the devices that extraction will write. The largest step of the 30 samples is now
+3.10, 2.93 and 3.39 mV at tt, ss_cold and ff_hot, and coverage stays within -0.75 and 0.21
+(doc/records, trimmed offset over corners).
 
 Trimmed offset falls when hot
 -----------------------------
@@ -131,6 +135,9 @@ Trimmed offset falls when hot
 The offset at a fixed code falls by about 3 mV from tt to ff_hot at the low and middle codes,
 while the steps grow with absolute temperature. With a 6.5 mV target the lowest offset of
 30 samples at ff_hot, each at the code chosen at tt, was 2.32 mV, and a part that reaches a
-negative offset latches on (see the entry above on the latch at a negative-offset code). The
-target was raised to 7.5 mV. The comparator decides in about 0.21 us at tt, so the higher
-target turns the diode off slightly earlier and costs no measurable PCE.
+negative offset latches on (see the entry on the latch at a negative-offset code). The target
+was raised to 7.5 mV. The comparator decides in about 0.21 us at tt, so the higher target
+turns the diode off slightly earlier and costs no measurable PCE. The lowest trimmed offset
+of the 30 samples is now 6.07, 5.37 and 3.92 mV at tt, ss_cold and ff_hot (doc/records,
+trimmed offset over corners). With the larger base sinks the recorded quiescent sweep
+latches at code 0 (951 uA) instead of code 1.
