@@ -8,8 +8,8 @@ KUSTRA idle current after the input stops
 .param freq=3.2k rail=1.3 ramp=10u peak=0 run_cycles=4.25 idle_cycles=20
 .param stop={run_cycles/freq} finish={(run_cycles+idle_cycles)/freq}
 
-* Lowest code that the trim procedure allows
-.param code=7
+* Code whose offset lies below that of every trimmed part at ss_cold and ff_hot
+.param code=8
 
 * Trim pins ramp with the rail
 VTRIM0 TRIM0 0 pwl(0 0 {ramp} {rail*(code-2*floor(code/2))})

@@ -9,8 +9,8 @@ KUSTRA restart after the input stops
 .param stop={run_cycles/freq} restart={stop+idle_cycles/freq}
 .param finish={restart+(check_start+check_cycles)/freq}
 
-* Lowest code that the trim procedure allows
-.param code=7
+* Code whose offset lies below that of every trimmed part at ss_cold and ff_hot
+.param code=8
 
 * Trim pins follow the rail
 ETRIM0 TRIM0 0 RAIL 0 {code-2*floor(code/2)}
