@@ -165,7 +165,7 @@ C {lab_pin.sym} 20 670 0 0 {name=l129 sig_type=std_logic lab=ITA}
 C {lab_pin.sym} -20 700 0 1 {name=l130 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 730 0 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 700 0 0 {name=l132 sig_type=std_logic lab=VSS}
-T {Base sink, one of four devices of 10/8, about 268 nA a branch. Against 15 trim units of 10.7 nA this sets the trim step} -60 760 0 0 0.12 0.12 {}
+T {Base sink, one of four devices of 10/8, about 268 nA. Against 15 trim units of 10.7 nA this sets the trim step} -60 760 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 700 0 0 {name=MNA2
 W=10
 L=8
@@ -241,7 +241,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l145 sig_type=std_logic lab=ITB}
 C {lab_pin.sym} -20 1000 0 1 {name=l146 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 1030 0 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {Base sink, one of four devices of 10/8, about 268 nA a branch. Against 15 trim units of 10.7 nA this sets the trim step} -60 1060 0 0 0.12 0.12 {}
+T {Base sink, one of five devices of 10/8, about 335 nA. One more than MNA centres the untrimmed offset in the trim window} -60 1060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MNB2
 W=10
 L=8
@@ -299,6 +299,25 @@ C {lab_pin.sym} 880 1000 0 1 {name=l158 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 920 1030 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1000 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {Base sink device 10/8, interdigitated with MNA} 840 1060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MNB5
+W=10
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 970 0 0 {name=l161 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 1180 1000 0 1 {name=l162 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 1220 1030 0 0 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {Base sink device 10/8, interdigitated with MNA} 1140 1060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MKS
 W=0.42
 L=4
@@ -313,10 +332,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 570 0 0 {name=l161 sig_type=std_logic lab=STOP}
-C {lab_pin.sym} 1580 600 0 1 {name=l162 sig_type=std_logic lab=GATEB}
-C {lab_pin.sym} 1620 630 0 0 {name=l163 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 600 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 570 0 0 {name=l165 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 1580 600 0 1 {name=l166 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 1620 630 0 0 {name=l167 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 600 0 0 {name=l168 sig_type=std_logic lab=VSS}
 T {Holds STOP low while PG is low, so a kick on ITB after turn-on can't undo the decision. Long L keeps it weaker than MI1P} 1540 660 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MKSP
 W=0.42
@@ -332,10 +351,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -430 0 0 {name=l165 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 1580 -400 0 1 {name=l166 sig_type=std_logic lab=GATEB}
-C {lab_pin.sym} 1620 -370 0 0 {name=l167 sig_type=std_logic lab=STOP}
-C {lab_pin.sym} 1620 -400 0 0 {name=l168 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1620 -430 0 0 {name=l169 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1580 -400 0 1 {name=l170 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 1620 -370 0 0 {name=l171 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 1620 -400 0 0 {name=l172 sig_type=std_logic lab=VDDC}
 T {Holds STOP high while PG is high, against the kick of VNVC at turn-off. Standard Vt leaves it off at a 0.6 V rail} 1540 -340 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MSW
 W=4
@@ -604,11 +623,11 @@ C {lab_pin.sym} 3620 330 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3620 300 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {Weak PG pull-down for a dead VDDC, off once READY is high} 3540 360 0 0 0.12 0.12 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RH
-L=284
+L=238
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 270 0 0 {name=l73 sig_type=std_logic lab=VNVC}
 C {lab_pin.sym} 800 330 0 0 {name=l74 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 780 300 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {About 290 kOhm. The branch current of MB gives about 100 mV of hysteresis at code 8 while MSW is off} 740 360 0 0 0.12 0.12 {}
+T {About 240 kOhm. The branch current of MB gives about 104 mV of hysteresis at code 8 while MSW is off} 740 360 0 0 0.12 0.12 {}

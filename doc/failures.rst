@@ -120,14 +120,17 @@ Trim step near its limit
 
 The largest step of 30 mismatch samples was 3.8 mV at tt and 4.06 mV at ff_hot, against a
 limit of 4 mV, while the trim window covered the untrimmed spread about three times over.
-The base sinks of the common-gate pair were raised from 20 fingers of 2/8 (194 nA) to four
-devices of 10/8 (268 nA) in each branch, so that one trim unit moves the branch ratio less.
-The wide devices carry 38% more current than the narrow fingers in the same gate area. RH was
-shortened from 360 to 284 um, which keeps the hysteresis at 104 mV at code 8. The
-common-gate pair is now four and three separate unit devices of 5/1, so that the schematic
-matches the devices that extraction will write. The largest step of the 30 samples is now
-3.10, 2.93 and 3.39 mV at tt, ss_cold and ff_hot, and coverage stays within -0.75 and 0.21
-(doc/records, trimmed offset over corners).
+The base sinks of the common-gate pair were raised from 20 fingers of 2/8 (194 nA) in each
+branch to four devices of 10/8 (268 nA) in MNA and five in MNB (335 nA), so that one trim unit
+moves the branch ratio less. The wide devices carry 38% more current than the narrow fingers
+in the same gate area. With four devices in both branches the largest step at ff_hot was
+still 3.40 mV and coverage reached -0.75 at ss_cold, because the untrimmed offset sat low in
+the window. The fifth device in MNB lifts the untrimmed offset by about 7.6 mV and centres it.
+RH was shortened from 360 to 238 um, which keeps the hysteresis at 104 mV at code 8 (tt).
+The common-gate pair is now four and three separate unit devices of 5/1, so that the
+schematic matches the devices that extraction will write. The largest step of the 30 samples
+is now 2.91, 2.62 and 3.10 mV at tt, ss_cold and ff_hot, and coverage stays within -0.35
+and 0.67 (doc/records, trimmed offset over corners).
 
 Trimmed offset falls when hot
 -----------------------------
@@ -138,6 +141,7 @@ while the steps grow with absolute temperature. With a 6.5 mV target the lowest 
 negative offset latches on (see the entry on the latch at a negative-offset code). The target
 was raised to 7.5 mV. The comparator decides in about 0.21 us at tt, so the higher target
 turns the diode off slightly earlier and costs no measurable PCE. The lowest trimmed offset
-of the 30 samples is now 6.07, 5.37 and 3.92 mV at tt, ss_cold and ff_hot (doc/records,
-trimmed offset over corners). With the larger base sinks the recorded quiescent sweep
-latches at code 0 (951 uA) instead of code 1.
+of the 30 samples is now 6.38, 5.37 and 4.67 mV at tt, ss_cold and ff_hot (doc/records,
+trimmed offset over corners). The nominal code is now 6. Only codes 0 to 2 give a negative
+offset without mismatch at tt, and the recorded quiescent sweep stays between 0.52 and
+0.68 uA at every code.
