@@ -179,3 +179,25 @@ while the steps grow with absolute temperature. With a 6.5 mV target the lowest 
 negative offset latches on (see the entry above on the latch at a negative-offset code). The
 target was raised to 7.5 mV. The comparator decides in about 0.21 us at tt, so the higher
 target turns the diode off slightly earlier and costs no measurable PCE.
+
+Comparator sinks too far from a substrate tap
+---------------------------------------------
+
+The first comparator layout had p+ taps only at the ends and in the middle of the row of
+current sinks, whose devices are 8 um long. Magic's rules in `signoff run
+signoff/comparator.toml` reported 8 errors of LU.2 (n+ diffusion more than 15 um from a
+p+ tap). A tap strip now sits between every two devices of the row, so the row stays
+symmetric about its centre and every diffusion is within 5 um of a tap.
+
+Comparator offset moved by coupling onto ITB
+--------------------------------------------
+
+With the risers placed to the right of the row of sinks, the logic tracks ran about 80 um
+across the cell, and the ITB track lay between the STOP and GATEB tracks. Extraction gave
+18 fF from ITB to each of them, and the offset bench read 5.34 mV at tt and 5.70 mV at
+ss_cold on the extracted layout against 6.73 and 6.72 mV on the schematic
+(`signoff run signoff/comparator.toml`). ITB is the high-impedance output of the
+common-gate pair, so a kick from the switching inverter moved the trip point. The risers now
+stand beside the upper rows, which keeps the logic tracks short, and the ITB track comes
+first in its channel with the static READY track beside it. Both couplings fell below 1 fF,
+and the extracted offset is 6.70 mV at tt and 6.80 mV at ss_cold.
