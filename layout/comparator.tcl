@@ -396,10 +396,11 @@ dict for {key span} $track_span {
     dict lappend net_track_y $net $ty
 }
 
-# Place the hysteresis resistor as one snake of ten segments
-# Each segment is drawn longer than a tenth of 292 um because extraction counts each bend
-# as less than a full square.
-set resistor_segment 29.5
+# Place the hysteresis resistor (RH) as one snake of ten segments
+# Extraction counts each of the nine bends about 0.33 um short, so every segment is drawn
+# 0.3 um longer than a tenth of the schematic's length.
+set resistor_length 284
+set resistor_segment [expr {$resistor_length / 10.0 + 0.3}]
 set resistor_y [expr {[lindex $row_y 1] - 1.855}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 XRH l $resistor_segment nx 10 snake 1 guard 1
