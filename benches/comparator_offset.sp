@@ -18,27 +18,27 @@ RSRC SRC VNVC 100
 IBIAS VDDC NBIAS {bias}
 XMBIAS NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
 
-* Trim at code 9, its unit sinks and closed steering switches
-* Groups 1 and 8 steer to ITB, groups 2 and 4 to ITA.
-XMSA1 ITA VREC SINKA1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSA2 ITA VREC SINKA2 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSB0 ITB VREC SINKB0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSB3 ITB VREC SINKB3 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMU1 SINKB0 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU2 SINKA1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU3 SINKA1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU4 SINKA2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU5 SINKA2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU6 SINKA2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU7 SINKA2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU8 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU9 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU10 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU11 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU12 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU13 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU14 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU15 SINKB3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Trim at the nominal code 6, its unit sinks and closed steering switches
+* Groups 2 and 4 steer to ITB, groups 1 and 8 to ITA.
+XMSA0 ITA VREC SINK0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA3 ITA VREC SINK3 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSB1 ITB VREC SINK1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSB2 ITB VREC SINK2 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMU1 SINK0 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU2 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU5 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU6 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU7 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU8 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU9 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU10 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU11 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU12 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU13 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU14 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU15 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * READY asserted once the rail is up
 VREADY READY 0 pwl(0 0 10u 0 20u {rail})

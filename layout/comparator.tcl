@@ -34,10 +34,10 @@ proc rect {layer x0 y0 x1 y1} {
 #   well (ends one n-well and starts the next)
 set rows {}
 
-# Current sinks, common centroid A B B A A B B A with a dummy at each end
+# Current sinks, B A B A B A B A B about one centre with a dummy at each end
 # A p+ tap between every two devices keeps each n+ diffusion within the 15 um of LU.2.
 set sinks [list [list tap VSS] [list dummy XDN1 nfet_01v8_lvt 10 8 VSS]]
-foreach name {MNA1 MNB1 MNB2 MNA2 MNA3 MNB3 MNB4 MNA4} {
+foreach name {MNB1 MNA1 MNB2 MNA2 MNB3 MNA3 MNB4 MNA4 MNB5} {
     set drain [expr {[string match MNA* $name] ? "ITA" : "ITB"}]
     lappend sinks [list tap VSS] [list device X$name nfet_01v8_lvt 10 8 1 NBIAS [list VSS $drain]]
 }
@@ -399,7 +399,7 @@ dict for {key span} $track_span {
 # Place the hysteresis resistor (RH) as one snake of ten segments
 # Extraction counts each of the nine bends about 0.33 um short, so every segment is drawn
 # 0.3 um longer than a tenth of the schematic's length.
-set resistor_length 284
+set resistor_length 238
 set resistor_segment [expr {$resistor_length / 10.0 + 0.3}]
 set resistor_y [expr {[lindex $row_y 1] - 1.855}]
 box values 0 0 0 0
