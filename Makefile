@@ -8,6 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+SWEEP := $(PYTHON) -m kustra.sweep
 CORNER ?= tt
 
 .PHONY: all netlists layout test signoff check sim record sweep clean
@@ -55,14 +56,14 @@ sim: netlists layout
 	signoff sim signoff/kustra.toml $(BENCH) --corner $(CORNER)
 
 # Recorded runs over trim codes and corners, outside CI
-record: netlists
+record: netlists layout
 	$(PYTHON) -m kustra.trim_table --output doc/records/trim_corners.csv
-	$(PYTHON) -m kustra.record reverse ss_cold 7 8 9 --output doc/records/reverse_ss_cold_codes.csv
-	$(PYTHON) -m kustra.record quiescent tt 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 \
-	  --output doc/records/quiescent_tt_codes.csv
+	$(SWEEP) reverse_codes --bench reverse --corner ss_cold --at code=5,6,7 \
+	  --output doc/records/reverse_ss_cold_codes.csv
+	$(SWEEP) quiescent_codes --bench quiescent --corner tt \
+	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --output doc/records/quiescent_tt_codes.csv
 
 # Recorded sweeps, outside CI
-SWEEP := $(PYTHON) -m kustra.sweep
 CROSSINGS := ss_cold,ff_hot,ff_hot_high_rc,ss_cold_low_rc,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold
 
 sweep: netlists layout

@@ -9,7 +9,7 @@ KUSTRA idle current after the input stops
 .param stop={run_cycles/freq} finish={(run_cycles+idle_cycles)/freq}
 
 * Code whose offset lies below that of every trimmed part at ss_cold and ff_hot
-.param code=8
+.param code=5
 
 * Trim pins ramp with the rail
 VTRIM0 TRIM0 0 pwl(0 0 {ramp} {rail*(code-2*floor(code/2))})

@@ -10,7 +10,7 @@ KUSTRA restart after the input stops
 .param finish={restart+(check_start+check_cycles)/freq}
 
 * Code whose offset lies below that of every trimmed part at ss_cold and ff_hot
-.param code=8
+.param code=5
 
 * Trim pins follow the rail
 ETRIM0 TRIM0 0 RAIL 0 {code-2*floor(code/2)}

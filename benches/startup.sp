@@ -18,8 +18,11 @@ RLOAD RAIL 0 {rload}
 VSRC2 SRC2 INN2 sin(0 {vdd} {freq})
 RSRC2 SRC2 INP2 100
 RLEAK2 INN2 0 1G
-xsettled INP2 INN2 SETTLED SETTLED 0 TRIM0 TRIM1 TRIM2 TRIM3_TWIN kustra
-VTRIM3_TWIN TRIM3_TWIN SETTLED 0
+xsettled INP2 INN2 SETTLED SETTLED 0 TWIN0 TWIN1 TWIN2 TWIN3 kustra
+ETWIN0 TWIN0 0 SETTLED 0 {code-2*floor(code/2)}
+ETWIN1 TWIN1 0 SETTLED 0 {floor(code/2)-2*floor(code/4)}
+ETWIN2 TWIN2 0 SETTLED 0 {floor(code/4)-2*floor(code/8)}
+ETWIN3 TWIN3 0 SETTLED 0 {floor(code/8)}
 CLOAD2 SETTLED 0 {cload}
 RLOAD2 SETTLED 0 {rload}
 .ic v(SETTLED)={precharge} v(xsettled.VNVC)={precharge} v(xsettled.VMAX)={precharge} v(RAIL)=0

@@ -1,6 +1,9 @@
 * Nominal trim code
-* Code 6, the code that puts the mismatch-free comparator nearest its target at tt.
-VTRIM0 TRIM0 0 0
-VTRIM1 TRIM1 RAIL 0
-VTRIM2 TRIM2 RAIL 0
-VTRIM3 TRIM3 0 0
+* Code 6 puts the mismatch-free comparator nearest its target at tt.
+.param code=6
+
+* Trim pins follow VDDC (node RAIL)
+ETRIM0 TRIM0 0 RAIL 0 {code-2*floor(code/2)}
+ETRIM1 TRIM1 0 RAIL 0 {floor(code/2)-2*floor(code/4)}
+ETRIM2 TRIM2 0 RAIL 0 {floor(code/4)-2*floor(code/8)}
+ETRIM3 TRIM3 0 RAIL 0 {floor(code/8)}
