@@ -1,6 +1,7 @@
 """Trimmed offset over corners."""
 
 import argparse
+import os
 import shutil
 import statistics
 import subprocess
@@ -106,7 +107,7 @@ def run_corner(corner, samples):
     """Run the trim bench at one corner and keep every sample's offsets."""
     print(f"running trim at {corner}, {samples} samples", flush=True)
     command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(samples),
-               "-j", "2"]
+               "-j", os.environ.get("SWEEP_CORES", "4")]
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout.splitlines()[0] if result.stdout else "(no output)", flush=True)
 
