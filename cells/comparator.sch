@@ -337,7 +337,7 @@ C {lab_pin.sym} 1580 600 0 1 {name=l166 sig_type=std_logic lab=GATEB}
 C {lab_pin.sym} 1620 630 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 600 0 0 {name=l168 sig_type=std_logic lab=VSS}
 T {Holds STOP low while PG is low, so a kick on ITB after turn-on can't undo the decision. Long L keeps it weaker than MI1P} 1540 660 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MKSP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -400 0 0 {name=MKSP
 W=0.42
 L=1
 nf=1
@@ -348,14 +348,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 -430 0 0 {name=l169 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1580 -400 0 1 {name=l170 sig_type=std_logic lab=GATEB}
 C {lab_pin.sym} 1620 -370 0 0 {name=l171 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 1620 -400 0 0 {name=l172 sig_type=std_logic lab=VDDC}
-T {Holds STOP high while PG is high, against the kick of VNVC at turn-off. Standard Vt leaves it off at a 0.6 V rail} 1540 -340 0 0 0.12 0.12 {}
+T {Holds STOP high while PG is high, against the kick of VNVC at turn-off. Low Vt, so that it regenerates before GATEB is fully low} 1540 -340 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MSW
 W=4
 L=0.5

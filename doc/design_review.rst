@@ -4,8 +4,11 @@ Design review
 The plan of KUSTRA was reviewed before any circuit was designed, and a second set of cases
 was raised against it later. Each failing case below was worked by hand on the plan. The
 table gives its severity, what was done about it, and the bench, row or run that covers it.
-Figures in the failing cases are the hand estimates of the reviews. Figures in the fixes come
-from the schematic, in the run that each names.
+The failing cases of R1 to R9 are hand estimates on the plan. Those of C1, C2 and D1 to D8
+come from reruns of the first circuit, and D9 and D10 concern the model, which is not built
+yet. Each figure in the fixes names the run that made it and its netlist: the schematic, or
+the extracted core (nvc, active_diode, sub_bias and comparator drawn, bias and trim from
+their schematics).
 A case that is still open is listed in ``signoff/pending`` as well.
 
 .. list-table::
@@ -51,11 +54,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - With a 4 mV centre step, the logarithmic trim law and 3% unit mismatch make the
        largest step about 5.1 mV.
      - high
-     - The trim law is kept logarithmic with 20 units of base current in each branch against
-       a 1 unit step, both pair bodies at VREC, and unit sinks matched to about 2.4% (trim
-       cell block run, 30 seeds). The centre step is 3.1 mV at tt without mismatch (trim
-       bench), above the 2.7 mV budget, and the largest step of the 30 samples of row
-       trim_step is 3.8 mV, so its margin is thin.
+     - The trim law is kept logarithmic, both pair bodies sit at VREC, and the unit sinks are
+       matched to about 2.4% (trim cell block run, 30 seeds). The base sinks were raised
+       under D5, so the centre step is 2.3 mV at tt without mismatch (trim bench, extracted
+       core) and the largest step
+       of 30 samples is 2.82 mV at tt (row trim_step, extracted core).
      - Rows trim_step, trimmed_offset and trim_range, and the trim search test on a
        synthetic logarithmic law.
    * - R5
@@ -69,12 +72,13 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - At ss_cold the comparator delay, the PTAT offset and the code error leave about 2.8%
        reverse charge against 3%, and 3.3% if the delay is 1.5 us.
      - medium
-     - The target offset is 6.5 mV. The comparator decides in 0.21 us at tt (comparator block
-       run), well inside the 1.1 us that the target was sized for, and the hysteresis is
-       105 mV at tt and 102 mV at ss_cold at code 8 (comparator block runs), far above nine
-       times the turn-off threshold.
+     - The target offset is 7.5 mV (raised under D3). The comparator decides in about
+       0.21 us at tt, well inside the 1.1 us that the target was sized for, and the
+       hysteresis is 104 mV at tt at code 8 (comparator block run, schematic), far above nine
+       times the turn-off threshold. Reverse charge is 0.12, 0.10 and 0.15% at tt, ss_cold
+       and ff_hot (row reverse_charge, extracted core).
      - Rows reverse_charge and single_pulse_fast at every corner, and the recorded reverse
-       bench at ss_cold at codes 7, 8 and 9 (make record).
+       bench at ss_cold at codes 5, 6 and 7 (make record).
    * - R7
      - PCE at the terminals hardly moves with turn-off timing, so a model without a
        comparator passes model_agreement.
@@ -86,10 +90,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - About 4000 um of power devices in 5 to 10 um fingers extracts to several hundred
        devices and makes a start-up run too slow for CI.
      - medium
-     - Power devices use 40 um fingers (94 fingers in NVC and pass device), the start-up run
-       is 30 cycles, and faults aim at the short benches.
-     - The CPU time of every bench at ss_cold, recorded in the README. The drawn core is not
-       built yet (listed).
+     - Power devices use 40 um fingers, the start-up run is 30 cycles, and faults aim at the
+       short benches. The drawn core extracts to 137 devices (84 in nvc, 12 in active_diode,
+       2 in sub_bias, 39 in comparator with its dummies).
+     - The CPU time of every bench at ss_cold on the extracted core, in the README. The
+       longest is pce at 46 s a run and startup at 108 s.
    * - R9
      - With the input idle only one comparator branch draws trim current, so the quiescent
        current moves with the trim code.
@@ -104,11 +109,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
        turn-on threshold.
      - medium
      - The hysteresis is sized for the lowest on-resistance and the largest trimmed offset,
-       with no help from delay: 105 mV at tt and 106 mV at ff_hot at code 8 (comparator
-       block runs).
+       with no help from delay: 104 mV at tt and 114 mV at ff_hot at code 8 (comparator
+       block runs, schematic).
      - Project row single_pulse_slow: one pulse per half-cycle at 1.8 V, 800 Hz and ff_hot
-       at code 11, whose offset at ff_hot is 12.8 mV (trim bench at ff_hot without
-       mismatch).
+       at code 8, whose offset at ff_hot is 10.7 mV (trim bench at ff_hot without mismatch,
+       extracted core), above the highest trimmed offset of 7.3 mV there (trim table).
    * - C2
      - With READY low the pass device is held on, so the 200 nF rail follows the input and
        passes 80% of its settled value in the first cycle, before the comparator is alive. A
@@ -120,6 +125,100 @@ A case that is still open is listed in ``signoff/pending`` as well.
        holds it, and active_at_80pct checks PG in both halves of that cycle. A rail that ends
        below 80% gives no figure, which fails the row. The suggested rule (a whole cycle above
        80% with pulses in both halves) was not taken, because in the startup bench at tt and
-       ss_cold a settled rail at 55 kOhm needs
-       charge in only one half-cycle of two, so a sound circuit would fail it.
+       ss_cold a settled rail at 55 kOhm needs charge in only one half-cycle of two, so a
+       sound circuit would fail it.
      - Bench startup, and the unit test of a rail that peaks early and falls back.
+   * - D1
+     - At the 0.5 us maximum step the trapezoidal rule makes the pass current alternate by
+       about 0.1 mA from point to point. Reverse charge at 12.8 kHz read 0.63, 0.39 and
+       0.79% at tt, ss_cold and ff_hot, against 0.091, 0.075 and 0.21% under gear, and a
+       capacitive-source run at ff_hot counted 27 pulses in 20 half-cycles.
+     - high
+     - Every configuration integrates with gear and trtol=1 (``[spice] options``), and the
+       trim search's deck takes the same options from its header. trtol=1 was added because
+       under the default a run at ff_hot and 1.8 V jumped within one 12 ns step from forward
+       conduction to 28 mA flowing back through the NVC, a state that a 50 ns maximum step
+       never reached. Halving the maximum step at tt moves PCE from 97.69 to 97.73% and
+       reverse charge from 0.1216 to 0.1217% (extracted core). Most of the reverse charge
+       that remains is the comparator's static current leaving through VREC while the diode
+       is off.
+     - The recorded step checks in doc/records (make sweep), and the old and new figures of
+       every row in the README.
+   * - D2
+     - Under gear the headline bench at tt counts 21 pulses in 20 half-cycles. Right after
+       turn-on VNVC - VREC is only about 8 mV above the turn-off threshold, ITB sits at the
+       first inverter's trip point, and a small kick undoes the decision within 70 ns. Also
+       seen at 1.8 V on ss with low resistors and at 15.5 kOhm at tt.
+     - high
+     - Two weak keepers on STOP, driven from GATEB (MKS pulls it low while PG is low, MKSP
+       pulls it high while PG is high), make the first inverter and the gate a latch in both
+       directions, so a kick at turn-on or turn-off no longer reverses a decision. The
+       off-state hysteresis is not widened. Exactly one pulse per half-cycle at 1.2, 1.5 and
+       1.8 V at every corner and at 15.5 kOhm at tt (extracted core).
+     - Project rows single_pulse_amplitude (1.2 and 1.8 V at 3.2 kHz, every corner) and
+       single_pulse_light_load (15.5 kOhm at tt), with the locked rows active_switching and
+       single_pulse_fast.
+   * - D3
+     - The offset falls by about 3.1 mV from 27 to 70 C. At the code chosen at tt, the lowest
+       of 30 samples is 2.32 mV at ff_hot, and a part that reaches a negative offset latches
+       on and drains the rail (950 uA at code 1).
+     - high
+     - The target offset was raised from 6.5 to 7.5 mV, and the nominal code is now 6. At each
+       sample's tt code the lowest trimmed offset of 30 samples is 6.37, 5.81 and 4.10 mV at
+       tt, ss_cold and ff_hot (trim table, extracted core). With the latching comparator of
+       D2, code 1 (offset -4.5 mV at tt) no longer latches on in the latch bench.
+     - The recorded trim table over corners in doc/records (make record), and the
+       comparator's own row comparator_offset (2 to 13 mV at every corner).
+   * - D4
+     - A latch needs the pass device conducting when the input goes idle. A source stopped at a
+       zero crossing leaves PG high, so even code 1 passes, and with a light load no restart
+       pulse is due, so a restart clause there fails a sound circuit.
+     - high
+     - Bench latch enters the idle state both ways (input idle while the rail ramps to 1.3 V,
+       so READY takes over while PG is held low, and the source stopped at a peak while the
+       pass device conducts). It gives no figure unless PG was low at the entry. It runs at
+       code 5, whose offset without mismatch (4.8 mV at ss_cold, 3.0 mV at ff_hot) lies below
+       that of every trimmed sample. The current into VREC and VDDC after 20 idle cycles is
+       0.53 uA at ss_cold and 0.79 uA at ff_hot. At code 1 it is 0.56 to 0.85 uA, so this
+       comparator does not latch there either. Bench restart checks one pulse per half-cycle
+       in cycles 4 to 6 after the source restarts, with 5.5 kOhm.
+     - Project rows idle_after_stop and restart_pulses at ss_cold and ff_hot, and the recorded
+       latch run at code 1 (make sweep).
+   * - D5
+     - The largest step of 30 samples is 3.8 mV at tt and 4.06 mV at ff_hot against 4 mV,
+       while coverage (-0.38 to 0.18) shows the window three times wider than the spread.
+     - medium
+     - The base sinks were raised to four 10/8 devices in MNA and five in MNB, so one trim
+       unit moves the branch ratio less, and RH was shortened to 238 um to keep the
+       hysteresis near 104 mV. The largest step of 30 samples is 2.82, 2.72 and 3.08 mV at
+       tt, ss_cold and ff_hot, and coverage lies within -0.21 and 0.52 (trim table,
+       extracted core).
+     - Rows trim_step and trim_range at tt, and the recorded trim table at ss_cold and
+       ff_hot.
+   * - D6
+     - With the input stopped, the rail loses 1.6 uA at ff_hot (1.3 uA back through the pass
+       device at Vgs = 0) against 0.52 uA at tt.
+     - low
+     - The pass device was lengthened from 0.15 to 0.18 um and widened from 400 to 480 um,
+       which keeps its on-resistance (16.4 ohm at ss_cold, row diode_ron) and cuts its
+       off-state leakage. Quiescent current is 0.61, 0.52 and 0.78 uA at tt, ss_cold and
+       ff_hot, of which 0.37, 0.32 and 0.47 uA enter at VREC (extracted core).
+     - Row quiescent at tt, and the recorded quiescent bench at every corner with its split
+       (make sweep).
+   * - D7
+     - Reverse charge rises with amplitude, to 1.61% at 1.8 V and 12.8 kHz on ff with high
+       resistors under gear.
+     - low
+     - No fix is needed against the 3% limit, and it is kept as a recorded crossing. With
+       the changes of this release the same case (ff with high R and C, 70 C, 1.8 V,
+       12.8 kHz) gives 0.41%, the highest of the crossings, against 0.13% at ff_hot
+       (crossings of the reverse bench, extracted core).
+     - The recorded reverse bench at 1.2 and 1.8 V over the crossings (make sweep).
+   * - D8
+     - A swapped common-centroid unit or a missing contact changes neither connectivity nor
+       size, so DRC, LVS and a capacitance-only extraction all pass it.
+     - low
+     - The planted layout fault lands the pass device's well tap on VREC instead of VMAX.
+       Magic's DRC still passes it, and LVS reports VREC with an extra pfet body and VMAX
+       with one missing.
+     - The [[fault]] well_tap_on_vrec in signoff/active_diode.toml, caught by check lvs.

@@ -86,8 +86,13 @@ comparator, and with a negative offset the state in which the pass device conduc
 self-sustaining: current flows back from the rail through the pass device and the NVC into
 the source until its drop across R_on equals the offset (16.5 mV over about 17 ohm). The
 nominal code and every code that the trim search picks have a positive offset, so the rows
-are not affected. No circuit fix is made in this release, and the trim procedure forbids any
-code whose measured offset is below zero.
+were not affected. Two later changes bear on it. The target offset was raised so that
+no trimmed part reaches a negative offset at 70 C (see the entry on the trimmed offset), and
+the comparator's decision now latches (see the entry on the second PG pulse). Why the
+latching comparator no longer holds the reverse state at a negative offset was not analysed.
+The latch bench at code 1 (-4.5 mV at tt) now draws 0.67, 0.56 and
+0.85 uA at tt, ss_cold and ff_hot, and the quiescent sweep over codes stays between 0.52 and
+0.68 uA (make sweep and make record, extracted core).
 
 Bias ratio off with multi-finger devices
 ----------------------------------------
@@ -212,3 +217,16 @@ common-gate pair, so a kick from the switching inverter moved the trip point. Th
 stand beside the upper rows, which keeps the logic tracks short, and the ITB track comes
 first in its channel with the static READY track beside it. Both couplings fell below 1 fF,
 and the extracted offset is 6.70 mV at tt and 6.80 mV at ss_cold.
+
+NVC state jump in one time step
+-------------------------------
+
+With every block drawn and the larger pass device, bench pce at ff_hot and 1.8 V counted 21
+pulses. Saved nodes showed INP falling from 1.61 to 0.10 V and INN rising to 1.16 V within
+one 12 ns step while the pass device conducted forward, after which 28 mA flowed from the
+rail back through the NVC into the source, and the comparator turned off. That state is a
+second solution of the cross-coupled NVC with the pass device on, and nothing in the circuit
+drives it there. The same deck with a 50 ns maximum step never reached it, and with a
+tighter reltol the jump moved to another cycle. Every configuration now sets trtol=1 beside
+gear, which bounds the step by the truncation error more tightly and cost about 30% more
+CPU time in the pce and reverse benches.

@@ -30,15 +30,17 @@ def read_figures(text):
 
 
 def run_figures(folder):
-    """Figures of one run folder, from the post-processing log or else from ngspice's."""
+    """Figures of one run folder, from the post-processing or command log, else from ngspice's."""
     folder = Path(folder)
-    post = folder / "post.log"
-    if post.is_file():
-        text = post.read_text(errors="replace")
-        failure = [line for line in text.splitlines() if line.startswith("no figures")]
-        if failure:
-            return {}, failure[0]
-        return read_figures(text), "ok"
+    for name in ("post.log", "command.log"):
+        path = folder / name
+        if path.is_file():
+            text = path.read_text(errors="replace")
+            failure = [line for line in text.splitlines()
+                       if line.startswith(("no figures", "trim search failed"))]
+            if failure:
+                return {}, failure[0]
+            return read_figures(text), "ok"
     log = folder / "run.log"
     if not log.is_file():
         return {}, "no log"

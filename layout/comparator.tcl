@@ -74,7 +74,7 @@ lappend rows [list logic_n n [list \
 # gate contacts of 0.15 um fingers between top and bottom, which boxes in the shared drain.
 lappend rows [list logic_p p [list \
     [list tap VDDC] \
-    [list device XMKSP pfet_01v8 0.42 1 1 GATEB {VDDC STOP}] \
+    [list device XMKSP pfet_01v8_lvt 0.42 1 1 GATEB {VDDC STOP}] \
     [list device XMI1P pfet_01v8_lvt 0.42 0.35 1 ITB {VDDC STOP}] \
     [list device XMG1P pfet_01v8_lvt 0.42 1 1 STOP {VDDC GATEB}] \
     [list device XMG2P pfet_01v8_lvt 0.42 1 1 READY {VDDC GATEB}] \

@@ -30,10 +30,13 @@ def test_runs_keep_their_failures(tmp_path):
     make_run(tmp_path, "pce", "ff_hot", post="no figures: the rail drifts 12 mV\n")
     make_run(tmp_path, "pce", "ss_cold")
     make_run(tmp_path, "low_rail", "ss_cold", log="bias_na = 6.9e+01\n")
+    command = make_run(tmp_path, "trim", "tt")
+    (command / "command.log").write_text("trim search: 16 codes\nresidual_mv = 0.4\n")
     rows = sweep.collect(tmp_path, "pce")
     assert [(run, status) for run, _, status in rows] == [
         ("ff_hot", "no figures: the rail drifts 12 mV"), ("ss_cold", "no log"), ("tt", "ok")]
     assert sweep.collect(tmp_path, "low_rail")[0][1] == {"bias_na": 69.0}
+    assert sweep.collect(tmp_path, "trim")[0][1] == {"residual_mv": 0.4}
 
 
 def test_a_bench_without_runs_fails(tmp_path):

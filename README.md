@@ -37,75 +37,166 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 | VSS | ground | | Substrate and NVC low side |
 | TRIM0 to TRIM3 | static digital in | VSS or VDDC | Offset trim code, TRIM3 the most significant |
 
-Code 8 (TRIM3 high, the others low) is the nominal code. The offset rises by about 3 mV for
-each code (trim bench at tt without mismatch, schematic), and the target offset is +6.5 mV, so that the diode turns off slightly before its
-current reverses. Choose the code that puts the measured offset nearest the target. Never
-use a code whose offset is below zero, because the diode then conducts backwards from the rail
-(see the failure notes).
+## Trim
+
+The comparator's offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so
+that the diode turns off slightly before its current reverses. Code 6 (TRIM1 and TRIM2 high)
+is the nominal code, which puts the comparator without mismatch at 7.1 mV at tt. Each code
+moves the offset by about 2.3 mV at the centre of the range (trim bench at tt without
+mismatch, extracted core). To trim a part, you measure its offset at every code at tt and
+choose the code nearest the target. The trimmed offset then stays within 2 mV of the target
+at tt. From tt to ff_hot it falls by 1.0 to 2.4 mV on the 30 mismatch samples, whose lowest
+trimmed offset is 4.1 mV at ff_hot (trim table in doc/records), so no trimmed part reaches
+a negative offset. Without mismatch, codes 0 to 2 give a negative offset at tt and codes 0
+to 3 at ff_hot. The trim search never picks them for a part within the trim range, and you
+must not set them by hand.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, from
-`signoff run signoff/kustra.toml` on 2026-12-22 (no layout is drawn yet). The corners are tt
-(27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C).
+The corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and
+C). Every figure below comes from `signoff run signoff/kustra.toml` on 2026-12-23 under gear
+integration, on the extracted core: nvc, active_diode, sub_bias and comparator are
+simulated from their extracted layouts (capacitance only), and bias and trim from their
+schematics, with the top cell's estimated wire loads between blocks. Signoff marks such a
+mixed netlist as schematic.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.7 | 97.6 | 96.5 |
-| Output over input amplitude (%) | pce | at least 80 | 88.6 | 88.5 | 88.6 |
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.64 | 96.42 |
+| Output over input amplitude (%) | pce | at least 80 | 88.53 | 88.52 | 88.56 |
 | Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 |
-| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.63 | 0.39 | 0.79 |
+| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.122 | 0.103 | 0.152 |
 | Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 |
-| Quiescent current at 1.3 V, input idle (uA) | quiescent | at most 3 | 0.52 | | |
+| Quiescent current at 1.3 V, input idle, code 6 (uA) | quiescent | at most 3 | 0.61 | | |
 | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 |
 | Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 |
-| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 15.3 | 16.2 | 12.2 |
+| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.4 | 17.3 | 13.3 |
 | Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 |
-| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 1.53 | | |
-| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 3.8 | | |
-| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.38 to 0.18 | | |
-| Untrimmed offset, one sigma (mV) | trim | reported | 2.26 | | |
-| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.3 | | |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 1.14 | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.82 | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.16 to 0.51 | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 1.94 | | |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.05 | | |
 | Model PCE against transistors (points) | model | at most 3 | not built | | |
 
-The project adds rows of its own. At 1.8 V and 800 Hz at ff_hot, with the trim at code 11
-(12.8 mV of offset in the trim bench at ff_hot without mismatch), the diode makes exactly one pulse in each of 6 half-cycles
-(pulses_slow). On a rail held at 0.6 V at ss_cold, the bias current is 69 nA against a
-107 nA nominal, READY is high, and the comparator switches PG rail to rail with a turn-off
-offset of 23.9 mV (low_rail).
+The project adds rows of its own in the same run:
 
-The start-up rows use the last upward crossing of 80% of the settled value, which a
-precharged twin at the same corner provides. At tt and ff_hot the bias asserts READY within
-the first half-cycle, and the rail passes 80% in the first cycle. In that cycle the first
-half-cycle's pulse begins while READY still holds PG low, and the second is a full comparator
-pulse.
+| Figure | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Gate pulses at 1.2 V and at 1.8 V, 3.2 kHz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 |
+| Gate pulses at 1.5 V into 15.5 kOhm | pce | exactly 20 | 20 | | |
+| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 8 | pulses_slow | exactly 6 | | | 6 |
+| Current into VREC and VDDC after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.79 |
+| Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 |
+| Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | |
+| READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | |
+
+Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
+alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
+
+| Figure | Configuration | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
+| Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
+| VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
+| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 7.10 | 7.51 | 3.90 |
+
+Every binding row keeps at least 10% of its limit as margin at its worst corner. The
+tightest are the output ratio (88.5% against 80%) and the comparator's offset at ff_hot
+(3.9 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
+
+### Integration
+
+Every simulation integrates with gear and trtol=1. The trapezoidal rule of the first release
+rang on the switched power path and misread reverse charge, and the default truncation error
+let one run at ff_hot and 1.8 V jump to a false reverse state of the NVC (see the failure
+notes). The old figures below come from the first release (trapezoidal rule, schematic), and
+the new ones from this release (gear and trtol=1, extracted core).
+
+| Row | Old tt / ss_cold / ff_hot | New tt / ss_cold / ff_hot |
+|---|---|---|
+| pce (%) | 97.7 / 97.6 / 96.5 | 97.69 / 97.64 / 96.42 |
+| output_ratio (%) | 88.6 / 88.5 / 88.6 | 88.53 / 88.52 / 88.56 |
+| active_switching, active_switching_typical | 20 / 20 / 20 | 20 / 20 / 20 |
+| reverse_charge (%) | 0.63 / 0.39 / 0.79 | 0.122 / 0.103 / 0.152 |
+| single_pulse_fast | 20 / 20 / 20 | 20 / 20 / 20 |
+| quiescent (uA, tt) | 0.52 | 0.61 |
+| startup_cycles | 1 / 2 / 1 | 1 / 2 / 1 |
+| startup_active | 1 / 1 / 1 | 1 / 1 / 1 |
+| bias_startup, 1 us ramp (us) | 15.3 / 16.2 / 12.2 | 14.4 / 17.3 / 13.3 |
+| bias_startup, 10 ms ramp (us) | 0 / 0 / 0 | 0 / 0 / 0 |
+| trimmed_offset (mV, tt) | 1.53 | 1.14 |
+| trim_step (mV, tt) | 3.8 | 2.82 |
+| trim_range (tt) | -0.38 to 0.18 | -0.16 to 0.51 |
+| untrimmed_offset_sigma (mV, tt) | 2.26 | 1.94 |
+| pce_low_amplitude (%, tt) | 96.3 | 96.05 |
+
+The circuit changed between the two columns (comparator, trim law, target, pass device), so
+the difference is not integration alone. Halving the maximum time step at tt moves PCE from
+97.69 to 97.73% and reverse charge from 0.1216 to 0.1217% (doc/records, step checks). Most
+of the reverse charge that remains is the comparator's static current leaving through VREC
+while the diode is off, not late turn-off.
 
 ### Recorded runs
 
-These runs are not part of CI. `make record` repeats them on the schematic and writes the
-tables in doc/records.
+These runs are not part of CI. `make record` and `make sweep` repeat them on the extracted
+core and write the tables in doc/records, failures included.
 
 | Run | Result |
 |---|---|
-| Reverse bench at ss_cold, codes 7, 8 and 9 | 0.57%, 0.39% and 0.86% reverse charge, 20 pulses each |
-| Quiescent bench at tt, codes 0 to 15 | 0.45 to 0.61 uA, except code 1 at 950 uA (the diode latched on, see the failure notes) |
+| Trim table, 30 samples at tt, ss_cold and ff_hot, code chosen at tt | lowest trimmed offset 6.37, 5.81 and 4.10 mV, largest step 2.82, 2.72 and 3.08 mV, coverage within -0.21 and 0.52 |
+| Reverse bench at ss_cold, codes 5, 6 and 7 | 0.104, 0.103 and 0.101%, 20 pulses each |
+| Quiescent bench at tt, codes 0 to 15 | 0.52 to 0.68 uA, no latch at any code |
+| Quiescent bench at each corner | 0.61, 0.52 and 0.78 uA at tt, ss_cold and ff_hot, of which 0.37, 0.32 and 0.47 uA at VREC and 0.24, 0.20 and 0.31 uA at VDDC |
+| Latch bench at code 1 (offset -4.5 mV at tt), both entries | 0.67, 0.56 and 0.85 uA at tt, ss_cold and ff_hot, no latch |
+| PCE bench at tt over loads, 1.5 V | 78.2, 92.0, 96.0, 97.7 and 97.5% PCE and 54.4, 70.6, 80.3, 88.5 and 92.2% output at 0.5, 1, 2, 5.5 and 15.5 kOhm, 20 pulses each |
+| Same at 1.2 V | 35.1% PCE and no pulses at 500 Ohm, where the rail stays at 0.34 V and the comparator never takes over, and 76.3 to 96.7% PCE from 1 to 15.5 kOhm with 20 pulses |
+| Step checks at tt | see Integration |
+| Crossings | see below |
+
+CROSSINGS_PLACEHOLDER
 
 ### CPU time at ss_cold
 
-Measured with `signoff sim signoff/kustra.toml BENCH --corner ss_cold --samples 0` on the
-schematic, user time of the whole command including its own start-up of about one second.
+Measured with `signoff sim signoff/kustra.toml BENCH --corner ss_cold --samples 0 -j 1` on
+the extracted core, user time of the whole command including signoff's extraction and
+start-up. A bench with several rows runs once for each combination of their conditions.
 
 | Bench | Runs | CPU time (s) |
 |---|---|---|
-| pce | 2 (1.5 V and 1.2 V) | 27.0 |
-| reverse | 1 | 9.3 |
-| quiescent | 1 | 3.0 |
-| startup | 1 (two rectifiers in one run) | 31.7 |
-| bias_startup | 2 (1 us and 10 ms ramps) | 4.9 |
-| trim | 1 sample, 16 codes | 12.0 |
-| pulses_slow | 1 | 23.5 |
+| pce | 4 (1.5, 1.2 and 1.8 V, and 15.5 kOhm) | 184 |
+| reverse | 1 | 39 |
+| quiescent | 1 | 7 |
+| startup | 1 (two rectifiers in one run) | 108 |
+| bias_startup | 2 (1 us and 10 ms ramps) | 12 |
+| trim | 1 sample, 16 codes | 21 |
+| pulses_slow | 1 | 20 |
+| low_rail | 1 | 3 |
+| latch | 2 (both entries) | 40 |
+| restart | 1 | 32 |
 
-A whole `.ci/run` in a fresh clone, planted fault included, took 1.5 minutes on 8 cores.
+CI_TIME_PLACEHOLDER
+
+## Layout
+
+The four power and comparator blocks are drawn by Magic Tcl scripts in layout/, run by
+`make layout` into build/layout with the kit's device generators. Bias and trim stay
+schematics in this release.
+
+| Block | Size (um) | Area (um2) | Extracted devices | Plot |
+|---|---|---|---|---|
+| nvc | 53.2 x 115.0 | 6113 | 84 | doc/plots/nvc.png |
+| active_diode | 18.6 x 42.2 | 783 | 12 | doc/plots/active_diode.png |
+| sub_bias | 6.5 x 6.5 | 42 | 2 | doc/plots/sub_bias.png |
+| comparator | 124.8 x 52.2 | 6512 | 39 | doc/plots/comparator.png |
+
+Each device of the NVC sits in its own guard ring (p+ to VSS around the NMOS, n+ to VNVC
+around the PMOS), and a p+ ring to VSS separates the PMOS well from the NMOS row. The power
+straps of the NVC and the pass device are sized for 10 mA, above the peaks of a 500 Ohm
+load at 1.8 V. The comparator's common-gate pair is one row of seven equal units, A B A B A
+B A, with a dummy at each end, and its sinks are one interdigitated row, B A B A B A B A B,
+with a dummy at each end. `$PYTHON_EXE doc/plots/layout_png.py CELL` makes each plot from
+the built GDS.
 
 ## Using the project
 
@@ -129,11 +220,11 @@ make check
 ```
 
 `make test` runs the unit tests alone. The leaf cells are xschem schematics in cells/, which
-the Makefile netlists into build/xschem. The top cell is netlist/kustra.spice. The benches
+the Makefile netlists into build/xschem, and the drawn cells are Magic scripts in layout/. The top cell is netlist/kustra.spice. The benches
 are ngspice decks in benches/, and their measurements are in the Python package kustra.
 
 ## Documents
 
 - doc/design_review.rst: the cases raised against the plan, and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
-- doc/records: recorded runs over trim codes.
+- doc/records: recorded runs (make record, make sweep), each with its generator in its first line.
