@@ -87,6 +87,8 @@ sweep: netlists layout
 	  --output doc/records/crossings_bias_startup.csv
 	$(SWEEP) crossings_trim --config sweeps/crossings.toml --bench trim --corner $(CROSSINGS) \
 	  --samples 0 --output doc/records/crossings_trim.csv
+	$(SWEEP) crossings_low_rail --config sweeps/crossings.toml --bench low_rail --corner $(CROSSINGS) \
+	  --output doc/records/crossings_low_rail.csv
 
 clean:
 	rm -rf build

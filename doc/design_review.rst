@@ -58,7 +58,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
        matched to about 2.4% (trim cell block run, 30 seeds). The base sinks were raised
        under D5, so the centre step is 2.3 mV at tt without mismatch (trim bench, extracted
        core) and the largest step
-       of 30 samples is 2.82 mV at tt (row trim_step, extracted core).
+       of 30 samples is 2.84 mV at tt (row trim_step, extracted core).
      - Rows trim_step, trimmed_offset and trim_range, and the trim search test on a
        synthetic logarithmic law.
    * - R5
@@ -138,8 +138,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
        trim search's deck takes the same options from its header. trtol=1 was added because
        under the default a run at ff_hot and 1.8 V jumped within one 12 ns step from forward
        conduction to 28 mA flowing back through the NVC, a state that a 50 ns maximum step
-       never reached. Halving the maximum step at tt moves PCE from 97.69 to 97.73% and
-       reverse charge from 0.1216 to 0.1217% (extracted core). Most of the reverse charge
+       never reached. Halving the maximum step at tt moves PCE from 97.69 to 97.71% and
+       reverse charge from 0.1221 to 0.1218% (extracted core). Most of the reverse charge
        that remains is the comparator's static current leaving through VREC while the diode
        is off.
      - The recorded step checks in doc/records (make sweep), and the old and new figures of
@@ -153,7 +153,9 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - Two weak keepers on STOP, driven from GATEB (MKS pulls it low while PG is low, MKSP
        pulls it high while PG is high), make the first inverter and the gate a latch in both
        directions, so a kick at turn-on or turn-off no longer reverses a decision. The
-       off-state hysteresis is not widened. Exactly one pulse per half-cycle at 1.2, 1.5 and
+       off-state hysteresis is not widened. MKSP is a low-threshold device, because the
+       crossing runs found a half-finished turn-off at sf, 70 C, 1.8 V and 800 Hz with a
+       standard one (failure notes). Exactly one pulse per half-cycle at 1.2, 1.5 and
        1.8 V at every corner and at 15.5 kOhm at tt (extracted core).
      - Project rows single_pulse_amplitude (1.2 and 1.8 V at 3.2 kHz, every corner) and
        single_pulse_light_load (15.5 kOhm at tt), with the locked rows active_switching and
@@ -164,7 +166,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
        on and drains the rail (950 uA at code 1).
      - high
      - The target offset was raised from 6.5 to 7.5 mV, and the nominal code is now 6. At each
-       sample's tt code the lowest trimmed offset of 30 samples is 6.37, 5.81 and 4.10 mV at
+       sample's tt code the lowest trimmed offset of 30 samples is 6.34, 5.79 and 3.98 mV at
        tt, ss_cold and ff_hot (trim table, extracted core). With the latching comparator of
        D2, code 1 (offset -4.5 mV at tt) no longer latches on in the latch bench.
      - The recorded trim table over corners in doc/records (make record), and the
@@ -190,8 +192,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - medium
      - The base sinks were raised to four 10/8 devices in MNA and five in MNB, so one trim
        unit moves the branch ratio less, and RH was shortened to 238 um to keep the
-       hysteresis near 104 mV. The largest step of 30 samples is 2.82, 2.72 and 3.08 mV at
-       tt, ss_cold and ff_hot, and coverage lies within -0.21 and 0.52 (trim table,
+       hysteresis near 104 mV. The largest step of 30 samples is 2.84, 2.65 and 3.12 mV at
+       tt, ss_cold and ff_hot, and coverage lies within -0.26 and 0.67 (trim table,
        extracted core).
      - Rows trim_step and trim_range at tt, and the recorded trim table at ss_cold and
        ff_hot.
@@ -211,7 +213,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - low
      - No fix is needed against the 3% limit, and it is kept as a recorded crossing. With
        the changes of this release the same case (ff with high R and C, 70 C, 1.8 V,
-       12.8 kHz) gives 0.41%, the highest of the crossings, against 0.13% at ff_hot
+       12.8 kHz) gives 0.42%, the highest of the crossings, against 0.13% at ff_hot
        (crossings of the reverse bench, extracted core).
      - The recorded reverse bench at 1.2 and 1.8 V over the crossings (make sweep).
    * - D8

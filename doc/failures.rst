@@ -230,3 +230,16 @@ drives it there. The same deck with a 50 ns maximum step never reached it, and w
 tighter reltol the jump moved to another cycle. Every configuration now sets trtol=1 beside
 gear, which bounds the step by the truncation error more tightly and cost about 30% more
 CPU time in the pce and reverse benches.
+
+Turn-off decision stalled at sf and 70 C
+----------------------------------------
+
+The crossing runs of bench pce (make sweep) counted 21 pulses at sf, 70 C, 1.8 V and 800 Hz.
+Saved nodes showed the turn-off stop half-way: GATEB fell only to 0.63 V and STOP rose only
+to 0.56 V, because the keeper MKSP, a standard-threshold device, barely conducted at that
+GATEB while the first inverter's NMOS still held STOP down. PG rose nonetheless, VNVC jumped
+by 52 mV, and with GATEB half-way the switch MSW stayed partly on, so RH was only partly
+inserted and the comparator turned on again 20 ns later for 1.2 us. MKSP is now a
+low-threshold device of the same size, which turns on early enough for the latch to
+regenerate. The same run then counts 20 pulses, every row of the sign-off is still met, and
+the low-rail rows at 0.6 V still pass.

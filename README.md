@@ -45,8 +45,8 @@ is the nominal code, which puts the comparator without mismatch at 7.1 mV at tt.
 moves the offset by about 2.3 mV at the centre of the range (trim bench at tt without
 mismatch, extracted core). To trim a part, you measure its offset at every code at tt and
 choose the code nearest the target. The trimmed offset then stays within 2 mV of the target
-at tt. From tt to ff_hot it falls by 1.0 to 2.4 mV on the 30 mismatch samples, whose lowest
-trimmed offset is 4.1 mV at ff_hot (trim table in doc/records), so no trimmed part reaches
+at tt. From tt to ff_hot it falls by 0.9 to 2.6 mV on the 30 mismatch samples, whose lowest
+trimmed offset is 4.0 mV at ff_hot (trim table in doc/records), so no trimmed part reaches
 a negative offset. Without mismatch, codes 0 to 2 give a negative offset at tt and codes 0
 to 3 at ff_hot. The trim search never picks them for a part within the trim range, and you
 must not set them by hand.
@@ -62,21 +62,21 @@ mixed netlist as schematic.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.64 | 96.42 |
-| Output over input amplitude (%) | pce | at least 80 | 88.53 | 88.52 | 88.56 |
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.61 | 96.42 |
+| Output over input amplitude (%) | pce | at least 80 | 88.48 | 88.46 | 88.52 |
 | Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 |
 | Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.122 | 0.103 | 0.152 |
 | Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 |
 | Quiescent current at 1.3 V, input idle, code 6 (uA) | quiescent | at most 3 | 0.61 | | |
 | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 |
 | Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 |
-| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.4 | 17.3 | 13.3 |
+| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.6 | 16.6 | 11.9 |
 | Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 |
-| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 1.14 | | |
-| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.82 | | |
-| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.16 to 0.51 | | |
-| Untrimmed offset, one sigma (mV) | trim | reported | 1.94 | | |
-| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.05 | | |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 1.16 | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.84 | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.20 to 0.65 | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 2.47 | | |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.01 | | |
 | Model PCE against transistors (points) | model | at most 3 | not built | | |
 
 The project adds rows of its own in the same run:
@@ -99,11 +99,11 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
 | Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
 | VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 7.10 | 7.51 | 3.90 |
+| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 7.10 | 7.48 | 4.09 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
-tightest are the output ratio (88.5% against 80%) and the comparator's offset at ff_hot
-(3.9 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
+tightest are the output ratio (88.46% against 80%) and the comparator's offset at ff_hot
+(4.1 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
 
 ### Integration
 
@@ -115,25 +115,25 @@ the new ones from this release (gear and trtol=1, extracted core).
 
 | Row | Old tt / ss_cold / ff_hot | New tt / ss_cold / ff_hot |
 |---|---|---|
-| pce (%) | 97.7 / 97.6 / 96.5 | 97.69 / 97.64 / 96.42 |
-| output_ratio (%) | 88.6 / 88.5 / 88.6 | 88.53 / 88.52 / 88.56 |
+| pce (%) | 97.7 / 97.6 / 96.5 | 97.69 / 97.61 / 96.42 |
+| output_ratio (%) | 88.6 / 88.5 / 88.6 | 88.48 / 88.46 / 88.52 |
 | active_switching, active_switching_typical | 20 / 20 / 20 | 20 / 20 / 20 |
 | reverse_charge (%) | 0.63 / 0.39 / 0.79 | 0.122 / 0.103 / 0.152 |
 | single_pulse_fast | 20 / 20 / 20 | 20 / 20 / 20 |
 | quiescent (uA, tt) | 0.52 | 0.61 |
 | startup_cycles | 1 / 2 / 1 | 1 / 2 / 1 |
 | startup_active | 1 / 1 / 1 | 1 / 1 / 1 |
-| bias_startup, 1 us ramp (us) | 15.3 / 16.2 / 12.2 | 14.4 / 17.3 / 13.3 |
+| bias_startup, 1 us ramp (us) | 15.3 / 16.2 / 12.2 | 14.6 / 16.6 / 11.9 |
 | bias_startup, 10 ms ramp (us) | 0 / 0 / 0 | 0 / 0 / 0 |
-| trimmed_offset (mV, tt) | 1.53 | 1.14 |
-| trim_step (mV, tt) | 3.8 | 2.82 |
-| trim_range (tt) | -0.38 to 0.18 | -0.16 to 0.51 |
-| untrimmed_offset_sigma (mV, tt) | 2.26 | 1.94 |
-| pce_low_amplitude (%, tt) | 96.3 | 96.05 |
+| trimmed_offset (mV, tt) | 1.53 | 1.16 |
+| trim_step (mV, tt) | 3.8 | 2.84 |
+| trim_range (tt) | -0.38 to 0.18 | -0.20 to 0.65 |
+| untrimmed_offset_sigma (mV, tt) | 2.26 | 2.47 |
+| pce_low_amplitude (%, tt) | 96.3 | 96.01 |
 
 The circuit changed between the two columns (comparator, trim law, target, pass device), so
 the difference is not integration alone. Halving the maximum time step at tt moves PCE from
-97.69 to 97.73% and reverse charge from 0.1216 to 0.1217% (doc/records, step checks). Most
+97.69 to 97.71% and reverse charge from 0.1221 to 0.1218% (doc/records, step checks). Most
 of the reverse charge that remains is the comparator's static current leaving through VREC
 while the diode is off, not late turn-off.
 
@@ -144,17 +144,36 @@ core and write the tables in doc/records, failures included.
 
 | Run | Result |
 |---|---|
-| Trim table, 30 samples at tt, ss_cold and ff_hot, code chosen at tt | lowest trimmed offset 6.37, 5.81 and 4.10 mV, largest step 2.82, 2.72 and 3.08 mV, coverage within -0.21 and 0.52 |
+| Trim table, 30 samples at tt, ss_cold and ff_hot, code chosen at tt | lowest trimmed offset 6.34, 5.79 and 3.98 mV, largest step 2.84, 2.65 and 3.12 mV, coverage within -0.26 and 0.67 |
 | Reverse bench at ss_cold, codes 5, 6 and 7 | 0.104, 0.103 and 0.101%, 20 pulses each |
 | Quiescent bench at tt, codes 0 to 15 | 0.52 to 0.68 uA, no latch at any code |
 | Quiescent bench at each corner | 0.61, 0.52 and 0.78 uA at tt, ss_cold and ff_hot, of which 0.37, 0.32 and 0.47 uA at VREC and 0.24, 0.20 and 0.31 uA at VDDC |
 | Latch bench at code 1 (offset -4.5 mV at tt), both entries | 0.67, 0.56 and 0.85 uA at tt, ss_cold and ff_hot, no latch |
-| PCE bench at tt over loads, 1.5 V | 78.2, 92.0, 96.0, 97.7 and 97.5% PCE and 54.4, 70.6, 80.3, 88.5 and 92.2% output at 0.5, 1, 2, 5.5 and 15.5 kOhm, 20 pulses each |
+| PCE bench at tt over loads, 1.5 V | 78.2, 92.0, 96.0, 97.7 and 97.4% PCE and 54.4, 70.5, 80.3, 88.5 and 92.0% output at 0.5, 1, 2, 5.5 and 15.5 kOhm, 20 pulses each |
 | Same at 1.2 V | 35.1% PCE and no pulses at 500 Ohm, where the rail stays at 0.34 V and the comparator never takes over, and 76.3 to 96.7% PCE from 1 to 15.5 kOhm with 20 pulses |
 | Step checks at tt | see Integration |
 | Crossings | see below |
 
-CROSSINGS_PLACEHOLDER
+The crossings (make sweep, sweeps/crossings.toml) ran the shortest bench of each block at
+ss_cold and ff_hot and at eight more corners: ff at 70 C with high R and C, ss at 0 C with low
+R and C, sf and fs at 0 and 70 C, ss at 70 C and ff at 0 C, all on the extracted core.
+
+| Bench | Conditions | Result |
+|---|---|---|
+| pce | 800 Hz, 1.2 and 1.8 V, 5.5 and 15.5 kOhm | 20 pulses in every run, PCE 91.7 to 98.3%, output 86.8 to 93.8% |
+| reverse | 12.8 kHz, 1.2 and 1.8 V | 20 pulses in every run, reverse charge 0.094 to 0.42%, highest on ff with high R and C at 1.8 V |
+| startup | 1.2 V, 200 nF, 55 kOhm | 1 or 2 cycles, active diode pulsing in every run |
+| bias_startup | 1 us and 10 ms ramps | 11.9 to 16.9 us and 0 us, bias current 88 to 138 nA |
+| trim | one run without mismatch | residual 0.35 to 1.09 mV, largest step 2.26 to 2.74 mV, best code 6 or 7 |
+| low_rail | 0.6 V rail | bias 62 to 119 nA, READY high, PG switched rail to rail in every run |
+
+The first pass of the crossings, with a standard-threshold keeper in the comparator, counted
+21 pulses at sf, 70 C, 1.8 V and 800 Hz. That case was mended (failure notes) and is kept as
+the project row single_pulse_slow_sf at the project corner sf_hot, which every row without a
+corner list of its own now also meets. On the 0.6 V rail of the low_rail bench the
+comparator's turn-off offset is 50 and 96 mV at fs (0 and 70 C) against 24 to 30 mV
+elsewhere. That offset only matters while the rail starts up, and the start-up runs at the
+same crossings are sound.
 
 ### CPU time at ss_cold
 
@@ -200,16 +219,18 @@ the built GDS.
 
 ## Using the project
 
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Python 3 with numpy and pytest
-(requirements.txt), GNU make, and `signoff`, the sign-off command of this machine, which
-judges every row of the specification. Only a run whose last line reads SIGNOFF PASS is
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Python 3 with numpy and
+pytest (requirements.txt), GNU make, and `signoff`, the sign-off command of this machine,
+which judges every row of the specification and runs DRC, LVS and extraction of the drawn
+cells with Magic, netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list in
 signoff/pending, which lists what is not met or not built yet.
 
-Run the headline bench at tt:
+Run the headline bench at tt, or one drawn block's configuration:
 
 ```
 make sim BENCH=pce CORNER=tt
+signoff run signoff/comparator.toml
 ```
 
 Run the tests, which are the unit tests of the measurement code followed by `signoff run`
@@ -219,9 +240,12 @@ on every configuration in signoff/, and print the pending list:
 make check
 ```
 
-`make test` runs the unit tests alone. The leaf cells are xschem schematics in cells/, which
-the Makefile netlists into build/xschem, and the drawn cells are Magic scripts in layout/. The top cell is netlist/kustra.spice. The benches
-are ngspice decks in benches/, and their measurements are in the Python package kustra.
+`make test` runs the unit tests alone. `make record` and `make sweep` repeat the recorded
+runs, which take about 10 and 30 minutes on 8 cores. The leaf cells are xschem schematics in
+cells/, which the Makefile netlists into build/xschem, and the drawn cells are Magic scripts
+in layout/. The top cell is netlist/kustra.spice. The benches are ngspice decks in benches/,
+and their measurements are in the Python package kustra. sweeps/crossings.toml adds the
+crossing corners for `make sweep` and is not part of the sign-off.
 
 ## Documents
 
