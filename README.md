@@ -54,42 +54,45 @@ must not set them by hand.
 ## Results
 
 The corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and
-C). Every figure below comes from `signoff run signoff/kustra.toml` on 2026-12-23 under gear
-integration, on the extracted core: nvc, active_diode, sub_bias and comparator are
+C) of the specification, and the project's own sf_hot (sf, 70 C), where the crossing runs
+once found a fault. Rows without a corner list of their own run at all four. Every figure
+below comes from `signoff run signoff/kustra.toml` on 2026-12-23 under gear integration, on
+the extracted core: nvc, active_diode, sub_bias and comparator are
 simulated from their extracted layouts (capacitance only), and bias and trim from their
 schematics, with the top cell's estimated wire loads between blocks. Signoff marks such a
 mixed netlist as schematic.
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.61 | 96.42 |
-| Output over input amplitude (%) | pce | at least 80 | 88.48 | 88.46 | 88.52 |
-| Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 |
-| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.122 | 0.103 | 0.152 |
-| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 |
-| Quiescent current at 1.3 V, input idle, code 6 (uA) | quiescent | at most 3 | 0.61 | | |
-| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 |
-| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 |
-| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.6 | 16.6 | 11.9 |
-| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 |
-| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 1.16 | | |
-| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.84 | | |
-| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.20 to 0.65 | | |
-| Untrimmed offset, one sigma (mV) | trim | reported | 2.47 | | |
-| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.01 | | |
-| Model PCE against transistors (points) | model | at most 3 | not built | | |
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.61 | 96.42 | 97.55 |
+| Output over input amplitude (%) | pce | at least 80 | 88.48 | 88.46 | 88.52 | 88.31 |
+| Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 | 20 |
+| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.122 | 0.103 | 0.152 | 0.126 |
+| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
+| Quiescent current at 1.3 V, input idle, code 6 (uA) | quiescent | at most 3 | 0.61 | | | |
+| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
+| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
+| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.6 | 16.6 | 11.9 | 14.5 |
+| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 1.16 | | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.84 | | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.20 to 0.65 | | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 2.47 | | | |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.01 | | | |
+| Model PCE against transistors (points) | model | at most 3 | not built | | | |
 
 The project adds rows of its own in the same run:
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Gate pulses at 1.2 V and at 1.8 V, 3.2 kHz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 |
-| Gate pulses at 1.5 V into 15.5 kOhm | pce | exactly 20 | 20 | | |
-| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 8 | pulses_slow | exactly 6 | | | 6 |
-| Current into VREC and VDDC after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.79 |
-| Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 |
-| Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | |
-| READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | |
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| Gate pulses at 1.2 V and at 1.8 V, 3.2 kHz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
+| Gate pulses at 1.5 V into 15.5 kOhm | pce | exactly 20 | 20 | | | |
+| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 8 | pulses_slow | exactly 6 | | | 6 | |
+| Current into VREC and VDDC after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.79 | |
+| Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 | |
+| Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
+| READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
+| Gate pulses in 10 cycles at 1.8 V and 800 Hz | pce | exactly 20 | | | | 20 |
 
 Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
 alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
@@ -102,8 +105,8 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 7.10 | 7.48 | 4.09 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
-tightest are the output ratio (88.46% against 80%) and the comparator's offset at ff_hot
-(4.1 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
+tightest are the output ratio (88.31% at sf_hot against 80%) and the comparator's offset at
+ff_hot (4.1 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
 
 ### Integration
 
