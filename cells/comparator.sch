@@ -184,7 +184,7 @@ C {lab_pin.sym} 320 670 0 0 {name=l133 sig_type=std_logic lab=ITA}
 C {lab_pin.sym} 280 700 0 1 {name=l134 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 320 730 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 700 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNB} 240 760 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNA1, interdigitated with MNB} 240 760 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 700 0 0 {name=MNA3
 W=10
 L=8
@@ -203,7 +203,7 @@ C {lab_pin.sym} 620 670 0 0 {name=l137 sig_type=std_logic lab=ITA}
 C {lab_pin.sym} 580 700 0 1 {name=l138 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 620 730 0 0 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 700 0 0 {name=l140 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNB} 540 760 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNA1, interdigitated with MNB} 540 760 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 700 0 0 {name=MNA4
 W=10
 L=8
@@ -222,7 +222,7 @@ C {lab_pin.sym} 920 670 0 0 {name=l141 sig_type=std_logic lab=ITA}
 C {lab_pin.sym} 880 700 0 1 {name=l142 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 920 730 0 0 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 700 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNB} 840 760 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNA1, interdigitated with MNB} 840 760 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MNB1
 W=10
 L=8
@@ -260,7 +260,7 @@ C {lab_pin.sym} 320 970 0 0 {name=l149 sig_type=std_logic lab=ITB}
 C {lab_pin.sym} 280 1000 0 1 {name=l150 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 320 1030 0 0 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1000 0 0 {name=l152 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNA} 240 1060 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNB1, interdigitated with MNA} 240 1060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MNB3
 W=10
 L=8
@@ -279,7 +279,7 @@ C {lab_pin.sym} 620 970 0 0 {name=l153 sig_type=std_logic lab=ITB}
 C {lab_pin.sym} 580 1000 0 1 {name=l154 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 620 1030 0 0 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 1000 0 0 {name=l156 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNA} 540 1060 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNB1, interdigitated with MNA} 540 1060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1000 0 0 {name=MNB4
 W=10
 L=8
@@ -298,7 +298,7 @@ C {lab_pin.sym} 920 970 0 0 {name=l157 sig_type=std_logic lab=ITB}
 C {lab_pin.sym} 880 1000 0 1 {name=l158 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 920 1030 0 0 {name=l159 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 1000 0 0 {name=l160 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNA} 840 1060 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNB1, interdigitated with MNA} 840 1060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1000 0 0 {name=MNB5
 W=10
 L=8
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1220 970 0 0 {name=l161 sig_type=std_logic lab=ITB}
 C {lab_pin.sym} 1180 1000 0 1 {name=l162 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 1220 1030 0 0 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
-T {Base sink device 10/8, interdigitated with MNA} 1140 1060 0 0 0.12 0.12 {}
+T {Base sink device 10/8 as MNB1, interdigitated with MNA} 1140 1060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MKS
 W=0.42
 L=4
@@ -374,7 +374,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=VNVC}
 C {lab_pin.sym} 780 0 0 1 {name=l18 sig_type=std_logic lab=SWG}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=VNVC}
-T {Shorts RH while PG is low} 740 60 0 0 0.12 0.12 {}
+T {Shorts RH while PG is low. 4/0.5 keeps its on-resistance far below RH} 740 60 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MKP
 W=0.42
 L=0.35
@@ -412,7 +412,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l25 sig_type=std_logic lab=SWG}
 C {lab_pin.sym} 1180 300 0 1 {name=l26 sig_type=std_logic lab=GATEB}
 C {lab_pin.sym} 1220 330 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {Switch gate driver} 1140 360 0 0 0.12 0.12 {}
+T {Switch gate driver. Minimum size, because it only drives the gate of MSW} 1140 360 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MI1P
 W=0.42
 L=0.35
@@ -507,7 +507,7 @@ C {lab_pin.sym} 2020 270 0 0 {name=l45 sig_type=std_logic lab=GATEB}
 C {lab_pin.sym} 1980 300 0 1 {name=l46 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 2020 330 0 0 {name=l47 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {Gate stack} 1940 360 0 0 0.12 0.12 {}
+T {Gate stack. Twice minimum width so that the series pair pulls GATEB down quickly} 1940 360 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=MG2N
 W=0.84
 L=0.15
@@ -526,7 +526,7 @@ C {lab_pin.sym} 2020 470 0 0 {name=l49 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1980 500 0 1 {name=l50 sig_type=std_logic lab=READY}
 C {lab_pin.sym} 2020 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {Gate stack} 1940 560 0 0 0.12 0.12 {}
+T {Gate stack. Standard Vt cuts the leakage at ff_hot, width as MG1N} 1940 560 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MDP
 W=8
 L=0.15
