@@ -150,7 +150,7 @@ Second PG pulse at turn-on
 --------------------------
 
 Under gear integration the headline bench at tt counted 21 pulses in 20 half-cycles
-(bench pce, row active_switching_typical). Right after turn-on the pass current is about
+(`signoff sim signoff/kustra.toml pce --corner tt`, schematic, row active_switching_typical). Right after turn-on the pass current is about
 1 mA, so VNVC sits only about 8 mV above the turn-off threshold, and ITB rose slowly through
 the trip point of the first inverter. A dip of about 15 mV on ITB as the pass device turned
 on lifted STOP back over the trip point of the gate, and the comparator turned off again
@@ -160,10 +160,11 @@ but at ff_hot on code 9 the same race appeared at turn-off. PG rose half-way, VN
 followed it before RH took over, ITB was kicked back up by about 55 mV and PG fell again
 (21 pulses at 1.5 V and 22 at 1.8 V in bench pce). A second keeper (MKSP) now holds STOP
 high while GATEB is low, so the first inverter and the gate form a latch in both directions.
-Both keepers are long standard-threshold devices, so the first inverter can still overturn
-them, and they are off at a 0.6 V rail (rows low_rail_* still met). The off-state
-hysteresis (RH) is not widened. Bench pce now counts 20 pulses at tt, ss_cold and ff_hot at
-1.2, 1.5 and 1.8 V, and at tt with a 15.5 kOhm load.
+Both keepers are weak enough that the first inverter can still overturn them. MKS is a long
+standard-threshold device, and MKSP was later made low-threshold (see the entry on the
+stalled turn-off). The off-state hysteresis (RH) is not widened. Bench pce now counts 20
+pulses at tt, ss_cold and ff_hot at 1.2, 1.5 and 1.8 V, and at tt with a 15.5 kOhm load
+(`signoff run signoff/kustra.toml`, extracted core), and rows low_rail_* are still met.
 
 Trim step near its limit
 ------------------------
@@ -179,8 +180,9 @@ the window. The fifth device in MNB lifts the untrimmed offset by about 7.6 mV a
 RH was shortened from 360 to 238 um, which keeps the hysteresis at 104 mV at code 8 (tt).
 The common-gate pair is now four and three separate unit devices of 5/1, so that the
 schematic matches the devices that extraction will write. The largest step of the 30 samples
-is now 2.91, 2.62 and 3.10 mV at tt, ss_cold and ff_hot, and coverage stays within -0.35
-and 0.67 (doc/records, trimmed offset over corners).
+was then 2.91, 2.62 and 3.10 mV at tt, ss_cold and ff_hot on the schematic. On the extracted
+core it is 2.84, 2.65 and 3.12 mV, and coverage stays within -0.26 and 0.67 (make record,
+trim table in doc/records).
 
 Trimmed offset falls when hot
 -----------------------------
@@ -191,10 +193,11 @@ while the steps grow with absolute temperature. With a 6.5 mV target the lowest 
 negative offset latches on (see the entry on the latch at a negative-offset code). The target
 was raised to 7.5 mV. The comparator decides in about 0.21 us at tt, so the higher target
 turns the diode off slightly earlier and costs no measurable PCE. The lowest trimmed offset
-of the 30 samples is now 6.38, 5.37 and 4.67 mV at tt, ss_cold and ff_hot (doc/records,
-trimmed offset over corners). The nominal code is now 6. Only codes 0 to 2 give a negative
-offset without mismatch at tt, and the recorded quiescent sweep stays between 0.52 and
-0.68 uA at every code.
+of the 30 samples was then 6.38, 5.37 and 4.67 mV at tt, ss_cold and ff_hot on the
+schematic, and is 6.34, 5.79 and 3.98 mV on the extracted core (make record, trim table in
+doc/records). The nominal code is now 6. Only codes 0 to 2 give a negative offset without
+mismatch at tt (trim bench, extracted core), and the recorded quiescent sweep stays between
+0.52 and 0.68 uA at every code (make record).
 
 Comparator sinks too far from a substrate tap
 ---------------------------------------------
@@ -216,30 +219,45 @@ ss_cold on the extracted layout against 6.73 and 6.72 mV on the schematic
 common-gate pair, so a kick from the switching inverter moved the trip point. The risers now
 stand beside the upper rows, which keeps the logic tracks short, and the ITB track comes
 first in its channel with the static READY track beside it. Both couplings fell below 1 fF,
-and the extracted offset is 6.70 mV at tt and 6.80 mV at ss_cold.
+and the extracted offset became 6.70 mV at tt and 6.80 mV at ss_cold, at the trim code of
+that version of the bench (9).
 
 NVC state jump in one time step
 -------------------------------
 
 With every block drawn and the larger pass device, bench pce at ff_hot and 1.8 V counted 21
-pulses. Saved nodes showed INP falling from 1.61 to 0.10 V and INN rising to 1.16 V within
+pulses (`signoff sim signoff/kustra.toml pce`, extracted core). Saved nodes, from a scratch
+copy of the deck that signoff wrote, showed INP falling from 1.61 to 0.10 V and INN rising to 1.16 V within
 one 12 ns step while the pass device conducted forward, after which 28 mA flowed from the
 rail back through the NVC into the source, and the comparator turned off. That state is a
 second solution of the cross-coupled NVC with the pass device on, and nothing in the circuit
 drives it there. The same deck with a 50 ns maximum step never reached it, and with a
 tighter reltol the jump moved to another cycle. Every configuration now sets trtol=1 beside
-gear, which bounds the step by the truncation error more tightly and cost about 30% more
-CPU time in the pce and reverse benches.
+gear, which bounds the step by the truncation error more tightly. It raised the user time of
+`signoff sim signoff/kustra.toml pce reverse pulses_slow` at the three corners from 6.1 to
+8.0 minutes.
 
 Turn-off decision stalled at sf and 70 C
 ----------------------------------------
 
-The crossing runs of bench pce (make sweep) counted 21 pulses at sf, 70 C, 1.8 V and 800 Hz.
-Saved nodes showed the turn-off stop half-way: GATEB fell only to 0.63 V and STOP rose only
+The crossing runs of bench pce (make sweep, extracted core) counted 21 pulses at sf, 70 C,
+1.8 V and 800 Hz. Saved nodes, from a scratch copy of that run's deck, showed the turn-off stop half-way: GATEB fell only to 0.63 V and STOP rose only
 to 0.56 V, because the keeper MKSP, a standard-threshold device, barely conducted at that
 GATEB while the first inverter's NMOS still held STOP down. PG rose nonetheless, VNVC jumped
 by 52 mV, and with GATEB half-way the switch MSW stayed partly on, so RH was only partly
 inserted and the comparator turned on again 20 ns later for 1.2 us. MKSP is now a
 low-threshold device of the same size, which turns on early enough for the latch to
-regenerate. The same run then counts 20 pulses, every row of the sign-off is still met, and
-the low-rail rows at 0.6 V still pass.
+regenerate. The same deck then counts 20 pulses, and in `signoff run signoff/kustra.toml`
+(extracted core) every row is still met, the low-rail rows at 0.6 V included.
+
+Settled twin followed the start-up rail's trim pins
+---------------------------------------------------
+
+The startup bench runs a precharged twin of the rectifier to find the settled rail, and the
+twin took TRIM0 to TRIM2 from the nominal-code sources, which were tied to the start-up
+rectifier's own rail. With the nominal code at 8 only TRIM3 was high, and the twin had its
+own source for it. Once the nominal code moved to 6, TRIM1 and TRIM2 of the twin would have
+followed the discharged start-up rail. The nominal code is now a deck parameter, and the
+twin drives all four of its pins from its own rail. Start-up at tt then gave a settled
+rail of 1.106 V, 1 cycle to 80% and an active diode in that cycle
+(`signoff sim signoff/kustra.toml startup --corner tt`, extracted core).
