@@ -55,7 +55,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
        largest step about 5.1 mV.
      - high
      - The trim law is kept logarithmic, both pair bodies sit at VREC, and the unit sinks are
-       matched to about 2.4% (trim cell block run, 30 seeds). The base sinks were raised
+       matched to about 2.4% (a scratch run of the trim cell with 30 seeds in the first
+       release, not kept). The base sinks were raised
        under D5, so the centre step is 2.3 mV at tt without mismatch (trim bench, extracted
        core) and the largest step
        of 30 samples is 2.84 mV at tt (row trim_step, extracted core).
@@ -74,7 +75,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - medium
      - The target offset is 7.5 mV (raised under D3). The comparator decides in about
        0.21 us at tt, well inside the 1.1 us that the target was sized for, and the
-       hysteresis is 104 mV at tt at code 8 (comparator block run, schematic), far above nine
+       hysteresis is 104 mV at tt at code 8 (a scratch run of the comparator schematic, not
+       kept), far above nine
        times the turn-off threshold. Reverse charge is 0.12, 0.10 and 0.15% at tt, ss_cold
        and ff_hot (row reverse_charge, extracted core).
      - Rows reverse_charge and single_pulse_fast at every corner, and the recorded reverse
@@ -109,8 +111,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
        turn-on threshold.
      - medium
      - The hysteresis is sized for the lowest on-resistance and the largest trimmed offset,
-       with no help from delay: 104 mV at tt and 114 mV at ff_hot at code 8 (comparator
-       block runs, schematic).
+       with no help from delay: 104 mV at tt and 114 mV at ff_hot at code 8 (scratch runs
+       of the comparator schematic, not kept).
      - Project row single_pulse_slow: one pulse per half-cycle at 1.8 V, 800 Hz and ff_hot
        at code 8, whose offset at ff_hot is 10.7 mV (trim bench at ff_hot without mismatch,
        extracted core), above the highest trimmed offset of 7.3 mV there (trim table).
@@ -139,7 +141,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
        under the default a run at ff_hot and 1.8 V jumped within one 12 ns step from forward
        conduction to 28 mA flowing back through the NVC, a state that a 50 ns maximum step
        never reached. Halving the maximum step at tt moves PCE from 97.69 to 97.71% and
-       reverse charge from 0.1221 to 0.1218% (extracted core). Most of the reverse charge
+       reverse charge from 0.1221 to 0.1218% (step checks, make sweep, extracted core). Most of the reverse charge
        that remains is the comparator's static current leaving through VREC while the diode
        is off.
      - The recorded step checks in doc/records (make sweep), and the old and new figures of
@@ -156,7 +158,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
        off-state hysteresis is not widened. MKSP is a low-threshold device, because the
        crossing runs found a half-finished turn-off at sf, 70 C, 1.8 V and 800 Hz with a
        standard one (failure notes). Exactly one pulse per half-cycle at 1.2, 1.5 and
-       1.8 V at every corner and at 15.5 kOhm at tt (extracted core).
+       1.8 V at every corner and at 15.5 kOhm at tt (``signoff run signoff/kustra.toml``,
+       extracted core).
      - Project rows single_pulse_amplitude (1.2 and 1.8 V at 3.2 kHz, every corner) and
        single_pulse_light_load (15.5 kOhm at tt), with the locked rows active_switching and
        single_pulse_fast.
@@ -179,9 +182,10 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - Bench latch enters the idle state both ways (input idle while the rail ramps to 1.3 V,
        so READY takes over while PG is held low, and the source stopped at a peak while the
        pass device conducts). It gives no figure unless PG was low at the entry. It runs at
-       code 5, whose offset without mismatch (4.8 mV at ss_cold, 3.0 mV at ff_hot) lies below
-       that of every trimmed sample. The current into VREC and VDDC after 20 idle cycles is
-       0.53 uA at ss_cold and 0.79 uA at ff_hot. At code 1 it is 0.56 to 0.85 uA, so this
+       code 5, whose offset without mismatch (4.7 mV at ss_cold, 2.9 mV at ff_hot, trim bench
+       with --samples 0, extracted core) lies below that of every trimmed sample. The current into VREC and VDDC after 20 idle cycles is
+       0.53 uA at ss_cold and 0.79 uA at ff_hot (``signoff run signoff/kustra.toml``, extracted
+       core). At code 1 it is 0.56 to 0.85 uA, so this
        comparator does not latch there either. Bench restart checks one pulse per half-cycle
        in cycles 4 to 6 after the source restarts, with 5.5 kOhm.
      - Project rows idle_after_stop and restart_pulses at ss_cold and ff_hot, and the recorded
@@ -202,9 +206,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
        device at Vgs = 0) against 0.52 uA at tt.
      - low
      - The pass device was lengthened from 0.15 to 0.18 um and widened from 400 to 480 um,
-       which keeps its on-resistance (16.4 ohm at ss_cold, row diode_ron) and cuts its
+       which keeps its on-resistance (16.4 ohm at ss_cold, row diode_ron of
+       ``signoff run signoff/active_diode.toml``, extracted) and cuts its
        off-state leakage. Quiescent current is 0.61, 0.52 and 0.78 uA at tt, ss_cold and
-       ff_hot, of which 0.37, 0.32 and 0.47 uA enter at VREC (extracted core).
+       ff_hot, of which 0.37, 0.32 and 0.47 uA enter at VREC (quiescent bench over corners,
+       make sweep, extracted core).
      - Row quiescent at tt, and the recorded quiescent bench at every corner with its split
        (make sweep).
    * - D7

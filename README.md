@@ -42,8 +42,9 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 The comparator's offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so
 that the diode turns off slightly before its current reverses. Code 6 (TRIM1 and TRIM2 high)
 is the nominal code, which puts the comparator without mismatch at 7.1 mV at tt. Each code
-moves the offset by about 2.3 mV at the centre of the range (trim bench at tt without
-mismatch, extracted core). To trim a part, you measure its offset at every code at tt and
+moves the offset by about 2.3 mV at the centre of the range
+(`signoff sim signoff/kustra.toml trim --samples 0`, extracted core, as are the code offsets
+below). To trim a part, you measure its offset at every code at tt and
 choose the code nearest the target. The trimmed offset then stays within 2 mV of the target
 at tt. From tt to ff_hot it falls by 0.9 to 2.6 mV on the 30 mismatch samples, whose lowest
 trimmed offset is 4.0 mV at ff_hot (trim table in doc/records), so no trimmed part reaches
@@ -205,6 +206,10 @@ both planted faults included, took 4 minutes 57 seconds on 8 cores (26.7 CPU min
 The four power and comparator blocks are drawn by Magic Tcl scripts in layout/, run by
 `make layout` into build/layout with the kit's device generators. Bias and trim stay
 schematics in this release.
+
+Areas are the area figures of `signoff run signoff/NAME.toml`, sizes are printed by the plot
+script, and device counts are those of the extracted netlists of `signoff run
+signoff/kustra.toml`.
 
 | Block | Size (um) | Area (um2) | Extracted devices | Plot |
 |---|---|---|---|---|
