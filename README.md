@@ -103,7 +103,7 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
 | Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
 | VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 7.10 | 7.48 | 4.09 |
+| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 6.73 | 7.53 | 4.12 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
 tightest are the output ratio (88.31% at sf_hot against 80%) and the comparator's offset at
