@@ -199,7 +199,7 @@ start-up. A bench with several rows runs once for each combination of their cond
 | restart | 1 | 32 |
 
 A whole `.ci/run` in a fresh clone with an empty HOME, unit tests, every configuration and
-both planted faults included, took 4 minutes 57 seconds on 8 cores (26.7 CPU minutes).
+both planted faults included, took 4 minutes 36 seconds on 8 cores (24.6 CPU minutes).
 
 ## Layout
 
