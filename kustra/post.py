@@ -16,15 +16,16 @@ def run_folder():
     return folder
 
 
-def read(name, conditions):
-    folder = run_folder()
+def read(name, conditions, folder=None):
+    folder = folder or run_folder()
     table = measure.load_table(os.path.join(folder, name))
     values = measure.load_conditions(os.path.join(folder, "conditions.txt"), conditions)
     return table, values
 
 
-def pce():
-    table, values = read("pce.dat", ["frequency", "capacitance", "resistance", "amplitude"])
+def pce(folder=None):
+    table, values = read("pce.dat", ["frequency", "capacitance", "resistance", "amplitude"],
+                         folder)
     time = measure.column(table, "time")
     v_input = measure.column(table, "v(INP)") - measure.column(table, "v(INN)")
 
@@ -41,8 +42,8 @@ def pce():
             "gate_pulses": len(pulses)}
 
 
-def reverse():
-    table, values = read("reverse.dat", ["frequency", "capacitance"])
+def reverse(folder=None):
+    table, values = read("reverse.dat", ["frequency", "capacitance"], folder)
     time = measure.column(table, "time")
     v_rail = measure.column(table, "v(RAIL)")
     frequency = values["frequency"]
@@ -107,8 +108,8 @@ def mean_after(time, current, start):
     return measure.integrate(time, current, start, stop) / (stop - start)
 
 
-def quiescent():
-    table, values = read("quiescent.dat", ["settle"])
+def quiescent(folder=None):
+    table, values = read("quiescent.dat", ["settle"], folder)
     time = measure.column(table, "time")
     vrec = mean_after(time, measure.column(table, "i_vrec"), values["settle"])
     vddc = mean_after(time, measure.column(table, "i_vddc"), values["settle"])

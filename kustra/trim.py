@@ -1,12 +1,10 @@
 """Comparator trim search."""
 
-import math
 import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
+
+from kustra.ngspice import SimulationError, parse_measures, run
 
 TARGET_MV = 7.5
 CODES = range(16)
@@ -24,40 +22,10 @@ MAX_STEP_US = 0.5
 
 RAIL_FRACTION = 0.9
 
-MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-FAILURE_LINE = re.compile(
-    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
-    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
-    r"meas\w*\s+\w+\s+\S+.*failed!", re.IGNORECASE)
-
-
-class TrimError(Exception):
-    pass
+TrimError = SimulationError
 
 
 # Arithmetic
-
-def parse_measures(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match or match.group(1).lower() not in names:
-            continue
-        name = match.group(1).lower()
-        if name in values:
-            raise TrimError(f"measure {name} printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TrimError(f"measure {name} is not a number: {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise TrimError(f"measure {name} is not finite")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise TrimError("missing measures: " + " ".join(missing))
-    return values
-
 
 def measure_names(code):
     return (f"trip_c{code}", f"pg_start_c{code}", f"ready_c{code}")
@@ -170,31 +138,6 @@ def build_deck(header, netlist, vdd, codes=CODES):
     return "\n".join(lines), vrail
 
 
-# ngspice
-
-def check_log(text):
-    for line in text.splitlines():
-        if FAILURE_LINE.search(line):
-            raise TrimError(f"ngspice reported a failure: {line.strip()}")
-
-
-def run_ngspice(deck_path, log_path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
-                                    stderr=subprocess.STDOUT, cwd=deck_path.parent)
-        except OSError as error:
-            raise TrimError(f"ngspice did not start: {error}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with status {result.returncode}, see {log_path}")
-    check_log(text)
-    return text, cpu
-
-
 def search(work_dir, header, netlist, vdd):
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -203,7 +146,7 @@ def search(work_dir, header, netlist, vdd):
     deck_path.write_text(deck)
 
     print(f"trim search: 16 codes, rail {vrail:.3f} V, ramp {RAMP_RATE_MV_PER_US:g} mV/us", flush=True)
-    text, cpu = run_ngspice(deck_path, work_dir / "trim_search.log")
+    text, cpu = run(deck_path, work_dir / "trim_search.log")
     print(f"ngspice cpu time {cpu:.1f} s", flush=True)
 
     names = [name for code in CODES for name in measure_names(code)]

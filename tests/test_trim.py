@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from kustra import trim
+from kustra import ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -195,11 +195,11 @@ def test_command_fails_without_figures_on_bad_log(tmp_path, log_name):
 
 def test_failed_measure_line_raises():
     with pytest.raises(trim.TrimError, match="trip_c3"):
-        trim.check_log((CASES / "trim_log_failed_measure.log").read_text())
+        ngspice.check_log((CASES / "trim_log_failed_measure.log").read_text())
 
 
 def test_clean_log_passes_check():
-    trim.check_log((CASES / "trim_log_law.log").read_text())
+    ngspice.check_log((CASES / "trim_log_law.log").read_text())
 
 
 def test_command_fails_when_ngspice_fails(tmp_path):

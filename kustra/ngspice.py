@@ -1,0 +1,64 @@
+"""ngspice runs for command benches."""
+
+import math
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+MEASURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FAILURE_LINE = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+    r"no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+    r"meas\w*\s+\w+\s+\S+.*failed!", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def parse_measures(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE_LINE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name = match.group(1).lower()
+        if name in values:
+            raise SimulationError(f"measure {name} printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"measure {name} is not a number: {match.group(2)!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"measure {name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError("missing measures: " + " ".join(missing))
+    return values
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if FAILURE_LINE.search(line):
+            raise SimulationError(f"ngspice reported a failure: {line.strip()}")
+
+
+def run(deck_path, log_path):
+    """Run one deck in batch mode in its own folder; return the log and the CPU seconds."""
+    deck_path = Path(deck_path)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
+                                    stderr=subprocess.STDOUT, cwd=deck_path.parent)
+        except OSError as error:
+            raise SimulationError(f"ngspice did not start: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with status {result.returncode}, see {log_path}")
+    check_log(text)
+    return text, cpu
