@@ -97,7 +97,7 @@ def _entry(name, entry):
     scale = SCALE[unit]
     if axis is None:
         value = _number(name, entry.get("value")) * scale
-        if value < 0:
+        if value < 0 and unit != "mV":
             raise ModelError(f"{name} must not be negative")
         return value
 
