@@ -5,8 +5,8 @@ The plan of KUSTRA was reviewed before any circuit was designed, and a second se
 was raised against it later. Each failing case below was worked by hand on the plan. The
 table gives its severity, what was done about it, and the bench, row or run that covers it.
 The failing cases of R1 to R9 are hand estimates on the plan. Those of C1, C2 and D1 to D8
-come from reruns of the first circuit, and D9 and D10 concern the model, which is not built
-yet. Each figure in the fixes names the run that made it and its netlist: the schematic, or
+come from reruns of the first circuit, and those of D9 and D10 from the plan for the model
+and the drawn core. Each figure in the fixes names the run that made it and its netlist: the schematic, or
 the extracted core (nvc, active_diode, sub_bias and comparator drawn, bias and trim from
 their schematics).
 A case that is still open is listed in ``signoff/pending`` as well.
@@ -85,9 +85,12 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - PCE at the terminals hardly moves with turn-off timing, so a model without a
        comparator passes model_agreement.
      - medium
-     - The model bench will also print the model's reverse charge at 12.8 kHz against the
-       transistors', and the planted model fault will act on a comparator parameter.
-     - Not built yet (listed with the model).
+     - The model bench compares two figures that only the comparator sets (see D9), and
+       splits the reverse charge at 12.8 kHz into the part while PG is high and the part
+       after the current reverses, for model and transistors. The planted fault of D10 acts
+       on the comparator's offset.
+     - Rows model_turnoff_current and model_turnon_lag at tt, the model's unit tests, and the
+       planted fault trim2_steering_swapped.
    * - R8
      - About 4000 um of power devices in 5 to 10 um fingers extracts to several hundred
        devices and makes a start-up run too slow for CI.
@@ -230,3 +233,34 @@ A case that is still open is listed in ``signoff/pending`` as well.
        Magic's DRC still passes it, and LVS reports VREC with an extra pfet body and VMAX
        with one missing.
      - The [[fault]] well_tap_on_vrec in signoff/active_diode.toml, caught by check lvs.
+   * - D9
+     - Most of the reverse charge at 12.8 kHz is the comparator's own current leaving
+       through VREC while PG is high, and a model without offset, hysteresis or delay gives
+       the same PCE and output ratio within a point, so model_agreement cannot tell whether
+       the model sees the comparator.
+     - medium
+     - The model bench prints, for model and transistors, the pass current when PG starts to
+       rise at 12.8 kHz and the lag from the source reaching VREC to PG starting to fall at
+       3.2 kHz, and the reverse charge split into its static and timing parts. The model
+       takes its offset, hysteresis and slope-dependent delays from the comparator with
+       bias and trim, driven by the model's own input waveform. At tt the model gives 0.29
+       against 0.36 mA and 12.0 against 11.5 us, so errors of 18 and 4% against a
+       tolerance of 25% (``signoff sim signoff/kustra.toml model --corner tt,ss_cold``,
+       2026-12-23, extracted core). At ss_cold the turn-off current is 0.15 against 0.20 mA,
+       27% and outside the tolerance, which is recorded, not a row.
+     - Rows model_turnoff_current and model_turnon_lag at tt (tolerance 25%), and the unit
+       test in which zero offset, hysteresis and delay move both figures by more than 25%.
+   * - D10
+     - Once the core is drawn, a fault on a drawn cell's schematic breaks only LVS, and a
+       quarter-width pass device or halved trim sinks pass every row, so no planted circuit
+       fault moves a figure of the model.
+     - medium
+     - The fault is planted in trim, which stays a schematic. Swapping TRIM2 and TRIM2_N on
+       the steering gates of the 4-unit group makes the offset step by 16 to 21 mV between
+       codes 3 and 4, 7 and 8, and 11 and 12 (trim search without mismatch at tt, 21.0 mV
+       largest step), and moves the model's turn-off threshold at the nominal code from
+       +7.5 to -1.7 mV. The model then predicts a turn-off current of -0.41 mA and a reverse
+       charge of 1.87% at 12.8 kHz against -0.39 mA and 1.78% on the transistors (model
+       bench at tt on a patched copy, extracted core).
+     - The [[fault]] trim2_steering_swapped in signoff/kustra.toml, which must fail
+       trim_step.
