@@ -261,3 +261,54 @@ followed the discharged start-up rail. The nominal code is now a deck parameter,
 twin drives all four of its pins from its own rail. Start-up at tt then gave a settled
 rail of 1.106 V, 1 cycle to 80% and an active diode in that cycle
 (`signoff sim signoff/kustra.toml startup --corner tt`, extracted core).
+
+Turn-off threshold read after the pass device had turned off
+------------------------------------------------------------
+
+The first comparator run of the model bench fed VNVC through 100 ohm, as the comparator's
+own configuration does, but with the pass device as PG's load. At the PG edge the pass device
+stopped conducting, VNVC jumped towards the source, and the turn-off threshold read at half
+of VREC was 66 mV instead of about 7.5 mV (`signoff sim signoff/kustra.toml model --corner
+tt`, extracted core). The comparator's input is now driven without source resistance, as in
+the trim search.
+
+Pass current read inside the gate edge
+--------------------------------------
+
+The first transistor figure for D9 took the pass current where PG crossed half of VREC, which
+gave 0.19 mA at tt, because the pass device had mostly turned off by then. Read where PG
+crossed 10% of VREC it alternated between 0.16 and 0.33 mA at ss_cold from one pulse to the
+next, because the gate edge couples a spike of about 0.2 mA into VREC through the pass
+device's gate-drain capacitance. The current is now read 10 ns before PG crosses 10% of VREC,
+which gives 0.16 to 0.20 mA at ss_cold (model bench, ss_cold, extracted core).
+
+Turn-off delay taken after a long conduction
+--------------------------------------------
+
+The first turn-off delay came from a slow ramp down after 160 us of conduction, and was
+0.64 us at tt, while in the whole circuit at 12.8 kHz the comparator turned off 0.46 to
+0.57 us after its input passed the threshold. The model's pass current at turn-off was then
+0.26 against 0.34 mA. The comparator's internal nodes are driven far below their trip point
+while the source is below the rail, and how far they recover during a conduction sets the
+delay. The bench now drives the comparator with the model's own input waveform over two
+half-cycles, the source less the rail while PG is high and the pass device's drop while PG
+is low, and takes both delays at 3.2 and 12.8 kHz. The error of the turn-off current fell
+to 18% at tt and 27% at ss_cold (model bench at tt and ss_cold, extracted core).
+
+Model without the NVC's leakage
+-------------------------------
+
+At ff_hot the model's PCE was 1.5 points above the transistors' (97.9 against 96.4%), while
+it was within 0.2 points at tt and ss_cold. The pce run showed 2.8 uA flowing from the
+source while PG was high, which is the leakage of the NVC's off devices at 70 C. The model
+bench now measures that leakage in a DC sweep of the NVC without load, and the model draws
+it from the source.
+
+Steady-state search started at an empty rail
+--------------------------------------------
+
+The model's search for the periodic rail first bracketed it between 0 V and the amplitude.
+With the rail at 0 V and a zero turn-on threshold the diode turned on at the first step and
+conducted across the end of the half-cycle, so the half-cycle gave no result and the
+unit tests of an ideal rectifier failed. The search now starts at a tenth of the amplitude,
+where every half-cycle ends with the device off.
