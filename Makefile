@@ -8,10 +8,11 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SWEEP := $(PYTHON) -m kustra.sweep
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff check sim record sweep clean
+.PHONY: all netlists layout test signoff check sim record sweep plots clean
 
 all: netlists layout
 
@@ -57,7 +58,8 @@ sim: netlists layout
 
 # Recorded runs over trim codes and corners, outside CI
 record: netlists layout
-	$(PYTHON) -m kustra.trim_table --output doc/records/trim_corners.csv
+	$(PYTHON) -m kustra.trim_table --output doc/records/trim_corners.csv \
+	  --codes-output doc/records/trim_codes_tt.csv
 	$(SWEEP) reverse_codes --bench reverse --corner ss_cold --at code=5,6,7 \
 	  --output doc/records/reverse_ss_cold_codes.csv
 	$(SWEEP) quiescent_codes --bench quiescent --corner tt \
@@ -89,6 +91,20 @@ sweep: netlists layout
 	  --samples 0 --output doc/records/crossings_trim.csv
 	$(SWEEP) crossings_low_rail --config sweeps/crossings.toml --bench low_rail --corner $(CROSSINGS) \
 	  --output doc/records/crossings_low_rail.csv
+
+# Datasheet plots from a fresh start-up run, the records and the built layouts
+DRAWN := nvc active_diode sub_bias comparator
+STARTUP_RUN := build/signoff/kustra.sim.startup/spec/startup/tt_vdd_1.2
+
+plots: netlists layout
+	signoff sim signoff/kustra.toml startup --corner tt
+	$(PYTHON) doc/plots/startup_plot.py $(STARTUP_RUN)
+	$(PYTHON) doc/plots/trim_plot.py
+	$(PYTHON) doc/plots/load_plot.py
+	@for cell in $(DRAWN); do \
+	  echo "$(PYTHON_EXE) doc/plots/layout_png.py $$cell"; \
+	  $(PYTHON_EXE) doc/plots/layout_png.py $$cell || exit 1; \
+	done
 
 clean:
 	rm -rf build
