@@ -66,7 +66,7 @@ def main():
     axes.axhline(TARGET_MV, color="tab:green", linewidth=0.8)
     axes.axhline(0, color="black", linewidth=0.6)
     for values in offsets.values():
-        axes.plot(CODES, values, color="tab:blue", linewidth=0.6, alpha=0.5)
+        axes.plot(CODES, values, color="#8fb3d9", linewidth=0.6)
     axes.plot([code for code, _ in chosen], [offset for _, offset in chosen], "o", color="tab:red",
               markersize=3.5, label="code chosen for each sample")
     axes.set_xticks(CODES)
