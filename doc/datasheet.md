@@ -1,0 +1,318 @@
+# KUSTRA active rectifier
+
+KUSTRA is a full-wave active rectifier IP for SKY130. It takes the AC of a piezoelectric
+harvester, 1.2 to 1.8 V in amplitude at 0.8 to 12.8 kHz, and charges the storage rail of your
+chip. A cross-coupled negative voltage converter (NVC) folds the floating input onto one node,
+VNVC. An active diode then passes charge from VNVC to the rail VREC. The active diode is a large
+PMOS pass device whose gate (PG) is driven by a common-gate comparator, so the pass device
+conducts with full gate drive while VNVC is above VREC and blocks otherwise. This is the dynamic
+threshold cancellation on which the design rests. A dynamic substrate-bias pair ties the body of
+the pass device (VMAX) to the higher of VNVC and VREC. A beta multiplier with its own start-up
+circuit sets the comparator current, and a 4-bit current-steering trim, set from static pins,
+sets the comparator offset.
+
+```
+           +--------+  VNVC   +--------------+  VREC  (storage capacitor and load)
+  INP -----|        |----+----| active_diode |----+---------------------+
+           |  nvc   |    |    +------+-------+    |                     |
+  INN -----|        |    |      PG ^   ^ VMAX     |                     |
+           +---+----+    |         |   |          |                     |
+              VSS        |         |  sub_bias <- VNVC, VREC            |
+                         +----> comparator <----- VREC (sense)          |
+                                 ^   ^   ^     supply VDDC <------------+ (tied at chip level)
+                      ITA, ITB --+   |   +-- NBIAS, READY <-- bias
+                           trim <----+------ TRIM0 to TRIM3
+```
+
+The bias, the comparator and the trim are supplied from VDDC, which you tie to VREC at chip
+level. Until the bias is running, its READY output is low and the comparator holds PG low. The
+pass device then conducts fully, and the NVC alone lifts the rail to a level at which the
+control can start.
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| INP, INN | analog input | 1.2 to 1.8 V amplitude, 0.8 to 12.8 kHz, floating | Harvester terminals |
+| VREC | power output | up to 1.8 V | Storage rail at the output of the pass device |
+| VDDC | power input | tied to VREC | Supply of the bias, the comparator and the trim |
+| VSS | ground | | Substrate and low side of the NVC |
+| TRIM0 to TRIM3 | static digital input | VSS or VDDC | Offset trim code, TRIM3 is the most significant bit |
+
+## Operating conditions
+
+| Parameter | Range | Note |
+|---|---|---|
+| Input amplitude | 1.2 to 1.8 V | Peak of the differential input, 1.5 V at the headline condition |
+| Input frequency | 0.8 to 12.8 kHz | 3.2 kHz at the headline condition |
+| Source resistance | 100 Ohm | Every testbench drives the input through 100 Ohm with real edges, and takes input power at INP and INN |
+| Load resistance | 0.5 to 15.5 kOhm | Recorded at tt, 5.5 kOhm at the headline condition. At 1.2 V and 500 Ohm the rail does not start (see Load) |
+| Storage capacitor | 200 nF and 2 uF | 2 uF in the efficiency testbenches, 200 nF with 55 kOhm in the start-up testbench |
+| Temperature | 0 to 70 C | |
+
+The specification has three corners: tt (tt process, 27 C), ss_cold (ss, 0 C, high resistor
+and capacitor values) and ff_hot (ff, 70 C, low resistor and capacitor values). Every corner
+drives the input at 1.5 V unless a row sets another amplitude. The project adds its own corner
+sf_hot (sf, 70 C), where a crossing run once found a half-finished turn-off. Every row without
+a corner list of its own also runs at sf_hot.
+
+## Characteristics
+
+Unless a figure names another run, every figure in this datasheet comes from
+`signoff run signoff/kustra.toml` on 2026-12-23, integrated with gear and trtol=1, on the
+extracted core. In the extracted core nvc, active_diode, sub_bias and comparator are simulated
+from their extracted layouts (capacitance only), and bias and trim from their schematics, with
+the top cell's estimated wire loads between the blocks. Signoff labels this mixed netlist as
+schematic. No figure in this datasheet comes from the model, which is not built yet.
+
+Min and max are taken over tt, ss_cold and ff_hot, with the corner that gives them in
+parentheses, and typ is tt. The sf_hot column is the project corner.
+
+| Parameter | Conditions | Min | Typ | Max | sf_hot | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| PCE (%) | 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF | 96.42 (ff_hot) | 97.69 | 97.69 (tt) | 97.55 | at least 70 | pce |
+| DC output over input amplitude (%) | 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF | 88.46 (ss_cold) | 88.48 | 88.52 (ff_hot) | 88.31 | at least 80 | pce |
+| PG pulses in 10 cycles | 1.5 V, 3.2 kHz | 20 | 20 | 20 | 20 | exactly 20 | pce |
+| PG pulses in 10 cycles | 1.2 V and 1.8 V, 3.2 kHz | 20, 20 | 20, 20 | 20, 20 | 20, 20 | exactly 20 | pce |
+| Reverse over forward charge (%) | 1.5 V, 12.8 kHz | 0.103 (ss_cold) | 0.122 | 0.152 (ff_hot) | 0.126 | at most 3 | reverse |
+| PG pulses in 10 cycles | 1.5 V, 12.8 kHz | 20 | 20 | 20 | 20 | exactly 20 | reverse |
+
+A PG pulse count of exactly one per half-cycle shows that the comparator neither misses a
+half-cycle nor chatters. These rows run at one corner each:
+
+| Parameter | Conditions | Corner | Value | Limit | Bench |
+|---|---|---|---|---|---|
+| PCE (%, stretch) | 1.2 V, 3.2 kHz, 5.5 kOhm, 2 uF | tt | 96.01 | at least 85 | pce |
+| PG pulses in 10 cycles | 1.5 V, 3.2 kHz, 15.5 kOhm | tt | 20 | exactly 20 | pce |
+| PG pulses in 3 cycles | 1.8 V, 800 Hz, 5.5 kOhm, code 8 | ff_hot | 6 | exactly 6 | pulses_slow |
+| PG pulses in 10 cycles | 1.8 V, 800 Hz, 5.5 kOhm | sf_hot | 20 | exactly 20 | pce |
+
+The row at ff_hot and 800 Hz runs where the pass device has its lowest on-resistance and the
+comparator's hysteresis the least margin against chatter. It uses code 8, which gives a higher
+offset than the nominal code.
+
+Each drawn block also has its own configuration of kind analog, with DRC, LVS and one row on the
+block alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`). The run date
+of these configurations is not recorded.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Configuration, bench |
+|---|---|---|---|---|---|---|
+| NVC resistance (Ohm) | 1.5 V drive, 1.5 mA | 5.95 (ff_hot) | 6.45 | 7.34 (ss_cold) | at most 9 | nvc, nvc_drop |
+| Pass device on-resistance (Ohm) | 1.5 mA | 12.2 (ff_hot) | 14.1 | 16.4 (ss_cold) | 10 to 20 | active_diode, ron |
+| VMAX below the higher side (mV) | full swings at 1.2 V | 11.4 (ff_hot) | 20.2 | 41.6 (ss_cold) | at most 100 | sub_bias, vmax |
+| Comparator turn-off offset (mV) | code 6 | 4.12 (ff_hot) | 6.73 | 7.53 (ss_cold) | 2 to 13 | comparator, offset |
+
+### Load
+
+![PCE and output ratio against load at tt](plots/load.png)
+
+The plot is drawn by `doc/plots/load_plot.py` from the recorded load sweep in
+doc/records/loads_tt.csv (`make sweep`, which runs
+`signoff sim signoff/kustra.toml pce --corner tt --at rload=500,1k,2k,5.5k,15.5k` on the
+extracted core). At 1.5 V, PCE is 78.2, 92.0, 96.0, 97.7 and 97.4% and the output is 54.4,
+70.5, 80.3, 88.5 and 92.0% of the amplitude at 0.5, 1, 2, 5.5 and 15.5 kOhm, with 20 PG pulses
+at every load. At 1.2 V, PCE runs from 76.3% at 1 kOhm to 96.7% at 15.5 kOhm with 20 pulses.
+At 1.2 V and 500 Ohm the rail stays at 0.34 V and the comparator never takes over (35.1% PCE,
+no PG pulses). Avoid loads below 1 kOhm at the low end of the amplitude range.
+
+At 800 Hz the recorded crossing runs (`make sweep`, doc/records/crossings_pce_800hz.csv, ten
+process and temperature corners, 1.2 and 1.8 V, 5.5 and 15.5 kOhm, extracted core) give PCE
+from 91.7 to 98.3% and an output from 86.8 to 93.8% of the amplitude, with 20 pulses in every
+run.
+
+## Start-up
+
+When your chip powers up, VREC and VDDC start from 0 V. The bias asserts READY once its beta
+multiplier runs. Until then the comparator holds PG low, so the pass device conducts fully and
+the NVC charges the rail on its own. Once READY is high, the comparator takes over and the pass
+device switches once in each half-cycle that delivers charge.
+
+![Start-up of the rail and PG at tt](plots/startup.png)
+
+The plot is drawn by `doc/plots/startup_plot.py` from the run folder of
+`signoff sim signoff/kustra.toml startup --corner tt` on 2026-12-23 (extracted core). It shows
+the rail charging a discharged 200 nF with 55 kOhm at 1.2 V and 3.2 kHz, the settled value of a
+precharged twin in the same run (1.0996 V) and 80% of it. The rail passes 80% in the first
+cycle. Once the rail has settled at 55 kOhm it needs charge in only one half-cycle of two, so PG
+pulses once a cycle.
+
+| Parameter | Conditions | Min | Typ | Max | sf_hot | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| Cycles until the rail stays above 80% of its settled value | 1.2 V, 3.2 kHz, 200 nF, 55 kOhm | 1 (tt, ff_hot) | 1 | 2 (ss_cold) | 1 | at most 20 | startup |
+| Full PG pulse in both half-cycles of that cycle (1 = yes) | same | 1 | 1 | 1 | 1 | 1 | startup |
+| Bias settling after a 1 us rail ramp (us) | ramp to 1.3 V | 11.9 (ff_hot) | 14.6 | 16.6 (ss_cold) | 14.5 | at most 100 | bias_startup |
+| Bias settling after a 10 ms rail ramp (us) | ramp to 1.3 V | 0 | 0 | 0 | 0 | at most 100 | bias_startup |
+
+The settled value is taken from the precharged twin, not from the start-up run itself. The
+hand-over to the comparator takes place on a low rail, and is checked at ss_cold, where it is
+hardest, with bias, trim and comparator on a rail held at 0.6 V:
+
+| Parameter | Corner | Value | Limit | Bench |
+|---|---|---|---|---|
+| Bias current (nA) | ss_cold | 69.1 | at least 53.5 | low_rail |
+| READY over the rail | ss_cold | 1.00 | at least 0.8 | low_rail |
+| PG over the rail, VNVC 0.2 V above the rail (pass device on) | ss_cold | 0.00 | at most 0.2 | low_rail |
+| PG over the rail, VNVC 50 mV below the rail (pass device off) | ss_cold | 1.00 | at least 0.8 | low_rail |
+
+## When the input stops
+
+When the harvester stops, the rail is held by your storage capacitor, and the rectifier draws
+only its idle current (see Quiescent current). The hazard is a comparator that keeps the pass
+device on after the input has stopped, because charge would then flow back from the rail
+through the pass device and the NVC into the harvester. The latch testbench enters the idle
+state in both ways in which the pass device still conducts: the input held idle while the rail
+ramps to 1.3 V, and the source stopped at a peak. It runs at ss_cold and ff_hot at code 5,
+whose offset there lies below that of every trimmed part of the mismatch run. The restart
+testbench then starts the source again into 5.5 kOhm and 2 uF.
+
+| Parameter | Conditions | ss_cold | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Current into VREC and VDDC after 20 idle cycles (uA) | rail 1.3 V, code 5, both entries | 0.53 | 0.79 | at most 3 | latch |
+| PG pulses in cycles 4 to 6 after a restart | 1.5 V, 3.2 kHz, code 5 | 6 | 6 | exactly 6 | restart |
+
+The recorded latch run at code 1 (`make sweep`, doc/records/latch_code1.csv, extracted core),
+whose offset is -4.5 mV at tt, draws 0.67, 0.56 and 0.85 uA at tt, ss_cold and ff_hot with
+both entries, so the comparator does not latch on even there.
+
+## Quiescent current
+
+With the input idle and the rail held at 1.3 V, the rectifier draws 0.61 uA at tt at code 6
+(row quiescent, limit 3 uA, tt only). The recorded quiescent testbench at each corner
+(`make sweep`, which runs `signoff sim signoff/kustra.toml quiescent --corner tt,ss_cold,ff_hot`
+into doc/records/quiescent_corners.csv, extracted core) splits the current between the two
+supply pins:
+
+| Corner | Total (uA) | Into VREC (uA) | Into VDDC (uA) |
+|---|---|---|---|
+| tt | 0.61 | 0.37 | 0.24 |
+| ss_cold | 0.52 | 0.32 | 0.20 |
+| ff_hot | 0.78 | 0.47 | 0.31 |
+
+With the input idle only one comparator branch draws trim current, so the current moves with
+the code. Over codes 0 to 15 at tt it lies between 0.52 and 0.68 uA, highest at code 0
+(`make record`, doc/records/quiescent_tt_codes.csv), and no code latches.
+
+## Trim
+
+The comparator offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so the
+pass device turns off slightly before its current reverses. The nominal code is 6 (TRIM1 and
+TRIM2 high), at which a comparator without mismatch sits at 7.1 mV at tt. Each code moves the
+offset by about 2.3 mV at the centre of the range (`signoff sim signoff/kustra.toml trim
+--samples 0`, tt).
+
+### Finding the code
+
+The code of a part is found by the trim search,
+`signoff sim signoff/kustra.toml trim --corner tt --samples 30`, whose deck is written and
+measured by kustra/trim.py. It holds bias, trim, comparator and
+active_diode of the extracted core, and runs one mismatch sample at a time. For each sample it
+takes these steps:
+
+1. Ramp VREC and VDDC to 0.9 times the amplitude in 10 us (1.35 V at tt), with the trim pins
+   following the rail.
+2. Hold VNVC 200 mV above the rail for 150 us, so that the bias starts and the pass device
+   conducts.
+3. Check that READY is high and PG is low, and stop with an error if not.
+4. Ramp VNVC from 60 mV above the rail to 50 mV below it at 0.2 mV/us.
+5. Take the offset as VNVC - VREC at the point where PG rises through half the rail.
+6. Repeat steps 1 to 5 for all 16 codes in the same ngspice run, so that every code sees the
+   same mismatch draw, and write the 16 offsets to trim_offsets.csv in the run folder.
+7. Choose the code whose offset is nearest 7.5 mV, and tie TRIM0 to TRIM3 to VSS or VDDC for
+   that code.
+
+The search prints the residual from the target, the largest step between adjacent codes, the
+offset at the mid-scale code 8 (untrimmed), the coverage and the chosen code. Coverage is the
+untrimmed offset placed in the window of untrimmed offsets that the trim can bring to the
+target, as a fraction of the half window, so a value within -1 and 1 can be trimmed. VNVC and
+PG are internal nodes, and this release has no on-chip search, so the code is found in
+simulation. A start-up trim search follows in a later release.
+
+![Comparator offset against trim code for 30 samples at tt](plots/trim.png)
+
+The plot is drawn by `doc/plots/trim_plot.py` from doc/records/trim_codes_tt.csv, the 16 code
+offsets of the 30 mismatch samples at tt. That record was made on 2026-12-23 by
+`python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv`, which
+runs `signoff sim signoff/kustra.toml trim --corner tt --samples 30` (extracted core). Its
+chosen codes and offsets are the same as those of the trim table below. The trim search chose
+codes 3 to 8.
+
+| Parameter | Limit | tt, 30 samples | Bench |
+|---|---|---|---|
+| Trimmed offset from the target, worst sample (mV) | at most 2 | 1.16 | trim |
+| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.84 | trim |
+| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.20 to 0.65 | trim |
+| Untrimmed offset at code 8, one sigma (mV) | reported | 2.47 | trim |
+
+### Codes you must not set by hand
+
+Without mismatch, codes 0 to 2 give a negative offset at tt, and codes 0 to 3 at ff_hot (trim
+bench with `--samples 0`, extracted core). With a negative offset the pass device can stay on
+and drain the rail back into the source, so never set these codes by hand. Mismatch widens the
+range. Of the 30 samples at tt, code 3 is negative on 11, code 4 on 2 and code 5 on 1
+(doc/records/trim_codes_tt.csv). Set a code below the nominal code 6 only when the trim search
+has chosen it for that part. The search chose code 3 for one sample only, whose offset there is
+6.56 mV at tt and 3.98 mV at ff_hot.
+
+### Offset over temperature
+
+The code is chosen at tt and kept at every temperature. The recorded trim table
+(`make record`, doc/records/trim_corners.csv, extracted core) runs the same 30 samples at
+ss_cold and ff_hot with the code that each sample chose at tt:
+
+| Corner | Lowest offset (mV) | Highest offset (mV) | Largest step (mV) | Coverage, mean minus and plus 3 sigma |
+|---|---|---|---|---|
+| tt | 6.34 | 8.50 | 2.84 | -0.20 to 0.64 |
+| ss_cold | 5.79 | 8.87 | 2.65 | -0.26 to 0.67 |
+| ff_hot | 3.98 | 7.19 | 3.12 | -0.24 to 0.51 |
+
+From tt to ff_hot the trimmed offset falls by 0.9 to 2.6 mV, and the lowest trimmed offset at
+ff_hot is 3.98 mV, so no trimmed part of the run reaches a negative offset. Note that at ff_hot
+the trimmed offset can leave the 2 mV window, which the specification sets at tt only. The trim
+table takes sigma over the 30 samples as a population, while signoff takes the sample sigma, so
+the upper coverage at tt reads 0.64 here and 0.65 in the table above.
+
+## Model and sweeps
+
+MODEL SECTION
+
+## Layout
+
+The four power and comparator blocks are drawn by Magic Tcl scripts with the kit's device
+generators (`make layout`). Bias and trim stay schematics in this release. The areas are those
+that `signoff run signoff/NAME.toml` reports, the sizes are printed by `doc/plots/layout_png.py`,
+and the device counts are those of the extracted netlists in `signoff run signoff/kustra.toml`.
+
+| Block | Size (um) | Area (um2) | Extracted devices |
+|---|---|---|---|
+| nvc | 53.2 x 115.0 | 6113 | 84 |
+| active_diode | 18.6 x 42.2 | 783 | 12 |
+| sub_bias | 6.5 x 6.5 | 42 | 2 |
+| comparator | 124.8 x 52.2 | 6512 | 39 |
+
+Every device of the NVC sits in its own guard ring, p+ to VSS around the NMOS and n+ to VNVC
+around the PMOS, and a p+ ring to VSS separates the PMOS well from the NMOS row. The power straps
+of the NVC and of the pass device are sized for 10 mA, above the peaks of a 500 Ohm load at
+1.8 V. The common-gate pair of the comparator is one row of seven equal units (A B A B A B A),
+and its current sinks are one interdigitated row (B A B A B A B A B), each row with a dummy at
+both ends.
+
+| nvc | active_diode | sub_bias | comparator |
+|---|---|---|---|
+| ![nvc layout](plots/nvc.png) | ![active_diode layout](plots/active_diode.png) | ![sub_bias layout](plots/sub_bias.png) | ![comparator layout](plots/comparator.png) |
+
+## Open items
+
+These parts are not done in this release, and stand on the project's pending list:
+
+- The Python model of comparator offset, delay and conduction loss is not built. It will take
+  its parameters from block simulations and give PCE and output ratio over 1.2 to 1.8 V and 0.8
+  to 12.8 kHz.
+- The specification's row that compares the model's PCE with the transistors' (within 3 points
+  at 1.5 V and 3.2 kHz, tt) therefore has no figure.
+- The model testbench's comparison of reverse charge at 12.8 kHz with the transistors waits for
+  the model.
+- The planted circuit fault that must move a figure of the model waits for the model.
+- The model section of this datasheet waits for the model.
+
+Bias and trim are simulated from their schematics, and the code is found in simulation only,
+as described under Trim.
