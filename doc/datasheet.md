@@ -197,8 +197,8 @@ the code. Over codes 0 to 15 at tt it lies between 0.52 and 0.68 uA, highest at 
 The comparator offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so the
 pass device turns off slightly before its current reverses. The nominal code is 6 (TRIM1 and
 TRIM2 high), at which a comparator without mismatch sits at 7.1 mV at tt. Each code moves the
-offset by about 2.3 mV at the centre of the range (`signoff sim signoff/kustra.toml trim
---samples 0`, tt).
+offset by about 2.3 mV at the centre of the range. Both figures come from the trim search
+without mismatch (`signoff sim signoff/kustra.toml trim --samples 0`, tt, extracted core).
 
 ### Finding the code
 
