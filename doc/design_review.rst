@@ -118,7 +118,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
        of the comparator schematic, not kept).
      - Project row single_pulse_slow: one pulse per half-cycle at 1.8 V, 800 Hz and ff_hot
        at code 8, whose offset at ff_hot is 10.7 mV (trim bench at ff_hot without mismatch,
-       extracted core), above the highest trimmed offset of 7.3 mV there (trim table).
+       extracted core), above the highest trimmed offset of 7.19 mV there (trim table).
    * - C2
      - With READY low the pass device is held on, so the 200 nF rail follows the input and
        passes 80% of its settled value in the first cycle, before the comparator is alive. A
