@@ -53,5 +53,5 @@ value = 0.240567
 
 [q_gate]
 unit = "pC"
-bench = "model bench at tt, VDDC charge at both PG edges of the fast ramps"
-value = 2.9698
+bench = "model bench at tt, VDDC charge at both PG edges in operation at 12.8 kHz"
+value = 2.96979
