@@ -44,13 +44,17 @@ that the diode turns off slightly before its current reverses. Code 6 (TRIM1 and
 is the nominal code, which puts the comparator without mismatch at 7.1 mV at tt. Each code
 moves the offset by about 2.3 mV at the centre of the range
 (`signoff sim signoff/kustra.toml trim --samples 0`, extracted core, as are the code offsets
-below). To trim a part, you measure its offset at every code at tt and
-choose the code nearest the target. The trimmed offset then stays within 2 mV of the target
-at tt. From tt to ff_hot it falls by 0.9 to 2.6 mV on the 30 mismatch samples, whose lowest
-trimmed offset is 4.0 mV at ff_hot (trim table in doc/records), so no trimmed part reaches
-a negative offset. Without mismatch, codes 0 to 2 give a negative offset at tt and codes 0
-to 3 at ff_hot. The trim search never picks them for a part within the trim range, and you
-must not set them by hand.
+below). The code of a part is found in simulation by the trim search, which measures the
+offset at every code at tt and chooses the code nearest the target, because VNVC and PG are
+not ports. The trimmed offset then stays within 2 mV of the target at tt. From tt to ff_hot
+it falls by 0.9 to 2.6 mV on the 30 mismatch samples, whose lowest trimmed offset is 3.98 mV
+at ff_hot (trim table in doc/records), so no trimmed part reaches a negative offset. Without
+mismatch, codes 0 to 2 give a negative offset at tt and codes 0 to 3 at ff_hot. With
+mismatch, code 3 is negative at tt on 11 of the 30 samples, code 4 on 2 and code 5 on 1
+(doc/records/trim_codes_tt.csv). The search chose codes 3 to 8, and code 3 for one sample
+only, whose offset there is 6.56 mV at tt. You must set a code below 6 only where the trim
+search chose it for that part. The datasheet, doc/datasheet.md, gives the procedure step by
+step.
 
 ## Results
 
@@ -80,7 +84,7 @@ mixed netlist as schematic.
 | Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.20 to 0.65 | | | |
 | Untrimmed offset, one sigma (mV) | trim | reported | 2.47 | | | |
 | PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.01 | | | |
-| Model PCE against transistors (points) | model | at most 3 | not built | | | |
+| Model PCE against transistors (points) | model | at most 3 | 0.13 | | | |
 
 The project adds rows of its own in the same run:
 
@@ -94,6 +98,26 @@ The project adds rows of its own in the same run:
 | Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
 | READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
 | Gate pulses in 10 cycles at 1.8 V and 800 Hz | pce | exactly 20 | | | | 20 |
+| Model against transistors, pass current at turn-off at 12.8 kHz (%) | model | at most 25 | 18.1 | | | |
+| Model against transistors, turn-on lag at 3.2 kHz (%) | model | at most 25 | 4.2 | | | |
+
+The model rows compare the Python model (kustra/model.py), whose parameters the `model`
+bench takes from block simulations at the same corner, with the transistors in the same run.
+They are judged at tt. The same bench at the other corners
+(`signoff sim signoff/kustra.toml model --corner tt,ss_cold,ff_hot,sf_hot`, 2026-12-23, model
+against extracted core) gives:
+
+| Figure, model / transistors | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|
+| PCE at 1.5 V, 3.2 kHz (%) | 97.81 / 97.69 | 97.63 / 97.61 | 96.57 / 96.42 | 97.59 / 97.55 |
+| Output over amplitude (%) | 88.45 / 88.48 | 88.40 / 88.46 | 88.53 / 88.52 | 88.27 / 88.31 |
+| Turn-on lag at 3.2 kHz (us) | 12.01 / 11.52 | 11.80 / 11.51 | 12.45 / 12.02 | 12.47 / 12.15 |
+| Pass current at turn-off, 12.8 kHz (mA) | 0.292 / 0.356 | 0.146 / 0.200 | 0.269 / 0.347 | 0.291 / 0.348 |
+| Reverse charge at 12.8 kHz (%) | 0.125 / 0.122 | 0.105 / 0.103 | 0.157 / 0.152 | 0.129 / 0.126 |
+
+At ss_cold the model's turn-off current is 27% below the transistors', outside the 25% that
+the row allows at tt. All of the reverse charge is static, in the model and on the
+transistors: the comparator's own current out of VREC while PG is high.
 
 Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
 alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
@@ -228,8 +252,8 @@ the built GDS.
 
 ## Using the project
 
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Python 3 with numpy and
-pytest (requirements.txt), GNU make, and `signoff`, the sign-off command of this machine,
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Python 3 with numpy,
+pytest and matplotlib (requirements.txt), GNU make, and `signoff`, the sign-off command of this machine,
 which judges every row of the specification and runs DRC, LVS and extraction of the drawn
 cells with Magic, netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list in
@@ -250,7 +274,10 @@ make check
 ```
 
 `make test` runs the unit tests alone. `make record` and `make sweep` repeat the recorded
-runs, which take about 10 and 30 minutes on 8 cores. The leaf cells are xschem schematics in
+runs, which take about 10 and 30 minutes on 8 cores. `make plots` redraws the datasheet's
+plots from the records, a fresh start-up run and the built layouts. The model's steady state
+for one condition is `python3 -m kustra.model PARAMETER_FILE --amplitude 1.2 --frequency 800`,
+on a parameter file that the `model` bench wrote (doc/records holds one for each corner). The leaf cells are xschem schematics in
 cells/, which the Makefile netlists into build/xschem, and the drawn cells are Magic scripts
 in layout/. The top cell is netlist/kustra.spice. The benches are ngspice decks in benches/,
 and their measurements are in the Python package kustra. sweeps/crossings.toml adds the
@@ -258,6 +285,7 @@ crossing corners for `make sweep` and is not part of the sign-off.
 
 ## Documents
 
+- doc/datasheet.md: the user guide, with characteristics, trim procedure, model and sweeps.
 - doc/design_review.rst: the cases raised against the plan, and what covers each.
 - doc/failures.rst: design failures met so far, with cause and fix.
 - doc/records: recorded runs (make record, make sweep), each with its generator in its first line.

@@ -273,7 +273,103 @@ the upper coverage at tt reads 0.64 here and 0.65 in the table above.
 
 ## Model and sweeps
 
-MODEL SECTION
+The Python model in kustra/model.py gives the periodic steady state of the rectifier for a
+floating sine of amplitude A and frequency f behind 100 Ohm, into a rail with a resistive load
+and a capacitor. It is fast enough to sweep the whole operating range, and its parameters come
+from block simulations of the extracted core at the corner that you ask for. You can run it on
+a parameter file that the model testbench wrote:
+
+```
+python3 -m kustra.model doc/records/model_parameters_tt.toml --amplitude 1.2 --frequency 800 --rload 5500 --cload 2e-6
+```
+
+### Equations
+
+The NVC folds both half-cycles onto VNVC, so the model solves one half-cycle, with the source
+e = A sin(wt) for 0 <= wt <= pi. While PG is high no current flows through the pass device,
+and the comparator sees x = e - v, where v is the rail. The comparator asks for turn-on once
+x reaches the turn-on threshold V_on (offset plus hysteresis), and PG falls a delay t_on
+later. While PG is low the current is
+
+    i = (e - v) / (R_s + R_nvc(v) + R_pass(v)),   R_s = 100 Ohm,
+
+and the comparator sees the pass device's drop x = i R_pass. Once x has risen above the
+turn-off threshold V_off (the offset) and falls back through it, PG rises a delay t_off later.
+Both delays depend on how fast x moves at the threshold, and the current can reverse during
+t_off if e falls below v. The rail follows
+
+    C dv/dt = i - v / R_L - I_q,VREC - I_q,VDDC,
+
+and each PG pulse takes the gate charge Q_g from it. The source also supplies the NVC's
+leakage I_leak(e), which matters only when hot. The steady state is the rail v(0) at which
+the half-cycle returns to v(0), found by bisection with secant steps on 6000 time steps a
+half-cycle. Then
+
+    PCE = integral(v^2 / R_L) / integral((e - i_s R_s) i_s),   i_s = i + I_leak,
+
+over the half-cycle, the output ratio is the mean of v over A, and the reverse charge is the
+charge that leaves the rail pin, i - I_q,VREC below zero, over the charge that enters it. The
+part of it while PG is high is the static part, the comparator's own current out of VREC, and
+the rest is the timing part, after the current reversed with PG still low.
+
+### Parameters
+
+The command testbench `model` (kustra/model_bench.py, one run a corner) simulates the blocks
+through the corner's header and netlist and writes model_parameters.toml into its run folder.
+Every parameter carries its unit and the testbench that gave it.
+
+| Parameter | Unit | Testbench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| R_nvc at 1.3 V drive | Ohm | DC sweep of nvc, 0.5 to 1.5 mA, both polarities averaged, table over 0.9 to 1.7 V | 7.00 | 8.11 | 6.33 |
+| R_pass at a 1.3 V rail | Ohm | DC sweep of active_diode with sub_bias, PG at VSS, 0.5 to 1.5 mA, table over 0.9 to 1.7 V | 14.47 | 16.87 | 12.51 |
+| I_leak at 1.4 V | uA | DC sweep of nvc without load, table over 0.2 to 1.8 V | 0.040 | 0.0008 | 7.13 |
+| V_on | mV | comparator with bias, trim (code 6) and pass device, input ramped up at 0.5 mV/us | 110.5 | 107.5 | 114.9 |
+| V_off | mV | the same, input ramped down at 0.2 mV/us | 7.50 | 7.14 | 5.94 |
+| t_on at about 8 and 33 mV/us | us | the same, input following the model's waveform at 3.2 and 12.8 kHz | 2.72, 1.89 | 2.85, 1.92 | 2.61, 1.90 |
+| t_off at about 1.3 and 5 mV/us | us | the same | 0.64, 0.56 | 0.79, 0.68 | 0.58, 0.49 |
+| I_q,VREC | uA | quiescent testbench, rail at 1.3 V | 0.372 | 0.318 | 0.469 |
+| I_q,VDDC | uA | the same | 0.241 | 0.200 | 0.312 |
+| Q_g | pC | VDDC charge at both PG edges at 12.8 kHz | 2.97 | 2.14 | 4.38 |
+
+The delays are taken with the comparator in operation. Its input is driven with the model's
+own waveform over two half-cycles, the source less the rail while PG is high and the pass
+device's drop while PG is low, switched by PG itself. A turn-off delay taken from a slow ramp after a
+long conduction came out about 0.1 us too long at tt, because the comparator's nodes are driven far
+below their trip point while the source is below the rail.
+
+### Agreement with the transistors
+
+In the same run the `model` testbench simulates the whole circuit at the headline condition
+(the pce testbench) and at 12.8 kHz (the reverse testbench), and compares the model with the
+transistors. Besides PCE, it compares two figures that only the comparator sets: the pass
+current when PG starts to rise at 12.8 kHz (read 10 ns before PG passes 10% of VREC, ahead of
+the gate's own spike into VREC) and the lag from the source reaching VREC to PG starting to
+fall at 3.2 kHz. A model without offset, hysteresis and delay gives 0.03 us and -0.006 mA for
+these two, against 12.0 us and 0.29 mA with the tt parameters (unit test of the model).
+
+| Figure, model / transistors | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|
+| PCE at 1.5 V, 3.2 kHz (%) | 97.81 / 97.69 | 97.63 / 97.61 | 96.57 / 96.42 | 97.59 / 97.55 |
+| PCE error (points, limit 3 at tt) | 0.13 | 0.03 | 0.16 | 0.04 |
+| Output over amplitude (%) | 88.45 / 88.48 | 88.40 / 88.46 | 88.53 / 88.52 | 88.27 / 88.31 |
+| Turn-on lag at 3.2 kHz (us) | 12.01 / 11.52 | 11.80 / 11.51 | 12.45 / 12.02 | 12.47 / 12.15 |
+| Lag error (%, tolerance 25 at tt) | 4.2 | 2.5 | 3.5 | 2.7 |
+| Pass current at turn-off, 12.8 kHz (mA) | 0.292 / 0.356 | 0.146 / 0.200 | 0.269 / 0.347 | 0.291 / 0.348 |
+| Current error (%, tolerance 25 at tt) | 18.1 | 27.0 | 22.3 | 16.3 |
+| Reverse charge at 12.8 kHz (%) | 0.125 / 0.122 | 0.105 / 0.103 | 0.157 / 0.152 | 0.129 / 0.126 |
+
+These figures come from `signoff sim signoff/kustra.toml model --corner tt,ss_cold,ff_hot,sf_hot`
+on 2026-12-23, model against extracted core. The tt column is also that of
+`signoff run signoff/kustra.toml`, which judges the rows model_agreement (at most 3 points),
+model_turnoff_current and model_turnon_lag (each at most 25%) at tt. At ss_cold the turn-off
+current is 27% below the transistors', outside the 25% that holds at tt, and the model's
+turn-off current is low at every corner. The figure is the small difference of the threshold
+current (about 0.53 mA at tt) and the fall of the current during t_off, so a 10% error in
+t_off moves it by about 15%. All of the reverse charge is static at every corner, in the
+model and on the transistors, because the comparator turns the pass device off before its
+current reverses.
+
+MODEL SWEEPS
 
 ## Layout
 
