@@ -221,6 +221,7 @@ start-up. A bench with several rows runs once for each combination of their cond
 | low_rail | 1 | 3 |
 | latch | 2 (both entries) | 40 |
 | restart | 1 | 32 |
+| model | 1 (eight block runs, then the pce and reverse decks) | 101 |
 
 A whole `.ci/run` in a fresh clone with an empty HOME, unit tests, every configuration and
 both planted faults included, took 4 minutes 36 seconds on 8 cores (24.6 CPU minutes).
