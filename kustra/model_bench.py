@@ -37,7 +37,6 @@ HEADLINE = {"amplitude": 1.5, "frequency": 3.2e3, "rload": 5.5e3, "cload": 2e-6}
 FAST_FREQUENCY = 12.8e3
 EDGE_LOW, EDGE_HIGH = 0.1, 0.9
 EDGE_LEAD = 10e-9
-TOLERANCE_PCT = 25.0
 
 
 class BenchError(Exception):
