@@ -89,6 +89,7 @@ sweep: netlists layout
 	  --samples 0 --output doc/records/crossings_trim.csv
 	$(SWEEP) crossings_low_rail --config sweeps/crossings.toml --bench low_rail --corner $(CROSSINGS) \
 	  --output doc/records/crossings_low_rail.csv
+	$(PYTHON) -m kustra.model_sweep --cores 2
 
 clean:
 	rm -rf build

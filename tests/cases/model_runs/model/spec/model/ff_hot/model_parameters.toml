@@ -1,0 +1,4 @@
+corner = "ff_hot"
+
+[r_nvc
+unit = "ohm"
