@@ -26,8 +26,8 @@ CLOAD_F = 2e-6
 # Transistor spot checks at tt, each one signoff sim of the pce bench
 SPOTS = (
     ("model_spot_800", ["vdd=1.2,1.8", "freq=800"]),
-    # Run 12.8 kHz at the reverse bench's 0.2 us step. The deck's 0.5 us gives only 156
-    # points a cycle there, and the comparator's turn-off delay of about 0.6 us would span one.
+    # Run 12.8 kHz at the reverse bench's 0.2 us step. The deck's 0.5 us reads PCE about 0.3
+    # points low there, and 0.1 us moves it by less than 0.1 point (step check of make sweep).
     ("model_spot_12k8", ["vdd=1.2,1.8", "freq=12.8k", "maxstep=0.2u"]),
     ("model_spot_3k2", []),
 )
@@ -186,7 +186,7 @@ def csv_text(header, columns, rows):
 
 
 def describe(row, columns):
-    shown = [f"{name} {row[name]:.4g}" if isinstance(row.get(name), float) else str(row.get(name))
+    shown = [f"{name} {row[name]:.4g}" if isinstance(row[name], (int, float)) else str(row[name])
              for name in columns if name in row]
     return ", ".join(shown)
 
