@@ -93,5 +93,10 @@ sweep: netlists layout
 	  --at maxstep=0.5u,0.2u,0.1u --cores 2 --output doc/records/step_pce_12k8_tt.csv
 	$(PYTHON) -m kustra.model_sweep --cores 2
 
+# Plots from the recorded sweeps
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plots/amplitude_plot.py
+
 clean:
 	rm -rf build
