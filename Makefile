@@ -95,11 +95,6 @@ sweep: netlists layout
 	  --at maxstep=0.5u,0.2u,0.1u --cores 2 --output doc/records/step_pce_12k8_tt.csv
 	$(PYTHON) -m kustra.model_sweep --cores 2
 
-# Plots from the recorded sweeps
-.PHONY: plots
-plots:
-	$(PYTHON) doc/plots/amplitude_plot.py
-
 # Datasheet plots from a fresh start-up run, the records and the built layouts
 DRAWN := nvc active_diode sub_bias comparator
 STARTUP_RUN := build/signoff/kustra.sim.startup/spec/startup/tt_vdd_1.2
@@ -109,6 +104,7 @@ plots: netlists layout
 	$(PYTHON) doc/plots/startup_plot.py $(STARTUP_RUN)
 	$(PYTHON) doc/plots/trim_plot.py
 	$(PYTHON) doc/plots/load_plot.py
+	$(PYTHON) doc/plots/amplitude_plot.py
 	@for cell in $(DRAWN); do \
 	  echo "$(PYTHON_EXE) doc/plots/layout_png.py $$cell"; \
 	  $(PYTHON_EXE) doc/plots/layout_png.py $$cell || exit 1; \

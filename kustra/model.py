@@ -283,6 +283,12 @@ def solve(parameters, amplitude, frequency, rload, cload, steps=STEPS_PER_HALF_C
         else:
             high, gap_high = guess, value
     rail = 0.5 * (low + high)
+
+    # Refuse a rail below the on-resistance tables, where the comparator may not run at all
+    lowest = max(parameters.r_nvc.at[0], parameters.r_pass.at[0])
+    if rail < lowest:
+        raise ModelError(f"the rail settles at {rail:.3f} V, below the on-resistance tables, "
+                         f"which start at {lowest:g} V")
     _, cycle = half_cycle(parameters, amplitude, frequency, rload, cload, rail, steps)
     return result_of(cycle, amplitude, frequency, rail)
 

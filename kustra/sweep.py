@@ -37,7 +37,8 @@ def run_figures(folder):
         if path.is_file():
             text = path.read_text(errors="replace")
             failure = [line for line in text.splitlines()
-                       if line.startswith(("no figures", "trim search failed"))]
+                       if line.startswith(("no figures", "trim search failed",
+                                           "model bench failed"))]
             if failure:
                 return {}, failure[0]
             return read_figures(text), "ok"

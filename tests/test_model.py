@@ -135,6 +135,12 @@ def test_turnon_threshold_and_delay_set_the_lag():
     assert result.turnon_lag_us == pytest.approx(expected, abs=0.1)
 
 
+def test_rail_below_the_tables_is_refused():
+    print("ideal switch into 100 ohm, tables from 1 V")
+    with pytest.raises(model.ModelError, match="below the on-resistance tables"):
+        model.solve(ideal(20.0), AMPLITUDE, FREQUENCY, 100.0, LARGE_C)
+
+
 # Comparator figures of the design review (D9)
 
 def test_comparator_figures_need_offset_hysteresis_and_delay():

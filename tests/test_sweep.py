@@ -39,6 +39,12 @@ def test_runs_keep_their_failures(tmp_path):
     assert sweep.collect(tmp_path, "trim")[0][1] == {"residual_mv": 0.4}
 
 
+def test_a_failed_model_bench_keeps_its_reason(tmp_path):
+    command = make_run(tmp_path, "model", "tt")
+    (command / "command.log").write_text("running nvc\nmodel bench failed: PG never switched\n")
+    assert sweep.collect(tmp_path, "model")[0][2] == "model bench failed: PG never switched"
+
+
 def test_a_bench_without_runs_fails(tmp_path):
     with pytest.raises(sweep.SweepError):
         sweep.collect(tmp_path, "pce")
