@@ -1,13 +1,12 @@
 """Rectifier steady-state model."""
 
 import argparse
+import bisect
 import math
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 SOURCE_OHM = 100.0
 STEPS_PER_HALF_CYCLE = 6000
@@ -40,7 +39,14 @@ class Table:
     value: tuple
 
     def __call__(self, point):
-        return float(np.interp(point, self.at, self.value))
+        index = bisect.bisect_right(self.at, point)
+        if index == 0:
+            return self.value[0]
+        if index == len(self.at):
+            return self.value[-1]
+        low, high = self.at[index - 1], self.at[index]
+        fraction = (point - low) / (high - low)
+        return self.value[index - 1] + fraction * (self.value[index] - self.value[index - 1])
 
 
 @dataclass
@@ -172,15 +178,15 @@ def half_cycle(parameters, amplitude, frequency, rload, cload, rail_start, steps
     period = 0.5 / frequency
     dt = period / steps
     omega = 2 * math.pi * frequency
-    r_nvc = parameters.r_nvc(rail_start)
     r_pass = parameters.r_pass(rail_start)
-    r_series = SOURCE_OHM + r_nvc + r_pass
+    r_series = SOURCE_OHM + parameters.r_nvc(rail_start) + r_pass
     iq = parameters.iq_vrec + parameters.iq_vddc
 
     def source_slope(time):
         return 1e-3 * amplitude * omega * abs(math.cos(omega * time))
 
     rail = rail_start
+    terminal = 0.0
     on = False
     armed = False
     pending = None
@@ -214,7 +220,13 @@ def half_cycle(parameters, amplitude, frequency, rload, cload, rail_start, steps
                 record["turnoff_current"] = (source - rail) / r_series
                 rail -= parameters.q_gate / cload
 
-        current = (source - rail) / r_series if on else 0.0
+        # NVC resistance at the terminal voltage of the step before, which drives its gates
+        if on:
+            r_series = SOURCE_OHM + parameters.r_nvc(terminal) + r_pass
+            current = (source - rail) / r_series
+        else:
+            current = 0.0
+        terminal = source - current * SOURCE_OHM
         drop = current * r_pass
         if pending is None:
             if not on and overdrive >= parameters.v_on:

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PARAMETER_FILE = "model_parameters.toml"
 
 # On-resistance sweeps
-DRIVES_V = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
+DRIVES_V = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
 LEAK_DRIVES_V = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6, 1.8)
 CURRENT_LOW_MA = 0.5
 CURRENT_HIGH_MA = 1.5
