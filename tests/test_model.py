@@ -172,9 +172,10 @@ def test_parameter_file_round_trip():
     parameters = model.parse_parameters(text)
     assert parameters.v_off == pytest.approx(1e-3 * 7.49569, rel=1e-6)
     assert parameters.r_pass(1.3) == pytest.approx(14.467, rel=1e-6)
-    assert parameters.r_pass(1.2) == pytest.approx(0.5 * (23.904 + 14.467), rel=1e-6)
-    assert parameters.t_on(8.28278) == pytest.approx(2.72016e-6, rel=1e-6)
-    assert parameters.t_on(100.0) == pytest.approx(1.89046e-6, rel=1e-6)
+    assert parameters.r_pass(1.25) == pytest.approx(0.5 * (18.033 + 14.467), rel=1e-6)
+    assert parameters.t_on(8.26631) == pytest.approx(2.72332e-6, rel=1e-6)
+    assert parameters.t_on(100.0) == pytest.approx(1.89285e-6, rel=1e-6)
+    assert parameters.r_nvc(0.1) == parameters.r_nvc(0.6)
     assert parameters.i_leak(1.8) == pytest.approx(0.121189e-6, rel=1e-6)
 
 
