@@ -63,7 +63,7 @@ Unless a figure names another run, every figure in this datasheet comes from
 extracted core. In the extracted core nvc, active_diode, sub_bias and comparator are simulated
 from their extracted layouts (capacitance only), and bias and trim from their schematics, with
 the top cell's estimated wire loads between the blocks. Signoff labels this mixed netlist as
-schematic. No figure in this datasheet comes from the model, which is not built yet.
+schematic. Figures from the model are only in the section Model and sweeps, which says so.
 
 Min and max are taken over tt, ss_cold and ff_hot, with the corner that gives them in
 parentheses, and typ is tt. The sf_hot column is the project corner.
@@ -303,7 +303,9 @@ t_off if e falls below v. The rail follows
 and each PG pulse takes the gate charge Q_g from it. The source also supplies the NVC's
 leakage I_leak(e), which matters only when hot. The steady state is the rail v(0) at which
 the half-cycle returns to v(0), found by bisection with secant steps on 6000 time steps a
-half-cycle. Then
+half-cycle. R_nvc is taken at the input terminal voltage, which drives the NVC's gates, and
+R_pass at the rail. A steady state whose rail lies below the tables (0.6 V) is refused, because
+the comparator may not run there at all. Then
 
     PCE = integral(v^2 / R_L) / integral((e - i_s R_s) i_s),   i_s = i + I_leak,
 
@@ -320,16 +322,16 @@ Every parameter carries its unit and the testbench that gave it.
 
 | Parameter | Unit | Testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| R_nvc at 1.3 V drive | Ohm | DC sweep of nvc, 0.5 to 1.5 mA, both polarities averaged, table over 0.9 to 1.7 V | 7.00 | 8.11 | 6.33 |
-| R_pass at a 1.3 V rail | Ohm | DC sweep of active_diode with sub_bias, PG at VSS, 0.5 to 1.5 mA, table over 0.9 to 1.7 V | 14.47 | 16.87 | 12.51 |
+| R_nvc at 1.3 V drive | Ohm | DC sweep of nvc, 0.5 to 1.5 mA, both polarities averaged, table over 0.6 to 1.8 V | 7.00 | 8.11 | 6.33 |
+| R_pass at a 1.3 V rail | Ohm | DC sweep of active_diode with sub_bias, PG at VSS, 0.5 to 1.5 mA, table over 0.6 to 1.8 V | 14.47 | 16.87 | 12.51 |
 | I_leak at 1.4 V | uA | DC sweep of nvc without load, table over 0.2 to 1.8 V | 0.040 | 0.0008 | 7.13 |
 | V_on | mV | comparator with bias, trim (code 6) and pass device, input ramped up at 0.5 mV/us | 110.5 | 107.5 | 114.9 |
 | V_off | mV | the same, input ramped down at 0.2 mV/us | 7.50 | 7.14 | 5.94 |
-| t_on at about 8 and 33 mV/us | us | the same, input following the model's waveform at 3.2 and 12.8 kHz | 2.72, 1.89 | 2.85, 1.92 | 2.61, 1.90 |
-| t_off at about 1.3 and 5 mV/us | us | the same | 0.64, 0.56 | 0.79, 0.68 | 0.58, 0.49 |
+| t_on at about 8 and 33 mV/us | us | the same, input following the model's waveform at 3.2 and 12.8 kHz | 2.72, 1.89 | 2.86, 1.92 | 2.61, 1.90 |
+| t_off at about 1.2 and 5 mV/us | us | the same | 0.63, 0.56 | 0.79, 0.67 | 0.58, 0.49 |
 | I_q,VREC | uA | quiescent testbench, rail at 1.3 V | 0.372 | 0.318 | 0.469 |
 | I_q,VDDC | uA | the same | 0.241 | 0.200 | 0.312 |
-| Q_g | pC | VDDC charge at both PG edges at 12.8 kHz | 2.97 | 2.14 | 4.38 |
+| Q_g | pC | VDDC charge at both PG edges at 12.8 kHz | 2.96 | 2.13 | 4.37 |
 
 The delays are taken with the comparator in operation. Its input is driven with the model's
 own waveform over two half-cycles, the source less the rail while PG is high and the pass
@@ -344,32 +346,78 @@ In the same run the `model` testbench simulates the whole circuit at the headlin
 transistors. Besides PCE, it compares two figures that only the comparator sets: the pass
 current when PG starts to rise at 12.8 kHz (read 10 ns before PG passes 10% of VREC, ahead of
 the gate's own spike into VREC) and the lag from the source reaching VREC to PG starting to
-fall at 3.2 kHz. A model without offset, hysteresis and delay gives 0.03 us and -0.006 mA for
-these two, against 12.0 us and 0.29 mA with the tt parameters (unit test of the model).
+fall at 3.2 kHz. A model without offset, hysteresis and delay gives 0.03 us and -0.003 mA for
+these two, against 12.0 us and 0.30 mA with the tt parameters (unit test of the model).
 
 | Figure, model / transistors | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz (%) | 97.81 / 97.69 | 97.63 / 97.61 | 96.57 / 96.42 | 97.59 / 97.55 |
-| PCE error (points, limit 3 at tt) | 0.13 | 0.03 | 0.16 | 0.04 |
-| Output over amplitude (%) | 88.45 / 88.48 | 88.40 / 88.46 | 88.53 / 88.52 | 88.27 / 88.31 |
-| Turn-on lag at 3.2 kHz (us) | 12.01 / 11.52 | 11.80 / 11.51 | 12.45 / 12.02 | 12.47 / 12.15 |
-| Lag error (%, tolerance 25 at tt) | 4.2 | 2.5 | 3.5 | 2.7 |
-| Pass current at turn-off, 12.8 kHz (mA) | 0.292 / 0.356 | 0.146 / 0.200 | 0.269 / 0.347 | 0.291 / 0.348 |
-| Current error (%, tolerance 25 at tt) | 18.1 | 27.0 | 22.3 | 16.3 |
-| Reverse charge at 12.8 kHz (%) | 0.125 / 0.122 | 0.105 / 0.103 | 0.157 / 0.152 | 0.129 / 0.126 |
+| PCE at 1.5 V, 3.2 kHz (%) | 97.91 / 97.69 | 97.68 / 97.61 | 96.60 / 96.42 | 97.65 / 97.55 |
+| PCE error (points, limit 3 at tt) | 0.22 | 0.08 | 0.18 | 0.11 |
+| Output over amplitude (%) | 88.46 / 88.48 | 88.42 / 88.46 | 88.54 / 88.52 | 88.29 / 88.31 |
+| Turn-on lag at 3.2 kHz (us) | 12.03 / 11.52 | 11.82 / 11.51 | 12.47 / 12.02 | 12.47 / 12.15 |
+| Lag error (%, tolerance 25 at tt) | 4.4 | 2.7 | 3.8 | 2.7 |
+| Pass current at turn-off, 12.8 kHz (mA) | 0.296 / 0.356 | 0.149 / 0.200 | 0.272 / 0.347 | 0.293 / 0.348 |
+| Current error (%, tolerance 25 at tt) | 16.9 | 25.5 | 21.5 | 16.0 |
+| Reverse charge at 12.8 kHz (%) | 0.125 / 0.122 | 0.105 / 0.103 | 0.158 / 0.152 | 0.129 / 0.126 |
 
-These figures come from `signoff sim signoff/kustra.toml model --corner tt,ss_cold,ff_hot,sf_hot`
-on 2026-12-23, model against extracted core. The tt column is also that of
-`signoff run signoff/kustra.toml`, which judges the rows model_agreement (at most 3 points),
+These figures come from the model bench on 2026-12-23, model against extracted core: at tt,
+ss_cold and ff_hot from the run of `make sweep`
+(`signoff sim signoff/kustra.toml model --corner tt,ss_cold,ff_hot`, whose parameter files are
+in doc/records), and at sf_hot from `signoff sim signoff/kustra.toml model --corner sf_hot`.
+The tt column is also that of `signoff run signoff/kustra.toml`, which judges the rows model_agreement (at most 3 points),
 model_turnoff_current and model_turnon_lag (each at most 25%) at tt. At ss_cold the turn-off
-current is 27% below the transistors', outside the 25% that holds at tt, and the model's
+current is 25.5% below the transistors', outside the 25% that holds at tt, and the model's
 turn-off current is low at every corner. The figure is the small difference of the threshold
 current (about 0.53 mA at tt) and the fall of the current during t_off, so a 10% error in
-t_off moves it by about 15%. All of the reverse charge is static at every corner, in the
+t_off moves it by about 8%. All of the reverse charge is static at every corner, in the
 model and on the transistors, because the comparator turns the pass device off before its
 current reverses.
 
-MODEL SWEEPS
+### Sweeps
+
+`make sweep` reruns the model testbench at tt, ss_cold and ff_hot and solves the model with
+each corner's parameters over 1.2 to 1.8 V in 0.1 V steps and 0.8, 1.6, 3.2, 6.4 and
+12.8 kHz into 5.5 kOhm and 2 uF, and over 0.5, 1, 2, 5.5 and 15.5 kOhm at 1.5 and 1.2 V and
+3.2 kHz (doc/records/model_sweep.csv, model figures, 129 rows). Over the amplitude and
+frequency range at 5.5 kOhm it gives:
+
+| Corner | PCE (%) | Output over amplitude (%) | Reverse charge (%) |
+|---|---|---|---|
+| tt | 95.6 to 98.5 | 86.0 to 89.1 | at most 0.16 |
+| ss_cold | 94.5 to 98.5 | 85.4 to 89.2 | at most 0.15 |
+| ff_hot | 95.3 to 96.7 | 86.3 to 89.2 | at most 0.20 |
+
+The lowest PCE and output are at 1.2 V and 12.8 kHz at every corner, and every point has
+exactly one pulse a half-cycle. The timing part of the reverse charge is zero everywhere
+except at ss_cold, where it reaches 0.02%.
+
+![PCE and output ratio against amplitude, model and transistors](plots/amplitude.png)
+
+The plot is drawn by `doc/plots/amplitude_plot.py` from the model sweep (lines, tt) and the
+spot checks (points). The spot checks run the pce testbench on the extracted core at tt at the
+four corners of the amplitude and frequency range and at 3.2 kHz, with a 0.2 us maximum step
+at 12.8 kHz (doc/records/model_spot_tt.csv; doc/records/step_pce_12k8_tt.csv shows that the
+testbench's 0.5 us step reads PCE about 0.3 points low at 12.8 kHz):
+
+| Amplitude, frequency | PCE, model / transistors (%) | Output, model / transistors (%) |
+|---|---|---|
+| 1.2 V, 800 Hz | 96.26 / 96.21 | 87.58 / 87.52 |
+| 1.8 V, 800 Hz | 98.45 / 98.20 | 89.06 / 89.39 |
+| 1.2 V, 12.8 kHz | 95.61 / 95.64 | 85.97 / 86.31 |
+| 1.8 V, 12.8 kHz | 98.31 / 98.00 | 88.25 / 88.42 |
+| 1.2 V, 3.2 kHz | 96.07 / 96.01 | 87.11 / 87.15 |
+| 1.5 V, 3.2 kHz | 97.91 / 97.69 | 88.46 / 88.48 |
+| 1.8 V, 3.2 kHz | 98.44 / 98.14 | 88.97 / 89.14 |
+
+At 5.5 kOhm the model is within 0.31 points of the transistors in PCE and 0.34 points in
+output. Into 15.5 kOhm it reads PCE high, by up to 1.23 points at 1.8 V and 800 Hz. The cause of that
+difference has not been traced.
+
+At heavy loads the model is a guide only. At 1.5 V it gives 75.7, 91.1 and 95.9% PCE at 0.5, 1
+and 2 kOhm at tt, against 78.2, 92.0 and 96.0% on the transistors (doc/records/loads_tt.csv).
+At 1.2 V and 1 kOhm it gives 81.9% against 76.3%. At 1.2 V and 500 Ohm the model refuses the
+point at tt and ss_cold, because its rail settles below its tables. On the transistors the
+rail stays at 0.34 V there and the comparator never takes over.
 
 ## Layout
 
@@ -398,17 +446,13 @@ both ends.
 
 ## Open items
 
-These parts are not done in this release, and stand on the project's pending list:
+Every row of the specification has a figure and is met, and the project's pending list holds
+no part of it. These limits of this release remain:
 
-- The Python model of comparator offset, delay and conduction loss is not built. It will take
-  its parameters from block simulations and give PCE and output ratio over 1.2 to 1.8 V and 0.8
-  to 12.8 kHz.
-- The specification's row that compares the model's PCE with the transistors' (within 3 points
-  at 1.5 V and 3.2 kHz, tt) therefore has no figure.
-- The model testbench's comparison of reverse charge at 12.8 kHz with the transistors waits for
-  the model.
-- The planted circuit fault that must move a figure of the model waits for the model.
-- The model section of this datasheet waits for the model.
-
-Bias and trim are simulated from their schematics, and the code is found in simulation only,
-as described under Trim.
+- The model's pass current at turn-off misses the transistors' by 25.5% at ss_cold, outside
+  the 25% that the project row allows at tt (see Model and sweeps). It is recorded, not a row.
+- The model is a guide only below 2 kOhm, and it refuses a steady state whose rail lies below
+  0.6 V.
+- Bias and trim are simulated from their schematics and are not drawn.
+- The code is found in simulation only, as described under Trim. A start-up trim search
+  follows in a later release.
