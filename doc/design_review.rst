@@ -243,11 +243,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
        rise at 12.8 kHz and the lag from the source reaching VREC to PG starting to fall at
        3.2 kHz, and the reverse charge split into its static and timing parts. The model
        takes its offset, hysteresis and slope-dependent delays from the comparator with
-       bias and trim, driven by the model's own input waveform. At tt the model gives 0.29
-       against 0.36 mA and 12.0 against 11.5 us, so errors of 18 and 4% against a
-       tolerance of 25% (``signoff sim signoff/kustra.toml model --corner tt,ss_cold``,
-       2026-12-23, extracted core). At ss_cold the turn-off current is 0.15 against 0.20 mA,
-       27% and outside the tolerance, which is recorded, not a row.
+       bias and trim, driven by the model's own input waveform. At tt the model gives 0.30
+       against 0.36 mA and 12.0 against 11.5 us, so errors of 17 and 4% against a
+       tolerance of 25% (model bench of ``make sweep``, 2026-12-23, extracted core). At
+       ss_cold the turn-off current is 0.15 against 0.20 mA, 25.5% and outside the
+       tolerance, which is recorded, not a row.
      - Rows model_turnoff_current and model_turnon_lag at tt (tolerance 25%), and the unit
        test in which zero offset, hysteresis and delay move both figures by more than 25%.
    * - D10

@@ -84,7 +84,7 @@ mixed netlist as schematic.
 | Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.20 to 0.65 | | | |
 | Untrimmed offset, one sigma (mV) | trim | reported | 2.47 | | | |
 | PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.01 | | | |
-| Model PCE against transistors (points) | model | at most 3 | 0.13 | | | |
+| Model PCE against transistors (points) | model | at most 3 | 0.22 | | | |
 
 The project adds rows of its own in the same run:
 
@@ -98,24 +98,24 @@ The project adds rows of its own in the same run:
 | Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
 | READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
 | Gate pulses in 10 cycles at 1.8 V and 800 Hz | pce | exactly 20 | | | | 20 |
-| Model against transistors, pass current at turn-off at 12.8 kHz (%) | model | at most 25 | 18.1 | | | |
-| Model against transistors, turn-on lag at 3.2 kHz (%) | model | at most 25 | 4.2 | | | |
+| Model against transistors, pass current at turn-off at 12.8 kHz (%) | model | at most 25 | 16.9 | | | |
+| Model against transistors, turn-on lag at 3.2 kHz (%) | model | at most 25 | 4.4 | | | |
 
 The model rows compare the Python model (kustra/model.py), whose parameters the `model`
 bench takes from block simulations at the same corner, with the transistors in the same run.
-They are judged at tt. The same bench at the other corners
-(`signoff sim signoff/kustra.toml model --corner tt,ss_cold,ff_hot,sf_hot`, 2026-12-23, model
-against extracted core) gives:
+They are judged at tt. The same bench at every corner (2026-12-23, model against extracted
+core, at tt, ss_cold and ff_hot from the run of `make sweep` and at sf_hot from
+`signoff sim signoff/kustra.toml model --corner sf_hot`) gives:
 
 | Figure, model / transistors | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz (%) | 97.81 / 97.69 | 97.63 / 97.61 | 96.57 / 96.42 | 97.59 / 97.55 |
-| Output over amplitude (%) | 88.45 / 88.48 | 88.40 / 88.46 | 88.53 / 88.52 | 88.27 / 88.31 |
-| Turn-on lag at 3.2 kHz (us) | 12.01 / 11.52 | 11.80 / 11.51 | 12.45 / 12.02 | 12.47 / 12.15 |
-| Pass current at turn-off, 12.8 kHz (mA) | 0.292 / 0.356 | 0.146 / 0.200 | 0.269 / 0.347 | 0.291 / 0.348 |
-| Reverse charge at 12.8 kHz (%) | 0.125 / 0.122 | 0.105 / 0.103 | 0.157 / 0.152 | 0.129 / 0.126 |
+| PCE at 1.5 V, 3.2 kHz (%) | 97.91 / 97.69 | 97.68 / 97.61 | 96.60 / 96.42 | 97.65 / 97.55 |
+| Output over amplitude (%) | 88.46 / 88.48 | 88.42 / 88.46 | 88.54 / 88.52 | 88.29 / 88.31 |
+| Turn-on lag at 3.2 kHz (us) | 12.03 / 11.52 | 11.82 / 11.51 | 12.47 / 12.02 | 12.47 / 12.15 |
+| Pass current at turn-off, 12.8 kHz (mA) | 0.296 / 0.356 | 0.149 / 0.200 | 0.272 / 0.347 | 0.293 / 0.348 |
+| Reverse charge at 12.8 kHz (%) | 0.125 / 0.122 | 0.105 / 0.103 | 0.158 / 0.152 | 0.129 / 0.126 |
 
-At ss_cold the model's turn-off current is 27% below the transistors', outside the 25% that
+At ss_cold the model's turn-off current is 25.5% below the transistors', outside the 25% that
 the row allows at tt. All of the reverse charge is static, in the model and on the
 transistors: the comparator's own current out of VREC while PG is high.
 
@@ -168,7 +168,9 @@ while the diode is off, not late turn-off.
 ### Recorded runs
 
 These runs are not part of CI. `make record` and `make sweep` repeat them on the extracted
-core and write the tables in doc/records, failures included.
+core and write the tables in doc/records, failures included. The model sweep exits non-zero
+after it has written its records when a row failed, so `make sweep` ends with an error while
+1.2 V into 500 Ohm is refused.
 
 | Run | Result |
 |---|---|
@@ -180,6 +182,9 @@ core and write the tables in doc/records, failures included.
 | PCE bench at tt over loads, 1.5 V | 78.2, 92.0, 96.0, 97.7 and 97.4% PCE and 54.4, 70.5, 80.3, 88.5 and 92.0% output at 0.5, 1, 2, 5.5 and 15.5 kOhm, 20 pulses each |
 | Same at 1.2 V | 35.1% PCE and no pulses at 500 Ohm, where the rail stays at 0.34 V and the comparator never takes over, and 76.3 to 96.7% PCE from 1 to 15.5 kOhm with 20 pulses |
 | Step checks at tt | see Integration |
+| PCE bench at tt, 12.8 kHz, maximum step 0.5, 0.2 and 0.1 us | 95.40, 95.64 and 95.69% at 1.2 V, 97.22, 97.48 and 97.55% at 1.5 V, 97.68, 98.00 and 98.07% at 1.8 V, so the spot checks at 12.8 kHz use 0.2 us |
+| Model sweep at tt, ss_cold and ff_hot (model) | PCE 95.6 to 98.5, 94.5 to 98.5 and 95.3 to 96.7%, output 86.0 to 89.1, 85.4 to 89.2 and 86.3 to 89.2% over 1.2 to 1.8 V and 0.8 to 12.8 kHz at 5.5 kOhm, one pulse a half-cycle everywhere; 1.2 V into 500 Ohm refused at tt and ss_cold (rail below the tables) |
+| Model against the pce bench at tt, box corners and 3.2 kHz | within 0.31 points of PCE and 0.34 points of output at 5.5 kOhm, PCE up to 1.23 points high at 15.5 kOhm |
 | Crossings | see below |
 
 The crossings (make sweep, sweeps/crossings.toml) ran the shortest bench of each block at
