@@ -183,7 +183,7 @@ after it has written its records when a row failed, so `make sweep` ends with an
 | Same at 1.2 V | 35.1% PCE and no pulses at 500 Ohm, where the rail stays at 0.34 V and the comparator never takes over, and 76.3 to 96.7% PCE from 1 to 15.5 kOhm with 20 pulses |
 | Step checks at tt | see Integration |
 | PCE bench at tt, 12.8 kHz, maximum step 0.5, 0.2 and 0.1 us | 95.40, 95.64 and 95.69% at 1.2 V, 97.22, 97.48 and 97.55% at 1.5 V, 97.68, 98.00 and 98.07% at 1.8 V, so the spot checks at 12.8 kHz use 0.2 us |
-| Model sweep at tt, ss_cold and ff_hot (model) | PCE 95.6 to 98.5, 94.5 to 98.5 and 95.3 to 96.7%, output 86.0 to 89.1, 85.4 to 89.2 and 86.3 to 89.2% over 1.2 to 1.8 V and 0.8 to 12.8 kHz at 5.5 kOhm, one pulse a half-cycle everywhere; 1.2 V into 500 Ohm refused at tt and ss_cold (rail below the tables) |
+| Model sweep at tt, ss_cold and ff_hot (model) | PCE 95.6 to 98.5, 94.5 to 98.5 and 95.3 to 96.7%, output 86.0 to 89.1, 85.4 to 89.2 and 86.3 to 89.2% over 1.2 to 1.8 V and 0.8 to 12.8 kHz at 5.5 kOhm, one pulse a half-cycle everywhere. 1.2 V into 500 Ohm is refused at tt and ss_cold (rail below the tables) |
 | Model against the pce bench at tt, box corners and 3.2 kHz | within 0.31 points of PCE and 0.34 points of output at 5.5 kOhm, PCE up to 1.23 points high at 15.5 kOhm |
 | Crossings | see below |
 
