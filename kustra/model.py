@@ -172,8 +172,9 @@ def half_cycle(parameters, amplitude, frequency, rload, cload, rail_start, steps
     The source e = A sin(wt) sees 100 ohm, the NVC and the pass device in series while PG is
     low. The comparator asks for turn-on once e - VREC reaches v_on with PG high, and for
     turn-off once the pass device's drop i r_pass falls back through v_off, each acted on
-    after a delay that depends on how fast the comparator's input moves. The bias, trim and comparator draw their quiescent current from the
-    rail, and each pulse takes q_gate from it. The NVC's leakage loads the source alone.
+    after a delay that depends on how fast the comparator's input moves. The bias, trim and
+    comparator draw their quiescent current from the rail, and each pulse takes q_gate from
+    it. The NVC's leakage loads the source alone.
     """
     period = 0.5 / frequency
     dt = period / steps
