@@ -121,7 +121,7 @@ transistors: the comparator's own current out of VREC while PG is high.
 
 The run ends with SIGNOFF PASS, and both planted circuit faults are caught. bias_startup_gate
 fails bias_startup, and trim2_steering_swapped, which swaps TRIM2 and TRIM2_N on the 4-unit
-group, fails trim_step with a 21 mV step. That fault also moves the model's turn-off threshold
+group, fails trim_step with steps of about 20 mV. That fault also moves the model's turn-off threshold
 at code 6 from +7.5 to -1.7 mV, and the model then predicts 1.87% reverse charge at 12.8 kHz
 against 1.78% on the transistors (model bench at tt on a patched copy, extracted core). The
 layout fault well_tap_on_vrec of signoff/active_diode.toml is caught by LVS.
