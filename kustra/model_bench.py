@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from kustra import measure, model, post
-from kustra.ngspice import SimulationError, parse_measures, run
+from kustra.ngspice import SimulationError, command_setup, environment, parse_measures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 PARAMETER_FILE = "model_parameters.toml"
@@ -491,26 +491,10 @@ def compare(parameters, headline, fast, vdd):
     }
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main():
     try:
-        work_dir = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        work_dir, header, netlist, vdd = command_setup()
         corner = environment("SIGNOFF_CORNER")
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise BenchError("SIGNOFF_VDD is not a number") from None
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"missing file {path}")
 
         bench = Bench(work_dir, header, netlist, vdd, corner)
         text = bench.parameters()

@@ -1,6 +1,7 @@
 """ngspice runs for command benches."""
 
 import math
+import os
 import re
 import resource
 import subprocess
@@ -62,3 +63,25 @@ def run(deck_path, log_path):
         raise SimulationError(f"ngspice exited with status {result.returncode}, see {log_path}")
     check_log(text)
     return text, cpu
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def command_setup():
+    """Run folder, header, netlist and supply of a command bench, from signoff's environment."""
+    work_dir = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise SimulationError("SIGNOFF_VDD is not a number") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing file {path}")
+    return work_dir, header, netlist, vdd

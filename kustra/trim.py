@@ -1,10 +1,9 @@
 """Comparator trim search."""
 
-import os
 import sys
 from pathlib import Path
 
-from kustra.ngspice import SimulationError, parse_measures, run
+from kustra.ngspice import SimulationError, command_setup, parse_measures, run
 
 TARGET_MV = 7.5
 CODES = range(16)
@@ -159,25 +158,9 @@ def write_offsets(path, offsets):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
-
 def main():
     try:
-        work_dir = Path(environment("SIGNOFF_DIR"))
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise TrimError("SIGNOFF_VDD is not a number") from None
-        for path in (header, netlist):
-            if not path.is_file():
-                raise TrimError(f"missing file {path}")
+        work_dir, header, netlist, vdd = command_setup()
 
         offsets = search(work_dir, header, netlist, vdd)
         write_offsets(work_dir / "trim_offsets.csv", offsets)
