@@ -235,8 +235,9 @@ start-up. A bench with several rows runs once for each combination of their cond
 | restart | 1 | 32 |
 | model | 1 (eight block runs, then the pce and reverse decks) | 101 |
 
-A whole `.ci/run` in a fresh clone with an empty HOME, unit tests, every configuration and
-both planted faults included, took 4 minutes 36 seconds on 8 cores (24.6 CPU minutes).
+A whole `.ci/run` in a fresh clone with an empty HOME (commit b75cff6), unit tests, every
+configuration and all three planted faults included, took 8 minutes 22 seconds on 8 cores
+(41.7 CPU minutes).
 
 ## Layout
 
