@@ -233,7 +233,7 @@ start-up. A bench with several rows runs once for each combination of their cond
 | low_rail | 1 | 3 |
 | latch | 2 (both entries) | 40 |
 | restart | 1 | 32 |
-| model | 1 (eight block runs, then the pce and reverse decks) | 101 |
+| model | 1 (seven block runs, then the pce and reverse decks) | 101 |
 
 A whole `.ci/run` in a fresh clone with an empty HOME (commit b75cff6), unit tests, every
 configuration and all three planted faults included, took 8 minutes 22 seconds on 8 cores
