@@ -9,6 +9,14 @@ class MeasurementError(Exception):
     """A bench output that cannot give a figure."""
 
 
+def figure_lines(figures):
+    """'name = value' lines of a bench's figures; a value that is not finite gives none."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is not finite")
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
 def load_table(path):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:

@@ -49,6 +49,18 @@ def block_header(title, header, netlist):
     return [f"* {title}", f".include {header}", f".include {netlist}", ""]
 
 
+def current_steps(source, level, current, name):
+    """Set a source, step a current source over two currents and measure VNVC at each."""
+    return [
+        f"alter {source} dc = {level:g}",
+        f"dc {current} {CURRENT_LOW_MA:g}m {CURRENT_HIGH_MA:g}m "
+        f"{CURRENT_HIGH_MA - CURRENT_LOW_MA:g}m",
+        f"meas dc {name.format('low')} find v(vnvc) at={CURRENT_LOW_MA:g}m",
+        f"meas dc {name.format('high')} find v(vnvc) at={CURRENT_HIGH_MA:g}m",
+        "destroy all",
+    ]
+
+
 def nvc_deck(header, netlist):
     lines = block_header("KUSTRA model bench, NVC on-resistance and leakage", header, netlist) + [
         "* Floating input at a fixed drive, output loaded by a current sink",
@@ -60,13 +72,7 @@ def nvc_deck(header, netlist):
         ".control",
     ]
     for index, (sign, drive) in enumerate(polarities()):
-        lines += [
-            f"alter vin dc = {sign * drive:g}",
-            f"dc iload {CURRENT_LOW_MA:g}m {CURRENT_HIGH_MA:g}m {CURRENT_HIGH_MA - CURRENT_LOW_MA:g}m",
-            f"meas dc nvc_low_{index} find v(vnvc) at={CURRENT_LOW_MA:g}m",
-            f"meas dc nvc_high_{index} find v(vnvc) at={CURRENT_HIGH_MA:g}m",
-            "destroy all",
-        ]
+        lines += current_steps("vin", sign * drive, "iload", f"nvc_{{}}_{index}")
 
     # Leakage with no load, from the input
     lines.append("alter iload dc = 0")
@@ -96,13 +102,7 @@ def pass_deck(header, netlist):
         ".control",
     ]
     for index, rail in enumerate(DRIVES_V):
-        lines += [
-            f"alter vrail dc = {rail:g}",
-            f"dc ipass {CURRENT_LOW_MA:g}m {CURRENT_HIGH_MA:g}m {CURRENT_HIGH_MA - CURRENT_LOW_MA:g}m",
-            f"meas dc pass_low_{index} find v(vnvc) at={CURRENT_LOW_MA:g}m",
-            f"meas dc pass_high_{index} find v(vnvc) at={CURRENT_HIGH_MA:g}m",
-            "destroy all",
-        ]
+        lines += current_steps("vrail", rail, "ipass", f"pass_{{}}_{index}")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -509,12 +509,12 @@ def main():
         print(f"model bench failed: {error}".replace("=", " "), file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model bench failed: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    try:
+        lines = measure.figure_lines(figures)
+    except measure.MeasurementError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 

@@ -158,16 +158,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     print(f"post-processing bench {arguments.bench}")
     try:
-        figures = BENCHES[arguments.bench]()
+        lines = measure.figure_lines(BENCHES[arguments.bench]())
     except measure.MeasurementError as error:
         print(f"no figures: {error}")
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"no figures: {name} is not finite")
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -268,3 +268,15 @@ def test_post_fails_on_missing_conditions(tmp_path, monkeypatch):
                                           " 0 1.3 1.3 0 \n 1e-3 1.3 1.3 0 \n")
     (tmp_path / "conditions.txt").write_text("frequency 12800\n")
     assert post.main(["reverse"]) == 1
+
+
+# Figure lines
+
+def test_figure_lines_keep_order_and_format():
+    lines = measure.figure_lines({"pce_pct": 97.68701, "gate_pulses": 20.0})
+    assert lines == ["pce_pct = 97.687", "gate_pulses = 20"]
+
+
+def test_a_figure_that_is_not_finite_gives_no_lines():
+    with pytest.raises(measure.MeasurementError, match="output_ratio_pct"):
+        measure.figure_lines({"pce_pct": 97.7, "output_ratio_pct": float("nan")})
