@@ -287,7 +287,8 @@ Turn-off delay taken after a long conduction
 
 The first turn-off delay came from a slow ramp down after 160 us of conduction, and was
 0.64 us at tt, while in the whole circuit at 12.8 kHz the comparator turned off 0.46 to
-0.57 us after its input passed the threshold. The model's pass current at turn-off was then
+0.57 us after its input passed the threshold (a scratch copy of the model bench's reverse deck
+at tt that also saved VNVC, extracted core). The model's pass current at turn-off was then
 0.26 against 0.34 mA. The comparator's internal nodes are driven far below their trip point
 while the source is below the rail, and how far they recover during a conduction sets the
 delay. The bench now drives the comparator with the model's own input waveform over two
@@ -299,7 +300,8 @@ Model without the NVC's leakage
 -------------------------------
 
 At ff_hot the model's PCE was 1.5 points above the transistors' (97.9 against 96.4%), while
-it was within 0.2 points at tt and ss_cold. The pce run showed 2.8 uA flowing from the
+it was within 0.2 points at tt and ss_cold (model bench at each corner, extracted core). The
+model bench's pce run at ff_hot showed 2.8 uA flowing from the
 source while PG was high, which is the leakage of the NVC's off devices at 70 C. The model
 bench now measures that leakage in a DC sweep of the NVC without load, and the model draws
 it from the source.
@@ -312,3 +314,25 @@ With the rail at 0 V and a zero turn-on threshold the diode turned on at the fir
 conducted across the end of the half-cycle, so the half-cycle gave no result and the
 unit tests of an ideal rectifier failed. The search now starts at a tenth of the amplitude,
 where every half-cycle ends with the device off.
+
+Comparator input switched at the model's turn-on
+------------------------------------------------
+
+The first waveform for the turn-off delay followed the source until the model's turn-on time
+plus 0.3 us and the pass device's drop after it. At 3.2 kHz the comparator had not turned on
+by then, because its nodes recover more slowly from the deep negative swing of the off phase
+than from the ramps that gave the turn-on delay, so the drop began with PG still high and the
+comparator never turned on (model bench at tt, extracted core). The bench now picks the
+source or the drop from PG itself, as the pass device does.
+
+Model switching where the rectifier cannot start
+------------------------------------------------
+
+The first model sweep gave 76.0% PCE with the diode switching at 1.2 V into 500 Ohm at tt,
+where the pce bench leaves the rail at 0.34 V with no PG pulses (model sweep of `make sweep`,
+and the load record of the pce bench, extracted core). The on-resistance tables started at
+0.9 V and were held below it, and the NVC's resistance was taken at the rail, although its
+gates are driven by the input terminal, which is higher at heavy load. The tables now run
+from 0.6 V, the NVC's resistance is taken at the terminal voltage, and a steady state whose
+rail lies below the tables is refused. The model then refuses 1.2 V into 500 Ohm at tt and
+ss_cold and gives 75.7% against 78.2% at 1.5 V into 500 Ohm at tt.

@@ -318,7 +318,9 @@ the rest is the timing part, after the current reversed with PG still low.
 
 The command testbench `model` (kustra/model_bench.py, one run a corner) simulates the blocks
 through the corner's header and netlist and writes model_parameters.toml into its run folder.
-Every parameter carries its unit and the testbench that gave it.
+Every parameter carries its unit and the testbench that gave it. The values below come from
+the run of `make sweep` on 2026-12-23 (doc/records/model_parameters_CORNER.toml), with nvc,
+active_diode, sub_bias and comparator extracted and bias and trim from their schematics.
 
 | Parameter | Unit | Testbench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -336,7 +338,8 @@ Every parameter carries its unit and the testbench that gave it.
 The delays are taken with the comparator in operation. Its input is driven with the model's
 own waveform over two half-cycles, the source less the rail while PG is high and the pass
 device's drop while PG is low, switched by PG itself. A turn-off delay taken from a slow ramp after a
-long conduction came out about 0.1 us too long at tt, because the comparator's nodes are driven far
+long conduction came out about 0.1 us longer at tt than the whole circuit's (model bench and
+a scratch rerun of its reverse deck, extracted core, see the failure notes), because the comparator's nodes are driven far
 below their trip point while the source is below the rail.
 
 ### Agreement with the transistors
