@@ -257,8 +257,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - medium
      - The fault is planted in trim, which stays a schematic. Swapping TRIM2 and TRIM2_N on
        the steering gates of the 4-unit group makes the offset step by 16 to 21 mV between
-       codes 3 and 4, 7 and 8, and 11 and 12 (trim search without mismatch at tt on a patched copy, extracted core, 21.0 mV
-       largest step), and moves the model's turn-off threshold at the nominal code from
+       codes 3 and 4, 7 and 8, and 11 and 12 (trim search without mismatch at tt on a
+       patched copy, extracted core, 21.0 mV largest step), and moves the model's turn-off threshold at the nominal code from
        +7.5 to -1.7 mV. The model then predicts a turn-off current of -0.41 mA and a reverse
        charge of 1.87% at 12.8 kHz against -0.39 mA and 1.78% on the transistors (model
        bench at tt on a patched copy, extracted core).

@@ -235,9 +235,9 @@ start-up. A bench with several rows runs once for each combination of their cond
 | restart | 1 | 32 |
 | model | 1 (seven block runs, then the pce and reverse decks) | 101 |
 
-A whole `.ci/run` in a fresh clone with an empty HOME (commit b75cff6), unit tests, every
-configuration and all three planted faults included, took 8 minutes 22 seconds on 8 cores
-(41.7 CPU minutes).
+A whole `.ci/run` in a fresh clone with an empty HOME (commit a200f96), unit tests, every
+configuration and all three planted faults included, took 7 minutes 43 seconds on 8 cores
+(38.3 CPU minutes).
 
 ## Layout
 
