@@ -1,6 +1,6 @@
 # KUSTRA build and checks
 
-CELLS := nvc active_diode sub_bias comparator bias trim
+CELLS := nvc active_diode sub_bias comparator bias trim osc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
