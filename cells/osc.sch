@@ -361,7 +361,7 @@ C {lab_pin.sym} -20 1200 0 1 {name=l99 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=VSS}
 T {latch, through the run foot} 60 1140 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MOP
-W=1
+W=3
 L=0.35
 nf=1
 mult=1
@@ -373,7 +373,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l101 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 420 1230 0 0 {name=l102 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 380 1200 0 1 {name=l103 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=VDDC}
-T {output, L=0.35 because a minimum-length PMOS here leaks 15 nA at ff_hot} 460 1140 0 0 0.1 0.1 {}
+T {output. Standard Vt and L=0.35, because an LVT or minimum-length PMOS here leaks 15 to 37 nA at ff_hot} 460 1140 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MON
 W=0.42
 L=0.35
