@@ -91,6 +91,8 @@ sweep: netlists layout
 	  --samples 0 --output doc/records/crossings_trim.csv
 	$(SWEEP) crossings_low_rail --config sweeps/crossings.toml --bench low_rail --corner $(CROSSINGS) \
 	  --output doc/records/crossings_low_rail.csv
+	$(SWEEP) crossings_osc --config sweeps/crossings.toml --bench osc --corner $(CROSSINGS) \
+	  --at rail=0.9,1.8 --cores 2 --output doc/records/crossings_osc.csv
 	$(SWEEP) step_pce_12k8 --bench pce --corner tt --at freq=12.8k --at rload=5.5k \
 	  --at maxstep=0.5u,0.2u,0.1u --cores 2 --output doc/records/step_pce_12k8_tt.csv
 	$(PYTHON) -m kustra.model_sweep --cores 2

@@ -75,9 +75,11 @@ let fall_ns = (d10 - d90) * 1e9
 meas tran on_current avg i(VSENSE) from=$&t3 to=$&t8
 meas tran off_current avg i(VSENSE) from=150u to=170u
 meas tran off_clk max v(CLK) from=150u to=170u
+meas tran ramp_clk max v(CLK) from=0 to=19u
 let on_current_ua = on_current * 1e6
 let off_current_na = off_current * 1e9
 let off_clk_fraction = off_clk / rail
+let ramp_clk_fraction = ramp_clk / rail
 
 * First rising edge after each EN rise
 meas tran s1 when v(CLK)=$&half rise=1 td=20u
@@ -109,7 +111,7 @@ compose last_high values $&h1 $&h2 $&h3 $&h4
 let stop_min = vecmin(last_high) / mean_high
 
 print frequency_khz period_min_us period_max_us duty_cycle rise_ns fall_ns
-print on_current_ua off_current_na off_clk_fraction start_delay_us
+print on_current_ua off_current_na off_clk_fraction ramp_clk_fraction start_delay_us
 
 * Keep what the second run needs, since reset starts a new plot
 set half = "$&half"

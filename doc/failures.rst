@@ -336,3 +336,49 @@ gates are driven by the input terminal, which is higher at heavy load. The table
 from 0.6 V, the NVC's resistance is taken at the terminal voltage, and a steady state whose
 rail lies below the tables is refused. The model then refuses 1.2 V into 500 Ohm at tt and
 ss_cold and gives 75.7% against 78.2% at 1.5 V into 500 Ohm at tt.
+
+Oscillator threshold spread with an LVT PMOS detector
+-----------------------------------------------------
+
+The first oscillator emptied each timing capacitor from VDDC through a mirror of NBIAS and
+tripped when an LVT PMOS detector turned on. The detector's threshold at 10 nA is 0.32 V at
+ff_hot and 0.64 V at ss_cold, and it moves the same way as the bias current, so the frequency
+ran from 275 kHz (ss_cold, 1.8 V) to 2.1 MHz (ff_hot, 1.8 V). Each capacitor now charges from
+0 V through a PMOS mirror until a standard-Vt NMOS detector trips, at 0.47 to 0.63 V over
+every corner and rail.
+
+Oscillator mirror starved on a 0.9 V rail
+-----------------------------------------
+
+With a standard-Vt PMOS diode the mirror needed 0.87 V at ss_cold, which left the feeding
+NMOS in triode on a 0.9 V rail. The charging current fell to about 2 nA, and the first CLK edge
+came 36 us after EN. The mirror now uses LVT PMOS devices.
+
+Oscillator frequency rose with the rail
+---------------------------------------
+
+With MIM timing capacitors the frequency rose from 63 to 113 kHz between a 0.9 and a 1.8 V
+rail at ss_cold. The bias current itself rises by about 20% over that range, and the drain
+voltages of the mirror add more. The timing capacitors are now LVT PMOS gates tied to VDDC.
+They are less inverted on a low rail, and the frequency at ss_cold is now 149 kHz at 0.9 V and
+141 kHz at 1.8 V (osc bench).
+
+Oscillator output leaked at ff_hot
+----------------------------------
+
+A minimum-length PMOS in the CLK inverter drew 15 nA at ff_hot and 1.8 V with EN low, and an
+LVT PMOS of 0.5 um drew 23 to 37 nA (osc bench). The output PMOS is now standard Vt with
+L = 0.35 um, and the cell draws 0.06 nA there while stopped. The rising edge of CLK then takes
+142 ns at ss_cold on a 0.9 V rail.
+
+Oscillator latch held at its midpoint
+-------------------------------------
+
+With a 50 ns step limit the oscillator stopped after a few periods on a 1.8 V rail at ff_hot
+and sf_hot, with both latch outputs near 0.85 V and 8 to 12 uA through the latch. ngspice had stepped
+across a flip of the latch in one 9 ns step and landed on its unstable midpoint, which gear
+integration with long steps then holds. With a limit of 10 ns or less the latch flips every
+time, so the osc bench limits the step to 5 ns. Two circuit changes tried on the way did not
+help: kick devices that lifted the capacitor from a latch output loaded the latch with the
+timing capacitor, and reset devices returned to the other latch output pulled both
+capacitors up while both outputs were high, which locked the latch.

@@ -271,6 +271,73 @@ the trimmed offset can leave the 2 mV window, which the specification sets at tt
 table takes sigma over the 30 samples as a population, while signoff takes the sample sigma, so
 the upper coverage at tt reads 0.64 here and 0.65 in the table above.
 
+## Trim oscillator
+
+The cell osc is the clock of the start-up trim search that a later release adds, and it is not
+placed in the top cell kustra. It is a relaxation oscillator with two timing capacitors, run
+from the bias current. A PMOS mirror of one bias unit charges one capacitor from 0 V at about
+20 nA. When that capacitor reaches the threshold of its NMOS detector, about 0.5 V on any
+rail, a NAND latch turns, empties it and starts the other. Each half-period is therefore set by
+a threshold that does not follow VDDC. The timing capacitors are the gates of LVT PMOS devices
+tied to VDDC. Their capacitance rises with the rail, which offsets the rise of the bias current
+with the rail (about 20% from 0.9 to 1.8 V). The cell has 27 MOSFETs, two of which are the
+timing capacitors.
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VDDC | power input | 0.9 to 1.8 V, tied to VREC | Supply |
+| NBIAS | analog input | from the bias cell | Gate line of the bias cell's NMOS mirror |
+| EN | digital input | VSS or VDDC | Runs the oscillator while high |
+| CLK | digital output | VSS to VDDC | Clock for standard cells on VDDC |
+| VSS | ground | | |
+
+While EN is high, CLK runs with a duty cycle of 49 to 50%. The first rising edge follows EN by
+one low phase plus the settling of the mirror. When EN falls during a high phase of CLK, that
+high phase ends at its normal length and CLK then stays low, so the cell makes no runt pulse
+when a registered DONE stops it just after a rising edge. When EN falls during a low phase, CLK
+stays low. While EN is low the mirror carries no current, both capacitors are empty and CLK is
+held low.
+
+The figures below come from `signoff sim signoff/kustra.toml osc --corner CORNER`, which runs
+both rails of the rows, on the schematics of osc and bias and the kit's SPICE netlists of the
+standard cells. The testbench drives EN through 10 kOhm and a sky130_fd_sc_hd__buf_1 on the
+rail, and loads CLK with the input of a sky130_fd_sc_hd__clkbuf_1 and 20 fF. Frequency, duty
+cycle and current on are taken over five periods from the third rising edge after EN rises.
+The current off is the mean over 50 to 70 us after EN falls, from the transient. Both currents
+are the oscillator's own, apart from the bias cell and the standard cells.
+
+| Corner | Rail (V) | Frequency (kHz) | Duty cycle | Current on (uA) | Current off (nA) | CLK rise, 10 to 90% (ns) | First edge after EN (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9 | 169.3 | 0.498 | 0.030 | 0.014 | 36 | 6.8 |
+| tt | 1.8 | 178.8 | 0.501 | 0.058 | 0.028 | 0.6 | 5.4 |
+| ss_cold | 0.9 | 148.9 | 0.492 | 0.023 | 0.014 | 142 | 9.7 |
+| ss_cold | 1.8 | 141.1 | 0.499 | 0.045 | 0.027 | 0.5 | 7.7 |
+| ff_hot | 0.9 | 209.8 | 0.500 | 0.041 | 0.027 | 8 | 4.3 |
+| ff_hot | 1.8 | 248.0 | 0.501 | 0.092 | 0.058 | 0.8 | 3.5 |
+| sf_hot | 0.9 | 233.2 | 0.500 | 0.036 | 0.026 | 23 | 6.1 |
+| sf_hot | 1.8 | 222.7 | 0.501 | 0.072 | 0.052 | 0.6 | 5.2 |
+
+The limits of the project rows are 100 to 500 kHz, at most 0.5 uA on and at most 1 nA off. The
+shortest period is 4.03 us (ff_hot, 1.8 V) and the longest 7.09 us (ss_cold, 1.8 V), so a
+search of 20 periods takes at most 142 us at these corners. Over the crossings of
+sweeps/crossings.toml (doc/records/crossings_osc.csv, `make sweep`, schematic) the frequency
+lies within 129.8 kHz (fs_cold, 0.9 V, a period of 7.70 us) and 248.0 kHz (ff_hot, 1.8 V).
+The testbench also raises EN four times, and CLK starts each time within 9.7 us (row
+osc_start). A second run drops EN 20 ns after a rising edge of CLK, and the last high pulse is
+then as long as the others (row osc_stop). While the rail ramps from 0 V in 5 us with EN low,
+CLK stays below 14% of the final rail.
+
+Note that the rising edge of CLK is slow on a 0.9 V rail at the slow corners (142 ns at
+ss_cold, 277 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
+there. The edge is monotonic, and an LVT output PMOS, which would be faster, leaks 23 to
+37 nA at ff_hot.
+
+The testbench limits the time step to 5 ns. With 50 ns, ngspice can step across a turn of the
+latch and hold it at its midpoint (see doc/failures.rst). The frequency does not depend on the
+step, but the current on does: at tt and 1.8 V it reads 53, 53, 58 and 62 nA with a limit of
+50, 10, 5 and 2 ns, while the frequency stays within 0.3%. These step runs were made by hand on
+the deck that signoff wrote, with its start-up file, and are not a signoff record.
+
 ## Model and sweeps
 
 The Python model in kustra/model.py gives the periodic steady state of the rectifier for a
@@ -456,6 +523,8 @@ no part of it. These limits of this release remain:
   the 25% that the project row allows at tt (see Model and sweeps). It is recorded, not a row.
 - The model is a guide only below 2 kOhm, and it refuses a steady state whose rail lies below
   0.6 V.
-- Bias and trim are simulated from their schematics and are not drawn.
+- Bias and trim are simulated from their schematics and are not drawn. So is the trim
+  oscillator, which is characterised at the corners and crossings but not yet with mismatch
+  or with ripple on the rail.
 - The code is found in simulation only, as described under Trim. A start-up trim search
   follows in a later release.
