@@ -32,6 +32,9 @@ CWIRE CLK 0 20f
 
 .control
 save v(CLK) v(EN) i(VSENSE) v(NRAIL)
+
+* Limit the step to 5 ns, because with 50 ns gear integration can step across a turn of the
+* latch and hold it at its midpoint.
 tran 2n 290u 0 5n
 
 let rail = v(NRAIL)[0]
