@@ -11,7 +11,7 @@ C {opin.sym} -600 -580 0 0 {name=p4 lab=CLK}
 C {iopin.sym} -600 -540 0 0 {name=p5 lab=VSS}
 T {Two-capacitor relaxation oscillator. Each capacitor charges from 0 V until its NMOS detector trips, and a NAND latch swaps them} -600 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNF
-W=2
+W=8
 L=8
 nf=1
 mult=1
@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {one bias unit, as in the bias cell, about 10 nA into the PMOS mirror} 60 -60 0 0 0.1 0.1 {}
+T {four bias units in one device, about 40 nA into the PMOS mirror. Large for matching, and so that PB settles within microseconds when EN rises} 60 -60 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNEN
 W=1
 L=0.15
@@ -53,7 +53,7 @@ C {lab_pin.sym} 780 0 0 1 {name=l11 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {keeps the foot on until a high phase has ended, so EN low never cuts CLK short} 860 -60 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPD
-W=2
+W=8
 L=4
 nf=1
 mult=1
@@ -67,8 +67,8 @@ C {lab_pin.sym} 1180 0 0 1 {name=l15 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDDC}
 T {mirror diode, LVT for headroom on a 0.9 V rail} 1260 -60 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MPS
-W=4
-L=4
+W=8
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1580 0 0 1 {name=l19 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDDC}
-T {charging source, twice the diode, about 20 nA} 1660 -60 0 0 0.1 0.1 {}
+T {charging source, half the diode, about 20 nA. Long against the rail through its drain} 1660 -60 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPT1
 W=0.42
 L=0.5
@@ -109,7 +109,7 @@ C {lab_pin.sym} -20 300 0 1 {name=l27 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {empties C1 while Q is high} 60 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MC1
-W=4
+W=4.8
 L=3
 nf=1
 mult=1
@@ -121,7 +121,7 @@ C {lab_pin.sym} 420 270 0 0 {name=l29 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 420 330 0 0 {name=l30 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 380 300 0 1 {name=l31 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=VDDC}
-T {timing capacitor, about 100 fF of gate. It is less inverted on a low rail, which offsets the fall of the bias current there} 460 240 0 0 0.1 0.1 {}
+T {timing capacitor, about 120 fF of gate. It is less inverted on a low rail, which offsets the fall of the bias current there} 460 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MDN1
 W=0.42
 L=4
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1220 270 0 0 {name=l37 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1220 330 0 0 {name=l38 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 1180 300 0 1 {name=l39 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 sig_type=std_logic lab=VDDC}
-T {detector load, one mirror unit} 1260 240 0 0 0.1 0.1 {}
+T {detector load, a quarter of the diode, about 10 nA} 1260 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MPT2
 W=0.42
 L=0.5
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1980 300 0 1 {name=l47 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {empties C2 while QB is high} 2060 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MC2
-W=4
+W=4.8
 L=3
 nf=1
 mult=1
