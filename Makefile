@@ -93,6 +93,8 @@ sweep: netlists layout
 	  --output doc/records/crossings_low_rail.csv
 	$(SWEEP) crossings_osc --config sweeps/crossings.toml --bench osc --corner $(CROSSINGS) \
 	  --at rail=0.9,1.8 --cores 2 --output doc/records/crossings_osc.csv
+	$(SWEEP) osc_samples_tt --bench osc --corner tt --at rail=0.9,1.8 --samples 30 --cores 2 \
+	  --output doc/records/osc_samples_tt.csv
 	$(SWEEP) step_pce_12k8 --bench pce --corner tt --at freq=12.8k --at rload=5.5k \
 	  --at maxstep=0.5u,0.2u,0.1u --cores 2 --output doc/records/step_pce_12k8_tt.csv
 	$(PYTHON) -m kustra.model_sweep --cores 2

@@ -360,8 +360,8 @@ Oscillator frequency rose with the rail
 With MIM timing capacitors the frequency rose from 63 to 113 kHz between a 0.9 and a 1.8 V
 rail at ss_cold. The bias current itself rises by about 20% over that range, and the drain
 voltages of the mirror add more. The timing capacitors are now LVT PMOS gates tied to VDDC.
-They are less inverted on a low rail, and the frequency at ss_cold is now 149 kHz at 0.9 V and
-141 kHz at 1.8 V (osc bench).
+They are less inverted on a low rail, and the frequency at ss_cold became 149 kHz at 0.9 V
+and 141 kHz at 1.8 V (osc bench, before the mirror below was enlarged).
 
 Oscillator output leaked at ff_hot
 ----------------------------------
@@ -382,3 +382,12 @@ time, so the osc bench limits the step to 5 ns. Two circuit changes tried on the
 help: kick devices that lifted the capacitor from a latch output loaded the latch with the
 timing capacitor, and reset devices returned to the other latch output pulled both
 capacitors up while both outputs were high, which locked the latch.
+
+Oscillator frequency spread by mismatch
+---------------------------------------
+
+With a mirror of one bias unit (W = 2 um, L = 8 um) into a PMOS diode of W = 2 um and
+L = 4 um, the frequency had a sigma of 10.3% over 30 mismatch samples at tt and 1.8 V, enough
+to take the slowest corner below 100 kHz at 3 sigma. The mirror now takes four units in one
+device into a diode of W = 8 um, L = 4 um, with a charging source of W = 8 um, L = 8 um, and
+the same ten samples gave 7.0% against 10.7% before (osc bench with `--samples 10`).

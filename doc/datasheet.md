@@ -275,7 +275,7 @@ the upper coverage at tt reads 0.64 here and 0.65 in the table above.
 
 The cell osc is the clock of the start-up trim search that a later release adds, and it is not
 placed in the top cell kustra. It is a relaxation oscillator with two timing capacitors, run
-from the bias current. A PMOS mirror of one bias unit charges one capacitor from 0 V at about
+from the bias current. A PMOS mirror of four bias units charges one capacitor from 0 V at about
 20 nA. When that capacitor reaches the threshold of its NMOS detector, about 0.5 V on any
 rail, a NAND latch turns, empties it and starts the other. Each half-period is therefore set by
 a threshold that does not follow VDDC. The timing capacitors are the gates of LVT PMOS devices
@@ -308,29 +308,28 @@ are the oscillator's own, apart from the bias cell and the standard cells.
 
 | Corner | Rail (V) | Frequency (kHz) | Duty cycle | Current on (uA) | Current off (nA) | CLK rise, 10 to 90% (ns) | First edge after EN (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9 | 169.3 | 0.498 | 0.030 | 0.014 | 36 | 6.8 |
-| tt | 1.8 | 178.8 | 0.501 | 0.058 | 0.028 | 0.6 | 5.4 |
-| ss_cold | 0.9 | 148.9 | 0.492 | 0.023 | 0.014 | 142 | 9.7 |
-| ss_cold | 1.8 | 141.1 | 0.499 | 0.045 | 0.027 | 0.5 | 7.7 |
-| ff_hot | 0.9 | 209.8 | 0.500 | 0.041 | 0.027 | 8 | 4.3 |
-| ff_hot | 1.8 | 248.0 | 0.501 | 0.092 | 0.058 | 0.8 | 3.5 |
-| sf_hot | 0.9 | 233.2 | 0.500 | 0.036 | 0.026 | 23 | 6.1 |
-| sf_hot | 1.8 | 222.7 | 0.501 | 0.072 | 0.052 | 0.6 | 5.2 |
+| tt | 0.9 | 200.2 | 0.499 | 0.075 | 0.020 | 36 | 5.0 |
+| tt | 1.8 | 188.4 | 0.501 | 0.116 | 0.032 | 0.6 | 4.4 |
+| ss_cold | 0.9 | 181.2 | 0.491 | 0.062 | 0.021 | 143 | 6.5 |
+| ss_cold | 1.8 | 153.4 | 0.499 | 0.098 | 0.031 | 0.5 | 5.8 |
+| ff_hot | 0.9 | 229.3 | 0.500 | 0.097 | 0.030 | 8 | 3.8 |
+| ff_hot | 1.8 | 251.1 | 0.500 | 0.163 | 0.060 | 0.8 | 3.2 |
+| sf_hot | 0.9 | 259.0 | 0.500 | 0.082 | 0.031 | 23 | 4.6 |
+| sf_hot | 1.8 | 222.6 | 0.501 | 0.129 | 0.056 | 0.7 | 4.3 |
 
 The limits of the project rows are 100 to 500 kHz, at most 0.5 uA on and at most 1 nA off. The
-shortest period is 4.03 us (ff_hot, 1.8 V) and the longest 7.09 us (ss_cold, 1.8 V), so a
-search of 20 periods takes at most 142 us at these corners. Over the crossings of
+shortest period is 3.86 us (sf_hot, 0.9 V) and the longest 6.53 us (ss_cold, 1.8 V), so a
+search of 20 periods takes at most 131 us at these corners. Over the crossings of
 sweeps/crossings.toml (doc/records/crossings_osc.csv, `make sweep`, schematic) the frequency
-lies within 129.8 kHz (fs_cold, 0.9 V, a period of 7.70 us) and 248.0 kHz (ff_hot, 1.8 V).
-The testbench also raises EN four times, and CLK starts each time within 9.7 us (row
+stays within the same 153.4 to 259.0 kHz, so the three corners and sf_hot hold both ends.
+The testbench also raises EN four times, and CLK starts each time within 6.5 us (row
 osc_start). A second run drops EN 20 ns after a rising edge of CLK, and the last high pulse is
 then as long as the others (row osc_stop). While the rail ramps from 0 V in 5 us with EN low,
 CLK stays below 14% of the final rail.
 
-Note that the rising edge of CLK is slow on a 0.9 V rail at the slow corners (142 ns at
+Note that the rising edge of CLK is slow on a 0.9 V rail at the cold corners (143 ns at
 ss_cold, 277 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
-there. The edge is monotonic, and an LVT output PMOS, which would be faster, leaks 23 to
-37 nA at ff_hot.
+there. An LVT output PMOS would be faster, but it leaks 23 to 37 nA at ff_hot.
 
 The testbench limits the time step to 5 ns. With 50 ns, ngspice can step across a turn of the
 latch and hold it at its midpoint (see doc/failures.rst). The frequency does not depend on the
