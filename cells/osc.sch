@@ -248,20 +248,20 @@ C {lab_pin.sym} 1620 630 0 0 {name=l66 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1580 600 0 1 {name=l67 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1620 600 0 0 {name=l68 sig_type=std_logic lab=VDDC}
 T {latch} 1660 540 0 0 0.1 0.1 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MQK
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MQK
 W=0.42
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 570 0 0 {name=l69 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 2020 630 0 0 {name=l70 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1980 600 0 1 {name=l71 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2020 600 0 0 {name=l72 sig_type=std_logic lab=VDDC}
-T {weak keeper, holds Q high while stopped and tips the race to QB when EN rises} 2060 540 0 0 0.1 0.1 {}
+T {keeper, holds Q high once a stop has let the last high phase end, and tips the race to QB when EN rises. LVT so that it still holds on a 0.9 V rail, long so that the latch overrides it} 2060 540 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MQN1
 W=0.42
 L=0.5
