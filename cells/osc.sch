@@ -248,21 +248,49 @@ C {lab_pin.sym} 1620 630 0 0 {name=l66 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1580 600 0 1 {name=l67 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1620 600 0 0 {name=l68 sig_type=std_logic lab=VDDC}
 T {latch} 1660 540 0 0 0.1 0.1 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MQK
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MQK
 W=0.42
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 570 0 0 {name=l69 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 2020 630 0 0 {name=l70 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1980 600 0 1 {name=l71 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 2020 600 0 0 {name=l72 sig_type=std_logic lab=VDDC}
-T {keeper, holds Q high once a stop has let the last high phase end, and tips the race to QB when EN rises. LVT so that it still holds on a 0.9 V rail, long so that the latch overrides it} 2060 540 0 0 0.1 0.1 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MQN1
+T {weak keeper, tips the race to QB when EN rises. Long, so that the latch overrides it at every corner} 2060 540 0 0 0.1 0.1 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MQS1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 870 0 0 {name=l73 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 20 930 0 0 {name=l74 sig_type=std_logic lab=KX}
+C {lab_pin.sym} -20 900 0 1 {name=l75 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=VDDC}
+T {stop keeper, on only while EN is low} 60 840 0 0 0.1 0.1 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MQS2
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 870 0 0 {name=l77 sig_type=std_logic lab=KX}
+C {lab_pin.sym} 420 930 0 0 {name=l78 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 380 900 0 1 {name=l79 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 420 900 0 0 {name=l80 sig_type=std_logic lab=VDDC}
+T {holds Q high once the last high phase has ended. LVT, because a standard PMOS is too weak here on a 0.9 V rail} 460 840 0 0 0.1 0.1 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MQN1
 W=0.42
 L=0.5
 nf=1
@@ -271,12 +299,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 870 0 0 {name=l73 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 930 0 0 {name=l74 sig_type=std_logic lab=QX}
-C {lab_pin.sym} -20 900 0 1 {name=l75 sig_type=std_logic lab=B1N}
-C {lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {set input} 60 840 0 0 0.1 0.1 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MQN2
+C {lab_pin.sym} 820 870 0 0 {name=l81 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 820 930 0 0 {name=l82 sig_type=std_logic lab=QX}
+C {lab_pin.sym} 780 900 0 1 {name=l83 sig_type=std_logic lab=B1N}
+C {lab_pin.sym} 820 900 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {set input} 860 840 0 0 0.1 0.1 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MQN2
 W=0.42
 L=0.15
 nf=1
@@ -285,40 +313,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 870 0 0 {name=l77 sig_type=std_logic lab=QX}
-C {lab_pin.sym} 420 930 0 0 {name=l78 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 380 900 0 1 {name=l79 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 420 900 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {latch, through the run foot} 460 840 0 0 0.1 0.1 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MBP1
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 820 870 0 0 {name=l81 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 820 930 0 0 {name=l82 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 780 900 0 1 {name=l83 sig_type=std_logic lab=B2N}
-C {lab_pin.sym} 820 900 0 0 {name=l84 sig_type=std_logic lab=VDDC}
-T {sets QB when C2 trips} 860 840 0 0 0.1 0.1 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MBP2
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 870 0 0 {name=l85 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 1220 930 0 0 {name=l86 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1180 900 0 1 {name=l87 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=VDDC}
-T {latch} 1260 840 0 0 0.1 0.1 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MBF
+C {lab_pin.sym} 1220 870 0 0 {name=l85 sig_type=std_logic lab=QX}
+C {lab_pin.sym} 1220 930 0 0 {name=l86 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1180 900 0 1 {name=l87 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {latch, through the run foot} 1260 840 0 0 0.1 0.1 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MBP1
 W=0.42
 L=0.5
 nf=1
@@ -329,10 +329,38 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 870 0 0 {name=l89 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1620 930 0 0 {name=l90 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 1580 900 0 1 {name=l91 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1580 900 0 1 {name=l91 sig_type=std_logic lab=B2N}
 C {lab_pin.sym} 1620 900 0 0 {name=l92 sig_type=std_logic lab=VDDC}
-T {forces QB high while EN is low, which empties C2} 1660 840 0 0 0.1 0.1 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MBN1
+T {sets QB when C2 trips} 1660 840 0 0 0.1 0.1 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MBP2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 870 0 0 {name=l93 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 2020 930 0 0 {name=l94 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1980 900 0 1 {name=l95 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2020 900 0 0 {name=l96 sig_type=std_logic lab=VDDC}
+T {latch} 2060 840 0 0 0.1 0.1 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBF
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 20 1230 0 0 {name=l98 sig_type=std_logic lab=QB}
+C {lab_pin.sym} -20 1200 0 1 {name=l99 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=VDDC}
+T {forces QB high while EN is low, which empties C2} 60 1140 0 0 0.1 0.1 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MBN1
 W=0.42
 L=0.5
 nf=1
@@ -341,12 +369,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 870 0 0 {name=l93 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2020 930 0 0 {name=l94 sig_type=std_logic lab=BX}
-C {lab_pin.sym} 1980 900 0 1 {name=l95 sig_type=std_logic lab=B2N}
-C {lab_pin.sym} 2020 900 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {set input} 2060 840 0 0 0.1 0.1 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MBN2
+C {lab_pin.sym} 420 1170 0 0 {name=l101 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 420 1230 0 0 {name=l102 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 380 1200 0 1 {name=l103 sig_type=std_logic lab=B2N}
+C {lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {set input} 460 1140 0 0 0.1 0.1 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MBN2
 W=0.42
 L=0.15
 nf=1
@@ -355,12 +383,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1170 0 0 {name=l97 sig_type=std_logic lab=BX}
-C {lab_pin.sym} 20 1230 0 0 {name=l98 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} -20 1200 0 1 {name=l99 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {latch, through the run foot} 60 1140 0 0 0.1 0.1 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MOP
+C {lab_pin.sym} 820 1170 0 0 {name=l105 sig_type=std_logic lab=BX}
+C {lab_pin.sym} 820 1230 0 0 {name=l106 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 780 1200 0 1 {name=l107 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {latch, through the run foot} 860 1140 0 0 0.1 0.1 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MOP
 W=3
 L=0.35
 nf=1
@@ -369,12 +397,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1170 0 0 {name=l101 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 420 1230 0 0 {name=l102 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 380 1200 0 1 {name=l103 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=VDDC}
-T {output. Standard Vt and L=0.35, because an LVT or minimum-length PMOS here leaks 15 to 37 nA at ff_hot} 460 1140 0 0 0.1 0.1 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MON
+C {lab_pin.sym} 1220 1170 0 0 {name=l109 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1220 1230 0 0 {name=l110 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1180 1200 0 1 {name=l111 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1220 1200 0 0 {name=l112 sig_type=std_logic lab=VDDC}
+T {output. Standard Vt and L=0.35, because an LVT or minimum-length PMOS here leaks 15 to 37 nA at ff_hot} 1260 1140 0 0 0.1 0.1 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MON
 W=0.42
 L=0.35
 nf=1
@@ -383,8 +411,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 1170 0 0 {name=l105 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 820 1230 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 1200 0 1 {name=l107 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {output, drives a clock buffer and 20 fF} 860 1140 0 0 0.1 0.1 {}
+C {lab_pin.sym} 1620 1170 0 0 {name=l113 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 1620 1230 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1200 0 1 {name=l115 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1620 1200 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {output, drives a clock buffer and 20 fF} 1660 1140 0 0 0.1 0.1 {}
