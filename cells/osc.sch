@@ -37,7 +37,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 0 0 1 {name=l7 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {run foot, on while EN is high} 460 -60 0 0 0.1 0.1 {}
+T {run foot, on while EN is high. Wide and short, so that the latch current barely lifts the foot} 460 -60 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MNCK
 W=1
 L=0.15
@@ -93,7 +93,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=T}
 C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1980 0 0 1 {name=l23 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VDDC}
-T {steers the charge into C1 while Q is low} 2060 -60 0 0 0.1 0.1 {}
+T {steers the charge into C1 while Q is low. Small switch, L=0.5 for low leakage} 2060 -60 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MRN1
 W=0.42
 L=0.5
@@ -107,7 +107,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 20 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 300 0 1 {name=l27 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {empties C1 while Q is high} 60 240 0 0 0.1 0.1 {}
+T {empties C1 while Q is high, in a few ns} 60 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MC1
 W=4.8
 L=3
@@ -135,7 +135,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l33 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 820 330 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 300 0 1 {name=l35 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 820 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {threshold detector, trips near 0.5 V whatever the rail} 860 240 0 0 0.1 0.1 {}
+T {threshold detector, trips near 0.5 V whatever the rail. Long, for a steady threshold and little DIBL} 860 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MPL1
 W=2
 L=4
@@ -163,7 +163,7 @@ C {lab_pin.sym} 1620 270 0 0 {name=l41 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1620 330 0 0 {name=l42 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 1580 300 0 1 {name=l43 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 sig_type=std_logic lab=VDDC}
-T {steers the charge into C2 while QB is low} 1660 240 0 0 0.1 0.1 {}
+T {steers the charge into C2 while QB is low, as MPT1} 1660 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MRN2
 W=0.42
 L=0.5
@@ -177,7 +177,7 @@ C {lab_pin.sym} 2020 270 0 0 {name=l45 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 2020 330 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1980 300 0 1 {name=l47 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {empties C2 while QB is high} 2060 240 0 0 0.1 0.1 {}
+T {empties C2 while QB is high, as MRN1} 2060 240 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MC2
 W=4.8
 L=3
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1620 570 0 0 {name=l65 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1620 630 0 0 {name=l66 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1580 600 0 1 {name=l67 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1620 600 0 0 {name=l68 sig_type=std_logic lab=VDDC}
-T {latch} 1660 540 0 0 0.1 0.1 {}
+T {latch, minimum length for a fast turn} 1660 540 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=MQK
 W=0.42
 L=4
@@ -275,7 +275,7 @@ C {lab_pin.sym} 20 870 0 0 {name=l73 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 20 930 0 0 {name=l74 sig_type=std_logic lab=KX}
 C {lab_pin.sym} -20 900 0 1 {name=l75 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=VDDC}
-T {stop keeper, on only while EN is low} 60 840 0 0 0.1 0.1 {}
+T {stop keeper, on only while EN is low. Small, L=0.5 for low leakage} 60 840 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MQS2
 W=0.42
 L=0.5
@@ -303,7 +303,7 @@ C {lab_pin.sym} 820 870 0 0 {name=l81 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 820 930 0 0 {name=l82 sig_type=std_logic lab=QX}
 C {lab_pin.sym} 780 900 0 1 {name=l83 sig_type=std_logic lab=B1N}
 C {lab_pin.sym} 820 900 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {set input} 860 840 0 0 0.1 0.1 {}
+T {set input, long for less crossover current from the slow detector edge} 860 840 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MQN2
 W=0.42
 L=0.15
@@ -317,7 +317,7 @@ C {lab_pin.sym} 1220 870 0 0 {name=l85 sig_type=std_logic lab=QX}
 C {lab_pin.sym} 1220 930 0 0 {name=l86 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1180 900 0 1 {name=l87 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {latch, through the run foot} 1260 840 0 0 0.1 0.1 {}
+T {latch, minimum length, through the run foot} 1260 840 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MBP1
 W=0.42
 L=0.5
@@ -345,7 +345,7 @@ C {lab_pin.sym} 2020 870 0 0 {name=l93 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 2020 930 0 0 {name=l94 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1980 900 0 1 {name=l95 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2020 900 0 0 {name=l96 sig_type=std_logic lab=VDDC}
-T {latch} 2060 840 0 0 0.1 0.1 {}
+T {latch, minimum length for a fast turn} 2060 840 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MBF
 W=0.42
 L=0.5
@@ -373,7 +373,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l101 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 420 1230 0 0 {name=l102 sig_type=std_logic lab=BX}
 C {lab_pin.sym} 380 1200 0 1 {name=l103 sig_type=std_logic lab=B2N}
 C {lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {set input} 460 1140 0 0 0.1 0.1 {}
+T {set input, long for less crossover current from the slow detector edge} 460 1140 0 0 0.1 0.1 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MBN2
 W=0.42
 L=0.15
@@ -387,7 +387,7 @@ C {lab_pin.sym} 820 1170 0 0 {name=l105 sig_type=std_logic lab=BX}
 C {lab_pin.sym} 820 1230 0 0 {name=l106 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 780 1200 0 1 {name=l107 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {latch, through the run foot} 860 1140 0 0 0.1 0.1 {}
+T {latch, minimum length, through the run foot} 860 1140 0 0 0.1 0.1 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MOP
 W=3
 L=0.35

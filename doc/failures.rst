@@ -391,3 +391,17 @@ L = 4 um, the frequency had a sigma of 10.3% over 30 mismatch samples at tt and 
 to take the slowest corner below 100 kHz at 3 sigma. The mirror now takes four units in one
 device into a diode of W = 8 um, L = 4 um, with a charging source of W = 8 um, L = 8 um, and
 the same ten samples gave 7.0% against 10.7% before (osc bench with `--samples 10`).
+
+Oscillator restarted after a stop on a 0.9 V rail
+-------------------------------------------------
+
+In one of 30 mismatch samples at tt on a 0.9 V rail, CLK rose again about 60 us after EN fell
+and then stayed high, and the cell drew 50 nA (osc bench with `--samples 30`). At the end of
+the last high phase, B1N fell only briefly before its capacitor was emptied, and with QB
+forced high only the weak standard-Vt keeper could finish lifting Q. At 0.9 V that keeper and
+the foot device gated by CLK were both near threshold, and Q settled at 0.27 V, which let CLK
+drift high and open the foot again. Making that keeper an LVT device fixed the sample, but
+then it held Q against the latch at fs_cold on a 0.9 V rail, where CLK never rose (crossing
+record). The cell now has a separate stop keeper, two LVT PMOS in series gated by EN and CLK,
+which acts only while EN is low, and the weak standard keeper stays for the race when EN rises.
+The sample then stops with CLK low, and fs_cold runs at 162 kHz on 0.9 V.

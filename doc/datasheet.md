@@ -280,7 +280,7 @@ from the bias current. A PMOS mirror of four bias units charges one capacitor fr
 rail, a NAND latch turns, empties it and starts the other. Each half-period is therefore set by
 a threshold that does not follow VDDC. The timing capacitors are the gates of LVT PMOS devices
 tied to VDDC. Their capacitance rises with the rail, which offsets the rise of the bias current
-with the rail (about 20% from 0.9 to 1.8 V). The cell has 27 MOSFETs, two of which are the
+with the rail (about 20% from 0.9 to 1.8 V). The cell has 29 MOSFETs, two of which are the
 timing capacitors.
 
 | Port | Direction | Range | Function |
@@ -308,26 +308,26 @@ are the oscillator's own, apart from the bias cell and the standard cells.
 
 | Corner | Rail (V) | Frequency (kHz) | Duty cycle | Current on (uA) | Current off (nA) | CLK rise, 10 to 90% (ns) | First edge after EN (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.9 | 200.2 | 0.499 | 0.075 | 0.020 | 36 | 5.0 |
-| tt | 1.8 | 188.4 | 0.501 | 0.116 | 0.032 | 0.6 | 4.4 |
-| ss_cold | 0.9 | 181.2 | 0.491 | 0.062 | 0.021 | 143 | 6.5 |
-| ss_cold | 1.8 | 153.4 | 0.499 | 0.098 | 0.031 | 0.5 | 5.8 |
-| ff_hot | 0.9 | 229.3 | 0.500 | 0.097 | 0.030 | 8 | 3.8 |
-| ff_hot | 1.8 | 251.1 | 0.500 | 0.163 | 0.060 | 0.8 | 3.2 |
-| sf_hot | 0.9 | 259.0 | 0.500 | 0.082 | 0.031 | 23 | 4.6 |
-| sf_hot | 1.8 | 222.6 | 0.501 | 0.129 | 0.056 | 0.7 | 4.3 |
+| tt | 0.9 | 200.1 | 0.499 | 0.076 | 0.020 | 36 | 4.5 |
+| tt | 1.8 | 188.4 | 0.500 | 0.118 | 0.031 | 0.5 | 4.1 |
+| ss_cold | 0.9 | 181.0 | 0.491 | 0.062 | 0.021 | 145 | 6.5 |
+| ss_cold | 1.8 | 153.5 | 0.499 | 0.099 | 0.031 | 0.5 | 5.8 |
+| ff_hot | 0.9 | 229.3 | 0.500 | 0.099 | 0.030 | 8 | 3.8 |
+| ff_hot | 1.8 | 251.1 | 0.500 | 0.163 | 0.060 | 0.5 | 3.2 |
+| sf_hot | 0.9 | 258.8 | 0.500 | 0.082 | 0.031 | 24 | 4.0 |
+| sf_hot | 1.8 | 222.7 | 0.500 | 0.134 | 0.056 | 0.6 | 3.8 |
 
 The limits of the project rows are 100 to 500 kHz, at most 0.5 uA on and at most 1 nA off. The
-shortest period is 3.86 us (sf_hot, 0.9 V) and the longest 6.53 us (ss_cold, 1.8 V), so a
-search of 20 periods takes at most 131 us at these corners. Over the crossings of
+shortest period is 3.86 us (sf_hot, 0.9 V) and the longest 6.52 us (ss_cold, 1.8 V), so a
+search of 20 periods takes at most 130 us at these corners. Over the crossings of
 sweeps/crossings.toml (doc/records/crossings_osc.csv, `make sweep`, schematic) the frequency
 stays within the same 153.4 to 259.0 kHz, so the three corners and sf_hot hold both ends.
 The testbench also raises EN four times, and CLK starts each time within 6.5 us (row
 osc_start). A second run drops EN 20 ns after a rising edge of CLK, and the last high pulse is
 then as long as the others (row osc_stop). While the rail ramps from 0 V in 5 us with EN low,
-CLK stays below 14% of the final rail.
+CLK stays below 15% of the final rail.
 
-Note that the rising edge of CLK is slow on a 0.9 V rail at the cold corners (143 ns at
+Note that the rising edge of CLK is slow on a 0.9 V rail at the cold corners (145 ns at
 ss_cold, 277 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
 there. An LVT output PMOS would be faster, but it leaks 23 to 37 nA at ff_hot.
 
