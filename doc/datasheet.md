@@ -321,14 +321,14 @@ The limits of the project rows are 100 to 500 kHz, at most 0.5 uA on and at most
 shortest period is 3.86 us (sf_hot, 0.9 V) and the longest 6.52 us (ss_cold, 1.8 V), so a
 search of 20 periods takes at most 130 us at these corners. Over the crossings of
 sweeps/crossings.toml (doc/records/crossings_osc.csv, `make sweep`, schematic) the frequency
-stays within the same 153.4 to 259.0 kHz, so the three corners and sf_hot hold both ends.
+stays within the same 153.5 to 258.8 kHz, so the three corners and sf_hot hold both ends.
 The testbench also raises EN four times, and CLK starts each time within 6.5 us (row
 osc_start). A second run drops EN 20 ns after a rising edge of CLK, and the last high pulse is
 then as long as the others (row osc_stop). While the rail ramps from 0 V in 5 us with EN low,
 CLK stays below 15% of the final rail.
 
 Note that the rising edge of CLK is slow on a 0.9 V rail at the cold corners (145 ns at
-ss_cold, 277 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
+ss_cold, 282 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
 there. An LVT output PMOS would be faster, but it leaks 23 to 37 nA at ff_hot.
 
 The testbench limits the time step to 5 ns. With 50 ns, ngspice can step across a turn of the
