@@ -327,13 +327,19 @@ osc_start). A second run drops EN 20 ns after a rising edge of CLK, and the last
 then as long as the others (row osc_stop). While the rail ramps from 0 V in 5 us with EN low,
 CLK stays below 15% of the final rail.
 
+Over 30 mismatch samples at tt (doc/records/osc_samples_tt.csv, `make sweep`, schematic) the
+frequency has a sigma of 6.5% on a 0.9 V rail and 6.1% on 1.8 V, the duty cycle stays within
+48.7 and 50.4%, and every sample starts, stops without a runt pulse and draws at most 0.03 nA
+while stopped. At 3 sigma this puts the fastest corner near 310 kHz (a period of 3.2 us) and
+the slowest near 124 kHz.
+
 Note that the rising edge of CLK is slow on a 0.9 V rail at the cold corners (145 ns at
 ss_cold, 282 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
 there. An LVT output PMOS would be faster, but it leaks 23 to 37 nA at ff_hot.
 
 The testbench limits the time step to 5 ns. With 50 ns, ngspice can step across a turn of the
 latch and hold it at its midpoint (see doc/failures.rst). The frequency does not depend on the
-step, but the current on does: at tt and 1.8 V it reads 53, 53, 58 and 62 nA with a limit of
+step, but the current on does: at tt and 1.8 V it reads 114, 114, 118 and 123 nA with a limit of
 50, 10, 5 and 2 ns, while the frequency stays within 0.3%. These step runs were made by hand on
 the deck that signoff wrote, with its start-up file, and are not a signoff record.
 
