@@ -330,8 +330,8 @@ CLK stays below 15% of the final rail.
 Over 30 mismatch samples at tt (doc/records/osc_samples_tt.csv, `make sweep`, schematic) the
 frequency has a sigma of 6.5% on a 0.9 V rail and 6.1% on 1.8 V, the duty cycle stays within
 48.7 and 50.4%, and every sample starts, stops without a runt pulse and draws at most 0.03 nA
-while stopped. At 3 sigma this puts the fastest corner near 310 kHz (a period of 3.2 us) and
-the slowest near 124 kHz.
+while stopped. If the same sigma holds at the other corners, the fastest part lies near 310 kHz at 3 sigma
+(a period of 3.2 us) and the slowest near 124 kHz.
 
 Note that the rising edge of CLK is slow on a 0.9 V rail at the cold corners (145 ns at
 ss_cold, 282 ns at sf_cold), because the standard-Vt output PMOS is close to its threshold
@@ -529,7 +529,7 @@ no part of it. These limits of this release remain:
 - The model is a guide only below 2 kOhm, and it refuses a steady state whose rail lies below
   0.6 V.
 - Bias and trim are simulated from their schematics and are not drawn. So is the trim
-  oscillator, which is characterised at the corners and crossings but not yet with mismatch
-  or with ripple on the rail.
+  oscillator, which is characterised at the corners, over the crossings and with 30 mismatch
+  samples at tt, but not with ripple on the rail.
 - The code is found in simulation only, as described under Trim. A start-up trim search
   follows in a later release.
