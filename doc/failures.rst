@@ -336,3 +336,72 @@ gates are driven by the input terminal, which is higher at heavy load. The table
 from 0.6 V, the NVC's resistance is taken at the terminal voltage, and a steady state whose
 rail lies below the tables is refused. The model then refuses 1.2 V into 500 Ohm at tt and
 ss_cold and gives 75.7% against 78.2% at 1.5 V into 500 Ohm at tt.
+
+Oscillator threshold spread with an LVT PMOS detector
+-----------------------------------------------------
+
+The first oscillator emptied each timing capacitor from VDDC through a mirror of NBIAS and
+tripped when an LVT PMOS detector turned on. The detector's threshold at 10 nA is 0.32 V at
+ff_hot and 0.64 V at ss_cold, and it moves the same way as the bias current, so the frequency
+ran from 275 kHz (ss_cold, 1.8 V) to 2.1 MHz (ff_hot, 1.8 V). Each capacitor now charges from
+0 V through a PMOS mirror until a standard-Vt NMOS detector trips, at 0.47 to 0.63 V over
+every corner and rail.
+
+Oscillator mirror starved on a 0.9 V rail
+-----------------------------------------
+
+With a standard-Vt PMOS diode the mirror needed 0.87 V at ss_cold, which left the feeding
+NMOS in triode on a 0.9 V rail. The charging current fell to about 2 nA, and the first CLK edge
+came 36 us after EN. The mirror now uses LVT PMOS devices.
+
+Oscillator frequency rose with the rail
+---------------------------------------
+
+With MIM timing capacitors the frequency rose from 63 to 113 kHz between a 0.9 and a 1.8 V
+rail at ss_cold. The bias current itself rises by about 20% over that range, and the drain
+voltages of the mirror add more. The timing capacitors are now LVT PMOS gates tied to VDDC.
+They are less inverted on a low rail, and the frequency at ss_cold became 149 kHz at 0.9 V
+and 141 kHz at 1.8 V (osc bench, before the mirror below was enlarged).
+
+Oscillator output leaked at ff_hot
+----------------------------------
+
+A minimum-length PMOS in the CLK inverter drew 15 nA at ff_hot and 1.8 V with EN low, and an
+LVT PMOS of 0.5 um drew 23 to 37 nA (osc bench). The output PMOS is now standard Vt with
+L = 0.35 um, and the cell draws 0.06 nA there while stopped. The rising edge of CLK then takes
+142 ns at ss_cold on a 0.9 V rail.
+
+Oscillator latch held at its midpoint
+-------------------------------------
+
+With a 50 ns step limit the oscillator stopped after a few periods on a 1.8 V rail at ff_hot
+and sf_hot, with both latch outputs near 0.85 V and 8 to 12 uA through the latch. ngspice had stepped
+across a flip of the latch in one 9 ns step and landed on its unstable midpoint, which gear
+integration with long steps then holds. With a limit of 10 ns or less the latch flips every
+time, so the osc bench limits the step to 5 ns. Two circuit changes tried on the way did not
+help: kick devices that lifted the capacitor from a latch output loaded the latch with the
+timing capacitor, and reset devices returned to the other latch output pulled both
+capacitors up while both outputs were high, which locked the latch.
+
+Oscillator frequency spread by mismatch
+---------------------------------------
+
+With a mirror of one bias unit (W = 2 um, L = 8 um) into a PMOS diode of W = 2 um and
+L = 4 um, the frequency had a sigma of 10.3% over 30 mismatch samples at tt and 1.8 V, enough
+to take the slowest corner below 100 kHz at 3 sigma. The mirror now takes four units in one
+device into a diode of W = 8 um, L = 4 um, with a charging source of W = 8 um, L = 8 um, and
+the same ten samples gave 7.0% against 10.7% before (osc bench with `--samples 10`).
+
+Oscillator restarted after a stop on a 0.9 V rail
+-------------------------------------------------
+
+In one of 30 mismatch samples at tt on a 0.9 V rail, CLK rose again about 60 us after EN fell
+and then stayed high, and the cell drew 50 nA (osc bench with `--samples 30`). At the end of
+the last high phase, B1N fell only briefly before its capacitor was emptied, and with QB
+forced high only the weak standard-Vt keeper could finish lifting Q. At 0.9 V that keeper and
+the foot device gated by CLK were both near threshold, and Q settled at 0.27 V, which let CLK
+drift high and open the foot again. Making that keeper an LVT device fixed the sample, but
+then it held Q against the latch at fs_cold on a 0.9 V rail, where CLK never rose (crossing
+record). The cell now has a separate stop keeper, two LVT PMOS in series gated by EN and CLK,
+which acts only while EN is low, and the weak standard keeper stays for the race when EN rises.
+The sample then stops with CLK low, and fs_cold runs at 162 kHz on 0.9 V.
