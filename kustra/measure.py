@@ -149,6 +149,45 @@ def reverse_charge(time, i_output, v_rail, capacitance, frequency,
     return 100.0 * reverse / forward
 
 
+def ideal_bridge_rail(frequency, source_capacitance, amplitude, resistance):
+    """Rail of a lossless full-wave bridge on a sine current source with its capacitance.
+
+    Each half-cycle the source moves 2 Cp Voc, of which 2 Cp V reverses the capacitance, so
+    the load sees 4 f Cp (Voc - V) on average.
+    """
+    if min(frequency, source_capacitance, amplitude, resistance) <= 0:
+        raise MeasurementError("the source and load values must be positive")
+    conductance = 4.0 * frequency * source_capacitance
+    return amplitude * conductance / (1.0 / resistance + conductance)
+
+
+def load_power(time, v_rail, resistance, capacitance, start, stop):
+    """Mean power into the load plus the storage capacitor's change of energy."""
+    energy_load = integrate(time, v_rail ** 2, start, stop) / resistance
+    v_start = value_at(time, v_rail, start)
+    v_stop = value_at(time, v_rail, stop)
+    energy_stored = 0.5 * capacitance * (v_stop ** 2 - v_start ** 2)
+    return (energy_load + energy_stored) / (stop - start)
+
+
+def gated_charge_pct(time, i_output, v_gate, v_rail, start, stop, low=0.2):
+    """Share of the forward charge into the rail carried while PG is below low x VREC."""
+    forward = np.clip(i_output, 0.0, None)
+    total = integrate(time, forward, start, stop)
+    if total <= 0:
+        raise MeasurementError("no forward charge in the window")
+    active = integrate(time, np.where(v_gate < low * v_rail, forward, 0.0), start, stop)
+    return 100.0 * active / total
+
+
+def overshoot(time, v_nvc, v_rail, v_gate, start, stop, high=0.8):
+    """Largest VNVC - VREC while PG is above high x VREC."""
+    window = (time >= start) & (time <= stop) & (v_gate > high * v_rail)
+    if not np.any(window):
+        raise MeasurementError("PG is never high in the window")
+    return float(np.max(v_nvc[window] - v_rail[window]))
+
+
 def startup(time, v_rail, v_gate, frequency, settled, cycles, fraction=0.8,
             low=0.2, high=0.8):
     """Cycle in which the rail passes fraction x settled for good.

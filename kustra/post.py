@@ -54,6 +54,34 @@ def reverse(folder=None):
     return {"reverse_charge_pct": percent, "gate_pulses": len(pulses)}
 
 
+def piezo(folder=None):
+    table, values = read("piezo.dat", ["frequency", "source_capacitance", "capacitance",
+                                       "resistance", "amplitude", "cycles"], folder)
+    time = measure.column(table, "time")
+    v_rail = measure.column(table, "v(RAIL)")
+    v_gate = measure.column(table, "v(xdut.PG)")
+    frequency = values["frequency"]
+    resistance = values["resistance"]
+    start, stop = (values["cycles"] - 10) / frequency, values["cycles"] / frequency
+
+    # Compare with the lossless bridge on the same source and load
+    ideal = measure.ideal_bridge_rail(frequency, values["source_capacitance"],
+                                      values["amplitude"], resistance)
+    power = measure.load_power(time, v_rail, resistance, values["capacitance"], start, stop)
+    active = measure.gated_charge_pct(time, measure.column(table, "i(VSENSE)"), v_gate,
+                                      v_rail, start, stop)
+    peak = measure.overshoot(time, measure.column(table, "v(xdut.VNVC)"), v_rail, v_gate,
+                             start, stop)
+    pulses = measure.gate_pulses(time, v_gate, v_rail, start, stop)
+    return {"load_power_pct": 100.0 * power * resistance / ideal ** 2,
+            "pg_low_charge_pct": active,
+            "overshoot_mv": 1e3 * peak,
+            "gate_pulses": len(pulses),
+            "rail_v": measure.integrate(time, v_rail, start, stop) / (stop - start),
+            "ideal_rail_v": ideal,
+            "load_power_uw": 1e6 * power}
+
+
 def pulses():
     table, values = read("pulses.dat", ["frequency", "first", "last"])
     time = measure.column(table, "time")
@@ -149,7 +177,7 @@ def restart():
 
 BENCHES = {"pce": pce, "reverse": reverse, "startup": startup,
            "bias_startup": bias_startup, "quiescent": quiescent, "pulses": pulses,
-           "latch": latch, "restart": restart}
+           "latch": latch, "restart": restart, "piezo": piezo}
 
 
 def main(argv=None):
