@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 SWEEP := $(PYTHON) -m kustra.sweep
 CORNER ?= tt
 
-.PHONY: all netlists layout test signoff check sim record sweep plots clean
+.PHONY: all netlists layout test signoff check sim record sweep piezo plots clean
 
 all: netlists layout
 
@@ -94,6 +94,15 @@ sweep: netlists layout
 	$(SWEEP) step_pce_12k8 --bench pce --corner tt --at freq=12.8k --at rload=5.5k \
 	  --at maxstep=0.5u,0.2u,0.1u --cores 2 --output doc/records/step_pce_12k8_tt.csv
 	$(PYTHON) -m kustra.model_sweep --cores 2
+
+# Recorded capacitive-source runs, outside CI
+piezo: netlists layout
+	$(SWEEP) step_piezo --bench piezo --corner tt --at steps=625,1250 --cores 2 --target piezo \
+	  --output doc/records/step_piezo_tt.csv
+	$(SWEEP) piezo_grid --config sweeps/piezo.toml --bench piezo --corner tt,ss_cold,ff_hot \
+	  --cores 2 --target piezo --output doc/records/piezo_grid.csv
+	$(SWEEP) piezo_samples --config sweeps/piezo_samples.toml --bench piezo --corner tt \
+	  --samples 30 --cores 2 --target piezo --output doc/records/piezo_samples_tt.csv
 
 # Datasheet plots from a fresh start-up run, the records and the built layouts
 DRAWN := nvc active_diode sub_bias comparator
