@@ -68,18 +68,23 @@ def piezo(folder=None):
     ideal = measure.ideal_bridge_rail(frequency, values["source_capacitance"],
                                       values["amplitude"], resistance)
     power = measure.load_power(time, v_rail, resistance, values["capacitance"], start, stop)
-    active = measure.gated_charge_pct(time, measure.column(table, "i(VSENSE)"), v_gate,
-                                      v_rail, start, stop)
-    peak = measure.overshoot(time, measure.column(table, "v(xdut.VNVC)"), v_rail, v_gate,
-                             start, stop)
     pulses = measure.gate_pulses(time, v_gate, v_rail, start, stop)
-    return {"load_power_pct": 100.0 * power * resistance / ideal ** 2,
-            "pg_low_charge_pct": active,
-            "overshoot_mv": 1e3 * peak,
-            "gate_pulses": len(pulses),
-            "rail_v": measure.integrate(time, v_rail, start, stop) / (stop - start),
-            "ideal_rail_v": ideal,
-            "load_power_uw": 1e6 * power}
+    figures = {"load_power_pct": 100.0 * power * resistance / ideal ** 2,
+               "gate_pulses": len(pulses),
+               "rail_v": measure.integrate(time, v_rail, start, stop) / (stop - start),
+               "ideal_rail_v": ideal,
+               "load_power_uw": 1e6 * power}
+
+    # Judge the gate only where the comparator switches, since a rail below READY's trip holds PG low
+    if not pulses:
+        print("partial figures: PG makes no full pulse in the window, so pg_low_charge_pct "
+              "and overshoot_mv are not measured")
+        return figures
+    figures["pg_low_charge_pct"] = measure.gated_charge_pct(
+        time, measure.column(table, "i(VSENSE)"), v_gate, v_rail, start, stop)
+    figures["overshoot_mv"] = 1e3 * measure.overshoot(
+        time, measure.column(table, "v(xdut.VNVC)"), v_rail, v_gate, start, stop)
+    return figures
 
 
 def pulses():

@@ -41,7 +41,8 @@ def run_figures(folder):
                                            "model bench failed"))]
             if failure:
                 return {}, failure[0]
-            return read_figures(text), "ok"
+            partial = [line for line in text.splitlines() if line.startswith("partial figures")]
+            return read_figures(text), partial[0] if partial else "ok"
     log = folder / "run.log"
     if not log.is_file():
         return {}, "no log"

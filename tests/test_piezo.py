@@ -189,3 +189,19 @@ def test_bench_without_its_cycle_count_fails(tmp_path, monkeypatch):
         "".join(f"{name} {value}\n" for name, value in conditions.items()))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["piezo"]) == 1
+
+
+def test_bench_with_pg_held_low_gives_only_the_power(tmp_path, monkeypatch, capsys):
+    write_bench(tmp_path, 0.3, CONDITIONS)
+    table = (tmp_path / "piezo.dat").read_text().splitlines()
+    rows = [line.split() for line in table[1:]]
+    for row in rows:
+        row[3] = "0"
+    (tmp_path / "piezo.dat").write_text("\n".join([table[0]] + [" ".join(row) for row in rows]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["piezo"]) == 0
+    out = capsys.readouterr().out
+    assert "partial figures" in out
+    assert "load_power_pct = " in out and "gate_pulses = 0" in out
+    assert "pg_low_charge_pct = " not in out
+    assert "overshoot_mv = " not in out
