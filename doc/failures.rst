@@ -336,3 +336,20 @@ gates are driven by the input terminal, which is higher at heavy load. The table
 from 0.6 V, the NVC's resistance is taken at the terminal voltage, and a steady state whose
 rail lies below the tables is refused. The model then refuses 1.2 V into 500 Ohm at tt and
 ss_cold and gives 75.7% against 78.2% at 1.5 V into 500 Ohm at tt.
+
+Weak capacitive source left charge on its own capacitance
+---------------------------------------------------------
+
+With the 22 nF harvester at 1.2 V and 800 Hz into 55 kOhm, the load power is 81.3% of the
+ideal bridge's at tt and 76.5% at ff_hot, against 85% (piezo bench, extracted core). The
+source's 0.13 mA peak is below the turn-off current, so every half-cycle is carried by four
+pulses of about 2.3 nC. PG falls when VNVC is about 96 mV above VREC (hysteresis and turn-on
+delay) and rises at about 16 mV, so the harvester's capacitance saws between the two levels.
+When the source's current reverses, the last pulse has ended and Cp is still 66 mV above the
+rail at tt (77 mV at ff_hot, 25 mV at ss_cold), and that charge never reaches the rail. Of the
+52.8 nC that the source moves each half-cycle, 40.2 nC reverse Cp, 2.9 nC stay on it and
+9.3 nC reach VREC, against the 10.4 nC that the load takes. The share of charge carried with
+PG low is 99.99%, so the comparator switches as designed, and the loss is the turn-on
+threshold itself, which matters here because the rail sits only about 0.29 V below the
+open-circuit amplitude. A lockout would leave even more on Cp. The fix belongs to the
+comparator's turn-on threshold and is open, and the row piezo_power_weak stays in as a miss.

@@ -131,7 +131,7 @@ def main(argv=None):
     print(text, end="")
     failed = [run for run, _, status in rows if status != "ok"]
     if failed:
-        print(f"recorded {len(failed)} run(s) without figures: {' '.join(failed)}")
+        print(f"recorded {len(failed)} run(s) without every figure: {' '.join(failed)}")
     return 0
 
 
