@@ -75,6 +75,12 @@ def piezo(folder=None):
                "ideal_rail_v": ideal,
                "load_power_uw": 1e6 * power}
 
+    # Average a longer run from cycle 30 on, since the weak harvester's rail can cycle slowly
+    if values["cycles"] >= 40:
+        long_power = measure.load_power(time, v_rail, resistance, values["capacitance"],
+                                        30 / frequency, stop)
+        figures["load_power_long_pct"] = 100.0 * long_power * resistance / ideal ** 2
+
     # Judge the gate only where the comparator switches, since a rail below READY's trip holds PG low
     if not pulses:
         print("partial figures: PG makes no full pulse in the window, so pg_low_charge_pct "

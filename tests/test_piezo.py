@@ -205,3 +205,25 @@ def test_bench_with_pg_held_low_gives_only_the_power(tmp_path, monkeypatch, caps
     assert "load_power_pct = " in out and "gate_pulses = 0" in out
     assert "pg_low_charge_pct = " not in out
     assert "overshoot_mv = " not in out
+
+
+def test_bench_of_a_longer_run_averages_from_cycle_30(tmp_path):
+    ideal = measure.ideal_bridge_rail(FREQUENCY, 22e-9, 1.2, 55e3)
+    write_bench(tmp_path, ideal, dict(CONDITIONS, cycles=60))
+
+    # Rail at the ideal value until cycle 35, then 0.8 of it
+    table = (tmp_path / "piezo.dat").read_text().splitlines()
+    rows = [line.split() for line in table[1:]]
+    for row in rows:
+        if float(row[0]) > 35 * PERIOD:
+            row[1] = f"{0.8 * ideal:.9e}"
+    (tmp_path / "piezo.dat").write_text("\n".join([table[0]] + [" ".join(row) for row in rows]))
+    figures = post.piezo(tmp_path)
+    assert figures["load_power_pct"] == pytest.approx(64.0, abs=0.01)
+
+    # Five cycles at the ideal rail and 25 at 0.8 of it, less the energy that left the capacitor
+    stored = 0.5 * 2e-6 * (0.64 - 1) * 55e3 / (30 * PERIOD)
+    expected = 100 * ((5 + 25 * 0.64) / 30 + stored)
+    assert figures["load_power_long_pct"] == pytest.approx(expected, abs=0.1)
+    write_bench(tmp_path, ideal, CONDITIONS)
+    assert "load_power_long_pct" not in post.piezo(tmp_path)
