@@ -351,5 +351,10 @@ rail at tt (77 mV at ff_hot, 25 mV at ss_cold), and that charge never reaches th
 9.3 nC reach VREC, against the 10.4 nC that the load takes. The share of charge carried with
 PG low is 99.99%, so the comparator switches as designed, and the loss is the turn-on
 threshold itself, which matters here because the rail sits only about 0.29 V below the
-open-circuit amplitude. A lockout would leave even more on Cp. The fix belongs to the
-comparator's turn-on threshold and is open, and the row piezo_power_weak stays in as a miss.
+open-circuit amplitude. A lockout would leave even more on Cp. As the rail falls, a fifth
+pulse fires before the source's peak and the rail climbs again, so the rail relaxes between
+four and five pulses a half-cycle over about 80 cycles. The row's 10 cycles see the four-pulse
+phase, while cycles 30 to 120 of a longer run average 87.0% at tt and 86.7% at ff_hot
+(`signoff sim signoff/kustra.toml piezo --corner tt,ff_hot --at cp=22n --at vdd=1.2 --at
+freq=800 --at rload=55k --at cycles=120`). A lower turn-on threshold would cut the loss, and
+is open, as is a longer window for the row. The row piezo_power_weak stays in as a miss.

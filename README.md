@@ -174,8 +174,8 @@ while the diode is off, not late turn-off.
 
 ### Recorded runs
 
-These runs are not part of CI. `make record` and `make sweep` repeat them on the extracted
-core and write the tables in doc/records, failures included. The model sweep exits non-zero
+These runs are not part of CI. `make record`, `make sweep` and `make piezo` repeat them on the
+extracted core and write the tables in doc/records, failures included. The model sweep exits non-zero
 after it has written its records when a row failed, so `make sweep` ends with an error while
 1.2 V into 500 Ohm is refused.
 
@@ -193,6 +193,7 @@ after it has written its records when a row failed, so `make sweep` ends with an
 | Model sweep at tt, ss_cold and ff_hot (model) | PCE 95.6 to 98.5, 94.5 to 98.5 and 95.3 to 96.7%, output 86.0 to 89.1, 85.4 to 89.2 and 86.3 to 89.2% over 1.2 to 1.8 V and 0.8 to 12.8 kHz at 5.5 kOhm, one pulse a half-cycle everywhere. 1.2 V into 500 Ohm is refused at tt and ss_cold (rail below the tables) |
 | Model against the pce bench at tt, box corners and 3.2 kHz | within 0.31 points of PCE and 0.34 points of output at 5.5 kOhm, PCE up to 1.23 points high at 15.5 kOhm |
 | Crossings | see below |
+| Capacitive source (make piezo): grid, 30 samples at tt and step check | 95.9 to 98.4% of the ideal bridge's load power for the 130 nF harvester into 5.5 kOhm, 6 to 97.8% into matched loads (PG held low in 8 runs at 1.2 V), and over 30 samples 93.4 to 98.6% for the headline and 76.8 to 91.6% for the weak harvester (datasheet, Capacitive source) |
 
 The crossings (make sweep, sweeps/crossings.toml) ran the shortest bench of each block at
 ss_cold and ff_hot and at eight more corners: ff at 70 C with high R and C, ss at 0 C with low
@@ -234,6 +235,7 @@ start-up. A bench with several rows runs once for each combination of their cond
 | latch | 2 (both entries) | 40 |
 | restart | 1 | 32 |
 | model | 1 (seven block runs, then the pce and reverse decks) | 101 |
+| piezo | 2 (headline harvester, 52 s alone, and weak harvester, 118 s alone) | 174 |
 
 A whole `.ci/run` in a fresh clone with an empty HOME (commit a200f96), unit tests, every
 configuration and all three planted faults included, took 7 minutes 43 seconds on 8 cores
@@ -288,7 +290,8 @@ make check
 ```
 
 `make test` runs the unit tests alone. `make record` and `make sweep` repeat the recorded
-runs, which take about 10 and 30 minutes on 8 cores. `make plots` redraws the datasheet's
+runs, which take about 10 and 30 minutes on 8 cores. `make piezo` runs the capacitive-source records in about 70
+minutes on 2 cores. `make plots` redraws the datasheet's
 plots from the records, a fresh start-up run and the built layouts. The model's steady state
 for one condition is `python3 -m kustra.model PARAMETER_FILE --amplitude 1.2 --frequency 800`,
 on a parameter file that the `model` bench wrote (doc/records holds one for each corner). The leaf cells are xschem schematics in

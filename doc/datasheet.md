@@ -120,6 +120,160 @@ process and temperature corners, 1.2 and 1.8 V, 5.5 and 15.5 kOhm, extracted cor
 from 91.7 to 98.3% and an output from 86.8 to 93.8% of the amplitude, with 20 pulses in every
 run.
 
+## Capacitive source
+
+A piezoelectric harvester is a sine current in parallel with its own capacitance Cp, not a
+stiff voltage. The testbench benches/piezo.sp models it as a floating current source with Cp
+across INP and INN. Its deck parameter vdd is the open-circuit amplitude Voc, so the source
+current is 2 pi f Cp Voc, and the parameters cp, freq, rload and cload set the rest of each
+point. The rail starts precharged to the ideal bridge's rail, the testbench runs 30 cycles, and
+the last 10 whole cycles are measured, with the change of the storage capacitor's energy
+added to the load's.
+
+Two things differ from the 100 Ohm source. At every turn-on, Cp dumps the comparator's turn-on
+overdrive into the rail. And where the source current is below the turn-off current, the
+current left after the turn-off recharges Cp, so the pass device turns on again in the same
+half-cycle. Several pulses then carry the charge of one half-cycle, which is the intended
+behaviour, so this source is judged by energy and the pulse count is only reported.
+
+| Figure | Meaning |
+|---|---|
+| load_power_pct | Load power against that of an ideal bridge on the same source, whose rail is 4 f Cp Voc / (1/RL + 4 f Cp) |
+| pg_low_charge_pct | Share of the forward charge into VREC carried while PG is below 0.2 x VREC, the pass device's channel rather than its body diode |
+| overshoot_mv | Largest VNVC - VREC while PG is above 0.8 x VREC |
+| gate_pulses | Full PG pulses in the 10 cycles, reported only |
+
+Where PG makes no full pulse in the window, the testbench prints the load power alone and says
+so, because a rail below READY's trip holds PG low without the comparator.
+
+### Binding points
+
+The project rows run at two points, at every corner:
+
+| Point | Cp | Voc | Frequency | Load | Source peak | Ideal rail |
+|---|---|---|---|---|---|---|
+| Headline | 130 nF | 1.5 V | 3.2 kHz | 5.5 kOhm, 2 uF | 3.9 mA | 1.352 V |
+| Weak | 22 nF | 1.2 V | 800 Hz | 55 kOhm, 2 uF | 0.13 mA | 0.954 V |
+
+The headline harvester gives 322 uW into 5.5 kOhm at tt, the load power of the headline
+condition on the 100 Ohm source (320 uW). Its current stays above the turn-off current for all
+but the end of each conduction, so it makes one pulse a half-cycle. The weak harvester's
+current stays below the turn-off current all half-cycle. The rows ask for at least 85% of the
+ideal bridge's load power and at least 90% of the forward charge with PG low.
+
+### Results
+
+Every figure in this section comes from the extracted core with bias and trim from their
+schematics, which signoff labels schematic. The figures at tt, ss_cold and ff_hot come from
+`signoff sim sweeps/piezo.toml piezo --corner tt,ss_cold,ff_hot` (run by `make piezo`, and
+holding the rows of signoff/kustra.toml), and those at sf_hot from
+`signoff sim signoff/kustra.toml piezo --corner sf_hot`, both on 2026-12-23.
+
+| Figure | Point | tt | ss_cold | ff_hot | sf_hot | Limit |
+|---|---|---|---|---|---|---|
+| Load power against the ideal bridge (%) | headline | 96.79 | 97.42 | 97.03 | 96.66 | at least 85 |
+| Forward charge with PG low (%) | headline | 99.99 | 99.99 | 99.99 | 99.99 | at least 90 |
+| Largest VNVC - VREC with PG high (mV) | headline | 144.2 | 142.7 | 146.8 | 148.9 | |
+| PG pulses in 10 cycles | headline | 20 | 20 | 20 | 20 | |
+| Rail (V), ideal bridge 1.352 V | headline | 1.330 | 1.334 | 1.332 | 1.329 | |
+| Load power against the ideal bridge (%) | weak | 81.31 | 92.20 | 76.50 | 86.46 | at least 85 |
+| Forward charge with PG low (%) | weak | 99.99 | 99.99 | 99.98 | 99.98 | at least 90 |
+| Largest VNVC - VREC with PG high (mV) | weak | 116.3 | 114.8 | 119.6 | 122.0 | |
+| PG pulses in 10 cycles | weak | 80 | 80 | 80 | 80 | |
+| Rail (V), ideal bridge 0.954 V | weak | 0.914 | 0.934 | 0.906 | 0.925 | |
+
+The weak point misses its power row at tt and ff_hot, and the row stays in as a miss. The
+comparator works as intended there. Every half-cycle is carried by four pulses of about
+2.3 nC, PG falls when VNVC is about 96 mV above VREC and rises at about 16 mV (tt), and
+99.99% of the charge flows with PG low. The loss is the turn-on threshold. When the source's
+current reverses, the last pulse has ended and Cp is left above the rail by up to the turn-on
+threshold, on average 66 mV at tt, 77 mV at ff_hot, 44 mV at sf_hot and 25 mV at ss_cold, and
+that charge never reaches the rail. Because the rail sits only about 0.29 V below the
+open-circuit amplitude, this costs about a quarter of the charge at tt. At tt, of the 52.8 nC
+that the source moves each half-cycle, 40.2 nC reverse Cp, 2.9 nC stay on it and 9.3 nC reach
+VREC, while the load takes 10.4 nC, so the rail still falls by 1.2 mV a cycle at the end of the
+run. The headline harvester makes one pulse a half-cycle and leaves 17 mV on Cp.
+
+The 10-cycle window does not settle the weak point, because its rail relaxes slowly between
+two pulse patterns. With four pulses a half-cycle the rail falls, from 0.93 to 0.88 V over
+about 50 cycles at tt, and each 10-cycle window reads 80.8 to 81.3%. Near 0.88 V a fifth
+pulse fires before the source's peak, the windows read 97.8 to 100.5% while the rail climbs
+back to 0.91 V, and the pattern repeats. Averaged over cycles 30 to 120, the load power is
+86.96% at tt and 86.73% at ff_hot (figure load_power_long_pct of
+`signoff sim signoff/kustra.toml piezo --corner tt,ff_hot --at cp=22n --at vdd=1.2 --at freq=800 --at rload=55k --at cycles=120`),
+against 81.31 and 76.50% in the rows' 30-cycle runs. The rows' window sees the four-pulse
+phase only, so it reads the weak point low by about 6 points at tt and 10 at ff_hot. A row
+that averages the whole relaxation needs about 120 cycles, four times the CPU time.
+
+With 30 mismatch samples at tt (`signoff sim sweeps/piezo_samples.toml piezo --corner tt
+--samples 30`, run by `make piezo`, doc/records/piezo_samples_tt.csv):
+
+| Figure | Point | Lowest | Mean | Highest | Sigma |
+|---|---|---|---|---|---|
+| Load power against the ideal bridge (%) | headline | 93.37 | 96.42 | 98.64 | 1.37 |
+| Forward charge with PG low (%) | headline | 99.97 | 99.99 | 100.00 | 0.005 |
+| Largest VNVC - VREC with PG high (mV) | headline | 134.7 | 143.9 | 152.2 | 4.7 |
+| Load power against the ideal bridge (%) | weak | 76.75 | 81.88 | 91.59 | 3.62 |
+| Forward charge with PG low (%) | weak | 99.98 | 99.99 | 99.99 | 0.002 |
+| Largest VNVC - VREC with PG high (mV) | weak | 107.9 | 116.1 | 124.1 | 4.4 |
+
+The headline harvester makes 20 pulses in every sample. The weak harvester makes 80 to 100
+pulses, and 24 of its 30 samples stay below 85%.
+
+The testbench takes 625 points a cycle as its maximum step (deck parameter steps). Halving
+the step at tt (doc/records/step_piezo_tt.csv, `make piezo`) moves the headline figure from
+96.79 to 96.84%. At the weak point it moves from 81.31 to 81.11%, and 650 and 2500 points a
+cycle give 81.12 and 81.41% (`signoff sim signoff/kustra.toml piezo --corner tt --at cp=22n
+--at vdd=1.2 --at freq=800 --at rload=55k --at steps=650,2500`). These figures scatter
+without a trend, because a change of step moves where the last pulse of each half-cycle ends,
+and the charge left on Cp follows it. A smaller step does not remove that scatter of about
+0.3 points, so the rows keep the shortest run. On one core at ss_cold the headline point takes
+52 s and the weak point 118 s of CPU time.
+
+### Grid
+
+`make piezo` also runs the grid over both harvesters at 800 Hz, 3.2 kHz and 12.8 kHz and at
+1.2 and 1.8 V, at tt, ss_cold and ff_hot. Each frequency drives the load that matches the
+harvester, 1 / (4 f Cp), where the ideal bridge's rail is half the amplitude, and the binding
+points also run into their own loads (`signoff sim sweeps/piezo.toml piezo --corner
+tt,ss_cold,ff_hot`, doc/records/piezo_grid.csv, 51 runs). The table gives the load power
+against the ideal bridge in percent, where * marks a run in which PG makes no pulse:
+
+| Harvester, frequency, load | 1.2 V, tt / ss_cold / ff_hot | 1.8 V, tt / ss_cold / ff_hot |
+|---|---|---|
+| 22 nF, 800 Hz, 14.2 kOhm | 87.6 / 66.9 / 89.0 | 94.7 / 96.1 / 89.4 |
+| 22 nF, 3.2 kHz, 3.55 kOhm | 69.9 / 49.0* / 92.4 | 94.7 / 97.7 / 95.1 |
+| 22 nF, 12.8 kHz, 888 Ohm | 50.0 / 33.9* / 76.6 | 97.2 / 92.0 / 97.8 |
+| 22 nF, 800 Hz, 55 kOhm | 81.3 / 92.2 / 76.5 | 89.4 / 92.6 / 80.5 |
+| 130 nF, 800 Hz, 2.4 kOhm | 61.1 / 33.6* / 87.4 | 94.0 / 95.4 / 89.2 |
+| 130 nF, 3.2 kHz, 601 Ohm | 33.4* / 18.6* / 65.2 | 93.8 / 88.3 / 95.3 |
+| 130 nF, 12.8 kHz, 150 Ohm | 14.4* / 6.2* / 30.7* | 76.7 / 60.0 / 85.1 |
+| 130 nF, 3.2 kHz, 5.5 kOhm | 96.4 / 96.7 / 95.9 | 98.1 / 98.1 / 98.4 |
+
+Every run in which PG pulses carries at least 99.92% of its forward charge with PG low, so no
+point leans on the body diode. PG makes up to 14 pulses a half-cycle (22 nF, 800 Hz, 1.8 V,
+ff_hot). The misses fall into three groups:
+
+- At 1.2 V into a matched load, the ideal bridge's rail is 0.6 V, the bottom of the control's
+  range. Only 4 of the 21 runs reach 85%. In the eight runs marked *, the rail falls to 0.15
+  to 0.45 V and PG stays low for the whole window, as the start-up hold keeps it while READY
+  is low, so the pass device conducts without control. At tt with 130 nF at 3.2 kHz into
+  601 Ohm, PG makes 15 pulses while the rail falls from its 0.6 V precharge, and after cycle 8,
+  at a 0.38 V rail, it stays below 0.01 x VREC while the rail settles at 0.34 V. Where PG still
+  pulses, the rail sits at 0.46 to 0.58 V, where the NVC and the pass device have little gate
+  drive, and in the three such runs at tt VNVC is 120 to 245 mV above VREC when PG falls,
+  against 96 to 110 mV at the binding points.
+- The 130 nF harvester at 12.8 kHz into 150 Ohm at 1.8 V (76.7, 60.0 and 85.1%) takes about
+  5 mA into a 0.7 to 0.8 V rail, far below the 0.5 kOhm end of the load range. The pass
+  device then carries peaks of 14 to 15 mA with VNVC 340 to 610 mV above VREC, about 30 Ohm
+  at tt and 43 Ohm at ss_cold at that rail.
+- The weak harvester into 55 kOhm misses at tt and ff_hot at 1.2 V and at ff_hot at 1.8 V
+  (80.5%), through the charge that the turn-on threshold leaves on Cp, as described under
+  Results.
+
+At 1.2 V, keep the load light enough that the rail stays well above 0.6 V. The grid has no
+point between the matched loads and the binding points' own loads.
+
 ## Start-up
 
 When your chip powers up, VREC and VDDC start from 0 V. The bias asserts READY once its beta
@@ -456,6 +610,9 @@ no part of it. These limits of this release remain:
   the 25% that the project row allows at tt (see Model and sweeps). It is recorded, not a row.
 - The model is a guide only below 2 kOhm, and it refuses a steady state whose rail lies below
   0.6 V.
+- The weak capacitive harvester (22 nF, 1.2 V, 800 Hz, 55 kOhm) gives 81.3% of the ideal
+  bridge's load power at tt and 76.5% at ff_hot in the project row's 30-cycle run, against
+  85%. Averaged over 90 cycles it gives 87.0 and 86.7% (see Capacitive source).
 - Bias and trim are simulated from their schematics and are not drawn.
 - The code is found in simulation only, as described under Trim. A start-up trim search
   follows in a later release.
