@@ -405,3 +405,24 @@ then it held Q against the latch at fs_cold on a 0.9 V rail, where CLK never ros
 record). The cell now has a separate stop keeper, two LVT PMOS in series gated by EN and CLK,
 which acts only while EN is low, and the weak standard keeper stays for the race when EN rises.
 The sample then stops with CLK low, and fs_cold runs at 162 kHz on 0.9 V.
+Weak capacitive source left charge on its own capacitance
+---------------------------------------------------------
+
+With the 22 nF harvester at 1.2 V and 800 Hz into 55 kOhm, the load power is 81.3% of the
+ideal bridge's at tt and 76.5% at ff_hot, against 85% (piezo bench, extracted core). The
+source's 0.13 mA peak is below the turn-off current, so every half-cycle is carried by four
+pulses of about 2.3 nC. PG falls when VNVC is about 96 mV above VREC (hysteresis and turn-on
+delay) and rises at about 16 mV, so the harvester's capacitance saws between the two levels.
+When the source's current reverses, the last pulse has ended and Cp is still 66 mV above the
+rail at tt (77 mV at ff_hot, 25 mV at ss_cold), and that charge never reaches the rail. Of the
+52.8 nC that the source moves each half-cycle, 40.2 nC reverse Cp, 2.9 nC stay on it and
+9.3 nC reach VREC, against the 10.4 nC that the load takes. The share of charge carried with
+PG low is 99.99%, so the comparator switches as designed, and the loss is the turn-on
+threshold itself, which matters here because the rail sits only about 0.29 V below the
+open-circuit amplitude. A lockout would leave even more on Cp. As the rail falls, a fifth
+pulse fires before the source's peak and the rail climbs again, so the rail relaxes between
+four and five pulses a half-cycle over about 80 cycles. The row's 10 cycles see the four-pulse
+phase, while cycles 30 to 120 of a longer run average 87.0% at tt and 86.7% at ff_hot
+(`signoff sim signoff/kustra.toml piezo --corner tt,ff_hot --at cp=22n --at vdd=1.2 --at
+freq=800 --at rload=55k --at cycles=120`). A lower turn-on threshold would cut the loss, and
+is open, as is a longer window for the row. The row piezo_power_weak stays in as a miss.

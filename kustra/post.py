@@ -54,6 +54,45 @@ def reverse(folder=None):
     return {"reverse_charge_pct": percent, "gate_pulses": len(pulses)}
 
 
+def piezo(folder=None):
+    table, values = read("piezo.dat", ["frequency", "source_capacitance", "capacitance",
+                                       "resistance", "amplitude", "cycles"], folder)
+    time = measure.column(table, "time")
+    v_rail = measure.column(table, "v(RAIL)")
+    v_gate = measure.column(table, "v(xdut.PG)")
+    frequency = values["frequency"]
+    resistance = values["resistance"]
+    start, stop = (values["cycles"] - 10) / frequency, values["cycles"] / frequency
+
+    # Compare with the lossless bridge on the same source and load
+    ideal = measure.ideal_bridge_rail(frequency, values["source_capacitance"],
+                                      values["amplitude"], resistance)
+    power = measure.load_power(time, v_rail, resistance, values["capacitance"], start, stop)
+    pulses = measure.gate_pulses(time, v_gate, v_rail, start, stop)
+    figures = {"load_power_pct": 100.0 * power * resistance / ideal ** 2,
+               "gate_pulses": len(pulses),
+               "rail_v": measure.integrate(time, v_rail, start, stop) / (stop - start),
+               "ideal_rail_v": ideal,
+               "load_power_uw": 1e6 * power}
+
+    # Average a longer run from cycle 30 on, since the weak harvester's rail can cycle slowly
+    if values["cycles"] >= 40:
+        long_power = measure.load_power(time, v_rail, resistance, values["capacitance"],
+                                        30 / frequency, stop)
+        figures["load_power_long_pct"] = 100.0 * long_power * resistance / ideal ** 2
+
+    # Judge the gate only where the comparator switches, since a rail below READY's trip holds PG low
+    if not pulses:
+        print("partial figures: PG makes no full pulse in the window, so pg_low_charge_pct "
+              "and overshoot_mv are not measured")
+        return figures
+    figures["pg_low_charge_pct"] = measure.gated_charge_pct(
+        time, measure.column(table, "i(VSENSE)"), v_gate, v_rail, start, stop)
+    figures["overshoot_mv"] = 1e3 * measure.overshoot(
+        time, measure.column(table, "v(xdut.VNVC)"), v_rail, v_gate, start, stop)
+    return figures
+
+
 def pulses():
     table, values = read("pulses.dat", ["frequency", "first", "last"])
     time = measure.column(table, "time")
@@ -149,7 +188,7 @@ def restart():
 
 BENCHES = {"pce": pce, "reverse": reverse, "startup": startup,
            "bias_startup": bias_startup, "quiescent": quiescent, "pulses": pulses,
-           "latch": latch, "restart": restart}
+           "latch": latch, "restart": restart, "piezo": piezo}
 
 
 def main(argv=None):
