@@ -79,14 +79,16 @@ def first_line(target, command, netlists):
 
 
 def simulate(config, bench, corners, sweeps, out, cores, schematic, samples=None):
-    command = ["signoff", "sim", config, bench, "--corner", corners, "--out", str(out),
-               "-j", str(cores)]
+    shown = ["signoff", "sim", config, bench, "--corner", corners]
     for sweep in sweeps:
-        command += ["--at", sweep]
+        shown += ["--at", sweep]
     if schematic:
-        command.append("--schematic")
+        shown.append("--schematic")
     if samples is not None:
-        command += ["--samples", str(samples)]
+        shown += ["--samples", str(samples)]
+
+    # Keep the run folder and the core count out of the record's header
+    command = shown + ["--out", str(out), "-j", str(cores)]
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
@@ -96,7 +98,6 @@ def simulate(config, bench, corners, sweeps, out, cores, schematic, samples=None
                 if match]
     if result.returncode not in (0, 1) or not netlists:
         raise SweepError(f"signoff sim exited with {result.returncode}:\n{result.stderr}")
-    shown = [word for word in command if word not in ("--out", str(out), "-j", str(cores))]
     return " ".join(shown), netlists[-1]
 
 

@@ -75,3 +75,24 @@ def test_a_run_with_partial_figures_keeps_them_and_its_note(tmp_path):
     rows = sweep.collect(tmp_path, "piezo")
     assert rows == [("tt", {"load_power_pct": 61.1},
                      "partial figures: PG makes no full pulse in the window")]
+
+
+def test_record_header_keeps_options_that_equal_the_core_count(monkeypatch):
+    calls = []
+
+    class Done:
+        returncode = 0
+        stdout = "Not a sign-off. Schematic of bias, trim; runs in x\n"
+        stderr = ""
+
+    def fake_run(command, **kwargs):
+        calls.append(command)
+        return Done()
+
+    monkeypatch.setattr(sweep.subprocess, "run", fake_run)
+    shown, netlists = sweep.simulate("signoff/kustra.toml", "search", "ss_cold", ["code=2"],
+                                     "build/sweep/x", 2, False, samples=2)
+    assert shown == ("signoff sim signoff/kustra.toml search --corner ss_cold --at code=2 "
+                     "--samples 2")
+    assert calls[0][-4:] == ["--out", "build/sweep/x", "-j", "2"]
+    assert netlists == "Schematic of bias, trim"
