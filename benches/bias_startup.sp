@@ -14,7 +14,7 @@ RLEAK INN 0 1G
 
 * Rail ramp from 0 V
 VRAIL RAIL 0 pwl(0 0 {ramp} {rail})
-xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 0 kustra
 
 * Constants for the post-processing
 VRAMP NRAMP 0 {ramp}

@@ -19,26 +19,29 @@ IBIAS VDDC NBIAS {bias}
 XMBIAS NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
 
 * Trim at the nominal code 6, its unit sinks and closed steering switches
-* Groups 2 and 4 steer to ITB, groups 1 and 8 to ITA.
+* Groups 2 and 4 steer to ITB, groups 1 and 8 and the fixed unit to ITA. The calibration
+* group is off, as it is while CAL is low.
 XMSA0 ITA VREC SINK0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSA3 ITA VREC SINK3 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSB1 ITB VREC SINK1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSB2 ITB VREC SINK2 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMU1 SINK0 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU2 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU3 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU4 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU5 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU6 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU7 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU8 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU9 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU10 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU11 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU12 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU13 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU14 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMU15 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=12 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSF ITA VREC SINKF 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUF SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU1 SINK0 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU2 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU3 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU4 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU5 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU6 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU7 SINK2 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU8 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU9 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU10 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU11 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU12 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU13 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU14 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU15 SINK3 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * READY asserted once the rail is up
 VREADY READY 0 pwl(0 0 10u 0 20u {rail})
@@ -49,7 +52,10 @@ XCPG PG 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 * Trip level, half the rail
 VHALF HALF 0 {rail / 2}
 
-xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG 0 comparator
+* Calibration off, VCAL on the rail as in the top cell, DEC into a standard-cell input's load
+VCAL VCAL VREC 0
+CDEC DEC 0 22f
+xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG 0 0 VCAL DEC comparator
 
 .control
 set num_threads=1

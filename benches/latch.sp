@@ -26,7 +26,7 @@ RLEAK INN 0 1G
 * Rail held at 1.3 V, sensed at VREC and VDDC together
 VRAIL SUPPLY 0 pwl(0 0 {ramp} {rail})
 VSENSE SUPPLY RAIL 0
-xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 0 kustra
 
 * Constants for the post-processing
 VFREQ NFREQ 0 {freq}

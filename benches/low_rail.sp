@@ -11,8 +11,8 @@ VNVC VNVC 0 pwl(0 0 10u {rail} 20u {rail + 0.2} 300u {rail + 0.2} 310u {rail + 0
 
 * Control blocks at the nominal code, loaded by the pass device
 xbias RAIL NBIAS READY 0 bias
-xtrim RAIL NBIAS 0 0 0 RAIL ITA ITB 0 trim
-xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 comparator
+xtrim RAIL NBIAS 0 0 0 RAIL ITA ITB 0 0 0 0 0 0 0 trim
+xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 0 RAIL DEC comparator
 xdiode VNVC RAIL PG VMAX active_diode
 xsub_bias VNVC RAIL VMAX sub_bias
 

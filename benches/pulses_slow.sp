@@ -19,7 +19,7 @@ RSRC SRC INP 100
 RLEAK INN 0 1G
 
 * Rectifier, VDDC tied to the rail
-xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 0 kustra
 CLOAD RAIL 0 {cload}
 RLOAD RAIL 0 {rload}
 .ic v(RAIL)={precharge} v(xdut.VNVC)={precharge} v(xdut.VMAX)={precharge}

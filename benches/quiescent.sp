@@ -15,7 +15,7 @@ RLEAK INN 0 1G
 VRAIL SUPPLY 0 pwl(0 0 10u {rail})
 VSENSE_VREC SUPPLY VREC 0
 VSENSE_VDDC SUPPLY RAIL 0
-xdut INP INN VREC RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+xdut INP INN VREC RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 0 kustra
 
 * Constants for the post-processing
 VSETTLE NSETTLE 0 {settle}

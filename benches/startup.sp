@@ -10,7 +10,7 @@ KUSTRA start-up from a discharged rail at 1.2 V
 VSRC SRC INN sin(0 {vdd} {freq})
 RSRC SRC INP 100
 RLEAK INN 0 1G
-xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+xdut INP INN RAIL RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 0 kustra
 CLOAD RAIL 0 {cload}
 RLOAD RAIL 0 {rload}
 
@@ -18,7 +18,7 @@ RLOAD RAIL 0 {rload}
 VSRC2 SRC2 INN2 sin(0 {vdd} {freq})
 RSRC2 SRC2 INP2 100
 RLEAK2 INN2 0 1G
-xsettled INP2 INN2 SETTLED SETTLED 0 TWIN0 TWIN1 TWIN2 TWIN3 kustra
+xsettled INP2 INN2 SETTLED SETTLED 0 TWIN0 TWIN1 TWIN2 TWIN3 0 kustra
 ETWIN0 TWIN0 0 SETTLED 0 {code-2*floor(code/2)}
 ETWIN1 TWIN1 0 SETTLED 0 {floor(code/2)-2*floor(code/4)}
 ETWIN2 TWIN2 0 SETTLED 0 {floor(code/4)-2*floor(code/8)}

@@ -4,10 +4,12 @@ import sys
 from pathlib import Path
 
 from kustra.ngspice import SimulationError, command_setup, parse_measures, run
+from kustra.stdcell import load_inverter
 
 TARGET_MV = 7.5
 CODES = range(16)
 UNTRIMMED_CODE = 8
+NOMINAL_CODE = 6
 
 # Turn-off ramp, relative to VREC
 CONDUCT_MV = 200.0
@@ -28,6 +30,26 @@ TrimError = SimulationError
 
 def measure_names(code):
     return (f"trip_c{code}", f"pg_start_c{code}", f"ready_c{code}")
+
+
+def calibration_names(group):
+    return (f"cal_trip_{group}", f"cal_pg_{group}", f"cal_dec_{group}")
+
+
+CALIBRATION_GROUPS = ("off", "on")
+
+
+def shift_from_measures(values, vrec, vddc):
+    """Calibration shift in mV: trip with the group off less trip with the group on."""
+    trips = {}
+    for group in CALIBRATION_GROUPS:
+        trip, pg_start, dec_start = (values[name] for name in calibration_names(group))
+        if pg_start < 0.8 * vddc:
+            raise TrimError(f"calibration, group {group}: PG was not held high")
+        if dec_start > 0.2 * vddc:
+            raise TrimError(f"calibration, group {group}: DEC was not low when the ramp started")
+        trips[group] = trip
+    return 1e3 * (trips["off"] - trips["on"])
 
 
 def offsets_from_measures(values, vrec, vddc, codes=CODES):
@@ -89,6 +111,10 @@ def ramp_times():
     return start, stop
 
 
+def code_gains(code):
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
 def build_deck(header, netlist, vdd, codes=CODES):
     vrail = RAIL_FRACTION * vdd
     start_us, stop_us = ramp_times()
@@ -103,21 +129,28 @@ def build_deck(header, netlist, vdd, codes=CODES):
         f".include {header}",
         f".include {netlist}",
         "",
-        "* rail (VREC and VDDC) and sensed node",
+        "* rail (VREC and VDDC), sensed node and calibration input",
         f"vrail vrail 0 pwl(0 0 {RAIL_RISE_US:g}u {vrail:.6f})",
         f"vnvc vnvc 0 pwl({pwl})",
+        f"vcal vcal 0 pwl({pwl})",
         "",
-        "* trim pins follow the rail, gain 0 or 1",
+        "* trim pins and the two CAL inputs follow the rail, gain 0 or 1",
     ]
     lines += [f"etrim{bit} trim{bit} 0 vrail 0 0" for bit in range(4)]
     lines += [
+        "ecalc calc 0 vrail 0 0",
+        "ecalt calt 0 vrail 0 0",
         "",
         "xbias vrail nbias ready 0 bias",
-        "xtrim vrail nbias trim0 trim1 trim2 trim3 ita itb 0 trim",
-        "xcomp vnvc vrail vrail nbias ready ita itb pg 0 comparator",
+        "xtrim vrail nbias trim0 trim1 trim2 trim3 ita itb 0 0 calt 0 0 0 0 trim",
+        "xcomp vnvc vrail vrail nbias ready ita itb pg 0 calc vcal dec comparator",
         "xpass vnvc vrail pg vrail active_diode",
         "",
-        ".save v(pg) v(vnvc) v(ready)",
+        "* DEC into a standard-cell input and its wire",
+        "xload dec nload vrail 0 load_inverter",
+        "cdec dec 0 20f",
+        "",
+        ".save v(pg) v(vnvc) v(vcal) v(dec) v(ready)",
         "",
         ".control",
         "set num_threads=1",
@@ -133,7 +166,21 @@ def build_deck(header, netlist, vdd, codes=CODES):
             f"meas tran {ready} find v(ready) at={start_us:g}u",
             "destroy all",
         ]
-    lines += [".endc", ".end", ""]
+
+    # Calibration mode at the nominal code, the group off and on
+    lines += [f"alter etrim{bit} gain = {gain}" for bit, gain in enumerate(code_gains(NOMINAL_CODE))]
+    lines.append("alter ecalc gain = 1")
+    for group in CALIBRATION_GROUPS:
+        trip, pg_start, dec_start = calibration_names(group)
+        lines += [
+            f"alter ecalt gain = {int(group == 'on')}",
+            f"tran 1u {stop_us:g}u 0 {MAX_STEP_US:g}u",
+            f"meas tran {trip} find v(vcal) when v(dec)={half:.6f} rise=1 from={start_us:g}u",
+            f"meas tran {pg_start} find v(pg) at={start_us:g}u",
+            f"meas tran {dec_start} find v(dec) at={start_us:g}u",
+            "destroy all",
+        ]
+    lines += [".endc", "", load_inverter(), ".end", ""]
     return "\n".join(lines), vrail
 
 
@@ -149,8 +196,9 @@ def search(work_dir, header, netlist, vdd):
     print(f"ngspice cpu time {cpu:.1f} s", flush=True)
 
     names = [name for code in CODES for name in measure_names(code)]
+    names += [name for group in CALIBRATION_GROUPS for name in calibration_names(group)]
     values = parse_measures(text, names)
-    return offsets_from_measures(values, vrail, vrail)
+    return offsets_from_measures(values, vrail, vrail), shift_from_measures(values, vrail, vrail)
 
 
 def write_offsets(path, offsets):
@@ -162,9 +210,10 @@ def main():
     try:
         work_dir, header, netlist, vdd = command_setup()
 
-        offsets = search(work_dir, header, netlist, vdd)
+        offsets, shift = search(work_dir, header, netlist, vdd)
         write_offsets(work_dir / "trim_offsets.csv", offsets)
         results = figures(offsets)
+        results["shift_mv"] = shift
     except TrimError as error:
         print(f"trim search failed: {error}".replace("=", " "), file=sys.stderr)
         return 1

@@ -140,10 +140,38 @@ def test_offsets_reject_pg_high_or_ready_low_at_ramp_start():
 def test_deck_sets_trim_bits_for_each_code():
     deck, vrail = trim.build_deck("header.spice", "netlist.spice", 1.5)
     assert vrail == pytest.approx(1.35)
-    assert deck.count("\ntran ") == 16
+    assert deck.count("\ntran ") == 18
     block = deck.split("meas tran trip_c4 ")[0].rsplit("destroy all", 1)[1]
     gains = [line.split()[-1] for line in block.splitlines() if line.startswith("alter etrim")]
     assert gains == ["0", "0", "1", "0"]
+
+
+def calibration_values(trip_off=1.3574, trip_on=1.349, pg=1.35, dec=0.001):
+    return {"cal_trip_off": trip_off, "cal_pg_off": pg, "cal_dec_off": dec,
+            "cal_trip_on": trip_on, "cal_pg_on": pg, "cal_dec_on": dec}
+
+
+def test_shift_is_trip_off_less_trip_on():
+    assert trim.shift_from_measures(calibration_values(), 1.35, 1.35) == pytest.approx(8.4)
+    swapped = calibration_values(trip_off=1.349, trip_on=1.3574)
+    assert trim.shift_from_measures(swapped, 1.35, 1.35) == pytest.approx(-8.4)
+
+
+def test_shift_rejects_pg_low_or_dec_high_at_ramp_start():
+    with pytest.raises(trim.TrimError, match="PG"):
+        trim.shift_from_measures(calibration_values(pg=0.2), 1.35, 1.35)
+    with pytest.raises(trim.TrimError, match="DEC"):
+        trim.shift_from_measures(calibration_values(dec=1.3), 1.35, 1.35)
+
+
+def test_deck_runs_calibration_at_nominal_code_group_off_then_on():
+    deck, _ = trim.build_deck("header.spice", "netlist.spice", 1.5)
+    tail = deck.split("meas tran trip_c15 ")[1]
+    gains = [line.split()[-1] for line in tail.splitlines() if line.startswith("alter etrim")]
+    assert gains == ["0", "1", "1", "0"]
+    assert tail.index("alter ecalt gain = 0") < tail.index("meas tran cal_trip_off")
+    assert tail.index("alter ecalt gain = 1") < tail.index("meas tran cal_trip_on")
+    assert "sky130_fd_sc_hd__inv_1" in deck
 
 
 # Command runs against a stand-in ngspice that replays a stored log
@@ -178,7 +206,9 @@ def test_command_prints_figures_of_law(tmp_path):
     result = run_command(tmp_path, "trim_log_law.log")
     assert result.returncode == 0, result.stderr
     printed = printed_figures(result.stdout)
-    assert set(printed) == {"residual_mv", "step_max_mv", "untrimmed_mv", "coverage", "best_code"}
+    assert set(printed) == {"residual_mv", "step_max_mv", "untrimmed_mv", "coverage", "best_code",
+                            "shift_mv"}
+    assert float(printed["shift_mv"]) == pytest.approx(8.4, abs=1e-3)
     assert float(printed["residual_mv"]) == pytest.approx(LAW_RESIDUAL_MV, abs=1e-3)
     assert float(printed["coverage"]) == pytest.approx(LAW_COVERAGE, abs=1e-4)
     assert printed["best_code"] == str(LAW_BEST_CODE)

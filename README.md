@@ -36,6 +36,7 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 | VDDC | power in | tied to VREC | Supply of bias, comparator and trim |
 | VSS | ground | | Substrate and NVC low side |
 | TRIM0 to TRIM3 | static digital in | VSS or VDDC | Offset trim code, TRIM3 the most significant |
+| AUTO | static digital in | VSS or VDDC | Trim source: low for TRIM0 to TRIM3, high for the on-chip code (tie low in this release) |
 
 ## Trim
 

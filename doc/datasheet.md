@@ -38,6 +38,7 @@ control can start.
 | VDDC | power input | tied to VREC | Supply of the bias, the comparator and the trim |
 | VSS | ground | | Substrate and low side of the NVC |
 | TRIM0 to TRIM3 | static digital input | VSS or VDDC | Offset trim code, TRIM3 is the most significant bit |
+| AUTO | static digital input | VSS or VDDC | Trim source. Low selects TRIM0 to TRIM3. High selects the code of the on-chip search, which this top cell does not hold yet, so it holds the nominal code 6. Tie AUTO low |
 
 ## Operating conditions
 
