@@ -354,8 +354,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -430 0 0 {name=l169 sig_type=std_logic lab=KPU}
-C {lab_pin.sym} 1580 -400 0 1 {name=l170 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 1620 -430 0 0 {name=l169 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1580 -400 0 1 {name=l170 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1620 -370 0 0 {name=l171 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 1620 -400 0 0 {name=l172 sig_type=std_logic lab=VDDC}
 T {Holds STOP high while PG is high, against the kick of VNVC at turn-off. Low Vt, so that it regenerates before GATEB is fully low} 1540 -340 0 0 0.12 0.12 {}
@@ -652,7 +652,7 @@ C {lab_pin.sym} 20 1370 0 0 {name=l200 sig_type=std_logic lab=SN}
 C {lab_pin.sym} -20 1400 0 1 {name=l201 sig_type=std_logic lab=GISO}
 C {lab_pin.sym} 20 1430 0 0 {name=l202 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 20 1400 0 0 {name=l203 sig_type=std_logic lab=VREC}
-T {Cuts MSW and RH off SB in calibration. Wide and short, so that its drop at turn-off is small; MICO copies it} -60 1460 0 0 0.12 0.12 {}
+T {Cuts MSW and RH off SB in calibration. Body at VREC, so it blocks VNVC at the zero crossings too. Wide and short for a small drop at turn-off} -60 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MICO
 W=8
 L=0.35
@@ -671,7 +671,7 @@ C {lab_pin.sym} 420 1370 0 0 {name=l204 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 380 1400 0 1 {name=l205 sig_type=std_logic lab=GICO}
 C {lab_pin.sym} 420 1430 0 0 {name=l206 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 420 1400 0 0 {name=l207 sig_type=std_logic lab=VREC}
-T {Copy of MISO in the calibration path, off in operation} 340 1460 0 0 0.12 0.12 {}
+T {Copy of MISO in the calibration path, so both paths carry the same two drops at the trip} 340 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MCS
 W=4
 L=0.5
@@ -690,7 +690,7 @@ C {lab_pin.sym} 820 1370 0 0 {name=l208 sig_type=std_logic lab=VCAL}
 C {lab_pin.sym} 780 1400 0 1 {name=l209 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 820 1430 0 0 {name=l210 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 820 1400 0 0 {name=l211 sig_type=std_logic lab=VCAL}
-T {Calibration switch, a copy of MSW (4/0.5, body at its source), gate at VSS as MSW at turn-off} 740 1460 0 0 0.12 0.12 {}
+T {Calibration switch, a copy of MSW (4/0.5, body at its source), with its gate at VSS as MSW has at turn-off} 740 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=MXA
 W=0.42
 L=1
@@ -709,7 +709,7 @@ C {lab_pin.sym} 1220 1370 0 0 {name=l212 sig_type=std_logic lab=VNVC}
 C {lab_pin.sym} 1180 1400 0 1 {name=l213 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1220 1430 0 0 {name=l214 sig_type=std_logic lab=GMAX}
 C {lab_pin.sym} 1220 1400 0 0 {name=l215 sig_type=std_logic lab=GMAX}
-T {GMAX follows VNVC above the rail, so that MISO and MICO stay off at the input peaks} 1140 1460 0 0 0.12 0.12 {}
+T {GMAX follows VNVC above the rail. A gate at VDDC would leave MISO and MICO on at the input peaks at ff_hot} 1140 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MXB
 W=0.42
 L=1
@@ -747,7 +747,7 @@ C {lab_pin.sym} 2020 1370 0 0 {name=l220 sig_type=std_logic lab=GMAX}
 C {lab_pin.sym} 1980 1400 0 1 {name=l221 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 2020 1430 0 0 {name=l222 sig_type=std_logic lab=GISO}
 C {lab_pin.sym} 2020 1400 0 0 {name=l223 sig_type=std_logic lab=GMAX}
-T {Standard Vt, so that it stays off with its source up to 0.3 V above its gate} 1940 1460 0 0 0.12 0.12 {}
+T {Standard Vt keeps it off while GMAX sits up to 0.3 V above VDDC} 1940 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1400 0 0 {name=MDIN
 W=0.42
 L=0.5
@@ -823,7 +823,7 @@ C {lab_pin.sym} 420 1770 0 0 {name=l236 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 380 1800 0 1 {name=l237 sig_type=std_logic lab=CAL}
 C {lab_pin.sym} 420 1830 0 0 {name=l238 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 420 1800 0 0 {name=l239 sig_type=std_logic lab=VDDC}
-T {Low Vt holds CALENB high on any rail while CAL or READY is low} 340 1860 0 0 0.12 0.12 {}
+T {Low Vt holds CALENB high down to a dead VDDC while CAL or READY is low} 340 1860 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MCEP2
 W=0.42
 L=0.5
@@ -937,7 +937,7 @@ C {lab_pin.sym} 2820 1770 0 0 {name=l260 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 2780 1800 0 1 {name=l261 sig_type=std_logic lab=CALEN}
 C {lab_pin.sym} 2820 1830 0 0 {name=l262 sig_type=std_logic lab=GPU}
 C {lab_pin.sym} 2820 1800 0 0 {name=l263 sig_type=std_logic lab=VDDC}
-T {Cuts MG1P in calibration. Wider than MG1P, so the turn-on edge keeps its speed} 2740 1860 0 0 0.12 0.12 {}
+T {Cuts MG1P in calibration. Wider and shorter than MG1P, so the turn-on edge keeps its speed} 2740 1860 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MGCN
 W=0.84
 L=0.15
@@ -975,8 +975,27 @@ C {lab_pin.sym} 420 2170 0 0 {name=l268 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 380 2200 0 1 {name=l269 sig_type=std_logic lab=CALEN}
 C {lab_pin.sym} 420 2230 0 0 {name=l270 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 2200 0 0 {name=l271 sig_type=std_logic lab=VSS}
-T {Copy of MKS, on for the whole calibration, so STOP trips where it does at turn-off and has no hysteresis} 340 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=MKPC
+T {Copy of MKS, on for the whole calibration, so STOP follows ITB as it does up to turn-off, with no hysteresis} 340 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2200 0 0 {name=MKGN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2170 0 0 {name=l272 sig_type=std_logic lab=KG}
+C {lab_pin.sym} 780 2200 0 1 {name=l273 sig_type=std_logic lab=CALENB}
+C {lab_pin.sym} 820 2230 0 0 {name=l274 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 820 2200 0 0 {name=l275 sig_type=std_logic lab=VSS}
+T {Passes GATEB to the gate of MKSP in operation. A switch in series with MKSP itself weakened it, and PG then glitched at turn-on at ff_hot} 740 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=MKGP
 W=0.42
 L=0.35
 nf=1
@@ -990,32 +1009,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 820 2170 0 0 {name=l272 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 780 2200 0 1 {name=l273 sig_type=std_logic lab=CALEN}
-C {lab_pin.sym} 820 2230 0 0 {name=l274 sig_type=std_logic lab=KPU}
-C {lab_pin.sym} 820 2200 0 0 {name=l275 sig_type=std_logic lab=VDDC}
-T {Cuts MKSP in calibration} 740 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2200 0 0 {name=MDEP1
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 2170 0 0 {name=l276 sig_type=std_logic lab=DPU}
-C {lab_pin.sym} 1180 2200 0 1 {name=l277 sig_type=std_logic lab=STOP}
-C {lab_pin.sym} 1220 2230 0 0 {name=l278 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 1220 2170 0 0 {name=l276 sig_type=std_logic lab=GATEB}
+C {lab_pin.sym} 1180 2200 0 1 {name=l277 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 1220 2230 0 0 {name=l278 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1220 2200 0 0 {name=l279 sig_type=std_logic lab=VDDC}
-T {DEC gate, a copy of the GATEB gate (MG1P, MGCP, MG2P, MG1N, MG2N) with CALEN for READY, so DEC trips on STOP where PG does at turn-off} 1140 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MDEP2
-W=0.84
+T {Passes GATEB to the gate of MKSP in operation} 1140 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MKGU
+W=0.42
 L=0.35
 nf=1
 mult=1
@@ -1030,10 +1030,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 2170 0 0 {name=l280 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1580 2200 0 1 {name=l281 sig_type=std_logic lab=CALENB}
-C {lab_pin.sym} 1620 2230 0 0 {name=l282 sig_type=std_logic lab=DPU}
+C {lab_pin.sym} 1620 2230 0 0 {name=l282 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1620 2200 0 0 {name=l283 sig_type=std_logic lab=VDDC}
-T {Copy of MGCP, on in calibration} 1540 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MDEP3
+T {Holds MKSP off in calibration} 1540 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MDEP1
 W=0.42
 L=1
 nf=1
@@ -1047,12 +1047,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 2170 0 0 {name=l284 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 1980 2200 0 1 {name=l285 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 2020 2170 0 0 {name=l284 sig_type=std_logic lab=DPU}
+C {lab_pin.sym} 1980 2200 0 1 {name=l285 sig_type=std_logic lab=STOP}
 C {lab_pin.sym} 2020 2230 0 0 {name=l286 sig_type=std_logic lab=DECB}
 C {lab_pin.sym} 2020 2200 0 0 {name=l287 sig_type=std_logic lab=VDDC}
-T {Copy of MG2P. Holds DECB high while CAL is low, so nothing toggles} 1940 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2200 0 0 {name=MDEN1
+T {DEC gate, a copy of the GATEB gate (MG1P, MGCP, MG2P, MG1N, MG2N) with CALEN for READY, so DEC trips on STOP where PG does at turn-off} 1940 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2200 0 0 {name=MDEP2
+W=0.84
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 2170 0 0 {name=l288 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 2380 2200 0 1 {name=l289 sig_type=std_logic lab=CALENB}
+C {lab_pin.sym} 2420 2230 0 0 {name=l290 sig_type=std_logic lab=DPU}
+C {lab_pin.sym} 2420 2200 0 0 {name=l291 sig_type=std_logic lab=VDDC}
+T {Copy of MGCP, on in calibration} 2340 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 2200 0 0 {name=MDEP3
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 2170 0 0 {name=l292 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 2780 2200 0 1 {name=l293 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 2820 2230 0 0 {name=l294 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 2820 2200 0 0 {name=l295 sig_type=std_logic lab=VDDC}
+T {Copy of MG2P. Holds DECB high while CAL is low, so nothing toggles} 2740 2260 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=MDEN1
 W=0.84
 L=0.15
 nf=1
@@ -1066,12 +1104,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 2170 0 0 {name=l288 sig_type=std_logic lab=DECB}
-C {lab_pin.sym} 2380 2200 0 1 {name=l289 sig_type=std_logic lab=STOP}
-C {lab_pin.sym} 2420 2230 0 0 {name=l290 sig_type=std_logic lab=DEM}
-C {lab_pin.sym} 2420 2200 0 0 {name=l291 sig_type=std_logic lab=VSS}
-T {Copy of MG1N} 2340 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 2200 0 0 {name=MDEN2
+C {lab_pin.sym} 20 2570 0 0 {name=l296 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} -20 2600 0 1 {name=l297 sig_type=std_logic lab=STOP}
+C {lab_pin.sym} 20 2630 0 0 {name=l298 sig_type=std_logic lab=DEM}
+C {lab_pin.sym} 20 2600 0 0 {name=l299 sig_type=std_logic lab=VSS}
+T {Copy of MG1N} -60 2660 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2600 0 0 {name=MDEN2
 W=0.84
 L=0.15
 nf=1
@@ -1085,12 +1123,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 2170 0 0 {name=l292 sig_type=std_logic lab=DEM}
-C {lab_pin.sym} 2780 2200 0 1 {name=l293 sig_type=std_logic lab=CALEN}
-C {lab_pin.sym} 2820 2230 0 0 {name=l294 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 2200 0 0 {name=l295 sig_type=std_logic lab=VSS}
-T {Copy of MG2N} 2740 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=MDOP
+C {lab_pin.sym} 420 2570 0 0 {name=l300 sig_type=std_logic lab=DEM}
+C {lab_pin.sym} 380 2600 0 1 {name=l301 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 420 2630 0 0 {name=l302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 2600 0 0 {name=l303 sig_type=std_logic lab=VSS}
+T {Copy of MG2N} 340 2660 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2600 0 0 {name=MDOP
 W=0.84
 L=0.15
 nf=1
@@ -1104,12 +1142,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 2570 0 0 {name=l296 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} -20 2600 0 1 {name=l297 sig_type=std_logic lab=DECB}
-C {lab_pin.sym} 20 2630 0 0 {name=l298 sig_type=std_logic lab=DEC}
-C {lab_pin.sym} 20 2600 0 0 {name=l299 sig_type=std_logic lab=VDDC}
-T {DEC driver for a standard-cell input and its wire} -60 2660 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2600 0 0 {name=MDON
+C {lab_pin.sym} 820 2570 0 0 {name=l304 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 780 2600 0 1 {name=l305 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 820 2630 0 0 {name=l306 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 820 2600 0 0 {name=l307 sig_type=std_logic lab=VDDC}
+T {DEC driver for a standard-cell input and its wire} 740 2660 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MDON
 W=0.42
 L=0.15
 nf=1
@@ -1123,12 +1161,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 2570 0 0 {name=l300 sig_type=std_logic lab=DEC}
-C {lab_pin.sym} 380 2600 0 1 {name=l301 sig_type=std_logic lab=DECB}
-C {lab_pin.sym} 420 2630 0 0 {name=l302 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2600 0 0 {name=l303 sig_type=std_logic lab=VSS}
-T {DEC driver} 340 2660 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2600 0 0 {name=MCO1
+C {lab_pin.sym} 1220 2570 0 0 {name=l308 sig_type=std_logic lab=DEC}
+C {lab_pin.sym} 1180 2600 0 1 {name=l309 sig_type=std_logic lab=DECB}
+C {lab_pin.sym} 1220 2630 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 2600 0 0 {name=l311 sig_type=std_logic lab=VSS}
+T {DEC driver} 1140 2660 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2600 0 0 {name=MCO1
 W=1.1
 L=8
 nf=1
@@ -1142,12 +1180,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 820 2570 0 0 {name=l304 sig_type=std_logic lab=CSK}
-C {lab_pin.sym} 780 2600 0 1 {name=l305 sig_type=std_logic lab=NBIAS}
-C {lab_pin.sym} 820 2630 0 0 {name=l306 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 2600 0 0 {name=l307 sig_type=std_logic lab=VSS}
-T {About 7 nA from NBIAS on ITB in calibration. At turn-off the GATEB loop regenerates before its gate reaches mid-rail, about 0.55 mV above the static trip that DEC sees, and this current moves the calibration trip up by as much} 740 2660 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2600 0 0 {name=MCO2
+C {lab_pin.sym} 1620 2570 0 0 {name=l312 sig_type=std_logic lab=CSK}
+C {lab_pin.sym} 1580 2600 0 1 {name=l313 sig_type=std_logic lab=NBIAS}
+C {lab_pin.sym} 1620 2630 0 0 {name=l314 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2600 0 0 {name=l315 sig_type=std_logic lab=VSS}
+T {About 7 nA on ITB in calibration. At turn-off the keeper loop through GATEB regenerates about 0.55 mV above the static trip that DEC sees, and this sink lifts the calibration trip by as much} 1540 2660 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2600 0 0 {name=MCO2
 W=0.42
 L=0.5
 nf=1
@@ -1161,8 +1199,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 2570 0 0 {name=l308 sig_type=std_logic lab=ITB}
-C {lab_pin.sym} 1180 2600 0 1 {name=l309 sig_type=std_logic lab=CALEN}
-C {lab_pin.sym} 1220 2630 0 0 {name=l310 sig_type=std_logic lab=CSK}
-C {lab_pin.sym} 1220 2600 0 0 {name=l311 sig_type=std_logic lab=VSS}
-T {Connects MCO1 only in calibration} 1140 2660 0 0 0.12 0.12 {}
+C {lab_pin.sym} 2020 2570 0 0 {name=l316 sig_type=std_logic lab=ITB}
+C {lab_pin.sym} 1980 2600 0 1 {name=l317 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 2020 2630 0 0 {name=l318 sig_type=std_logic lab=CSK}
+C {lab_pin.sym} 2020 2600 0 0 {name=l319 sig_type=std_logic lab=VSS}
+T {Connects MCO1 only in calibration} 1940 2660 0 0 0.12 0.12 {}

@@ -336,3 +336,45 @@ gates are driven by the input terminal, which is higher at heavy load. The table
 from 0.6 V, the NVC's resistance is taken at the terminal voltage, and a steady state whose
 rail lies below the tables is refused. The model then refuses 1.2 V into 500 Ohm at tt and
 ss_cold and gives 75.7% against 78.2% at 1.5 V into 500 Ohm at tt.
+
+Calibration input open to the live VNVC
+---------------------------------------
+
+The first calibration path switched MSW off, cut RH and tied SB through a copy of MSW to
+VCAL. In calibration the pass device is off, so VNVC swings from about 0.4 V to the input peak
+while SB sits at VCAL. MSW's body is at VNVC, so its drain junction to SB would be forward
+biased by about 0.9 V near the zero crossings, and a low-threshold switch with its gate at
+VDDC conducts 8.5 uA at ff_hot once VNVC is 0.22 V above the rail (DC run of the switch alone
+in a scratch testbench). SB is now cut from MSW and RH by MISO, whose body is at VREC, and
+MISO's gate in calibration is driven to GMAX, the higher of VNVC and VDDC. The calibration
+path carries a copy of MISO (MICO) behind its copy of MSW, so both paths have the same two
+drops at the trip.
+
+Calibration trip below the turn-off offset
+------------------------------------------
+
+With MKS copied for calibration and DEC taken from a copy of the GATEB gate, the calibration
+trip lay 0.5 to 0.7 mV below the turn-off offset at codes 0, 6 and 15 at every corner. At
+turn-off the keeper loop through GATEB and MKS regenerates as soon as GATEB starts to fall,
+before the gate's own threshold, while DEC trips at that threshold. A weaker keeper copy
+(L 4.65 instead of 4) centred the error at tt but spread it with temperature, from +0.25 mV at
+ss_cold to -0.29 mV at sf_hot. A sink of about 7 nA from NBIAS on ITB (MCO1, switched by MCO2
+while CAL and READY are high) now lifts the calibration trip instead. It scales with
+temperature as the offset does, and the error is within 0.22 mV at the four corners
+(calibration bench, schematic).
+
+Turn-off trip read after the kick on VNVC
+-----------------------------------------
+
+With VNVC driven through 100 Ohm, the trip read at VNVC when PG crossed half the rail included
+a kick of up to 0.56 mV from the switching of MSW (ff_hot, code 15, scratch testbench). The
+calibration bench reads both trips at the source side of the 100 Ohm, where the static drop of
+the branch current is the same in both modes.
+
+Calibration ramp began with DEC still high
+------------------------------------------
+
+The calibration bench first held VCAL at the rail until its ramp began at 60 mV above the rail.
+At codes whose calibration trip lies above the rail (code 15 at sf_hot) DEC was still falling
+when the ramp started, and the bench stopped with "DEC was not low". VCAL now waits at the
+ramp's first level.

@@ -114,7 +114,7 @@ def build_deck(header, netlist, vdd, code):
     high = vrail + CONDUCT_MV / 1e3
     ramp = [(start, vrail + RAMP_START_MV / 1e3), (stop, vrail + RAMP_STOP_MV / 1e3)]
     vnvc = [(0, 0), (RAIL_RISE_US, high), (settle, high)] + ramp
-    vcal = [(0, 0), (RAIL_RISE_US, vrail), (settle, vrail)] + ramp
+    vcal = [(0, 0), (RAIL_RISE_US, ramp[0][1]), (settle, ramp[0][1])] + ramp
     half = vrail / 2
     lines = ["* KUSTRA calibration trip against turn-off offset"]
     lines += circuit(header, netlist, vrail, vnvc, vcal, code)

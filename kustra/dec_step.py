@@ -11,7 +11,7 @@ from kustra.ngspice import command_setup, parse_measures, run
 from kustra.stdcell import CellError, load_inverter
 
 # Settling that a search may rely on, the design value of the dec_settling row
-SETTLE_LIMIT_US = 2.0
+SETTLE_LIMIT_US = 1.0
 
 OVERDRIVES_MV = (0.5, 0.3, 0.2, 0.1, 0.05)
 ROW_OVERDRIVE_MV = 0.5

@@ -54,6 +54,10 @@ foreach name {MA1 MB1 MA2 MB2 MA3 MB3 MA4} {
     }
 }
 lappend pair [list dummy XDP2 pfet_01v8_lvt 5 1 VREC] [list tap VREC]
+
+# Isolating switches of the two inputs, in the well of the pair
+lappend pair [list device XMISO pfet_01v8_lvt 8 0.35 2 GISO {SN SB SN}] \
+    [list device XMICO pfet_01v8_lvt 8 0.35 2 GICO {SC SB SC}] [list tap VREC]
 lappend rows [list pair p $pair]
 
 # Logic NMOS on the substrate
@@ -74,19 +78,64 @@ lappend rows [list logic_n n [list \
 # gate contacts of 0.15 um fingers between top and bottom, which boxes in the shared drain.
 lappend rows [list logic_p p [list \
     [list tap VDDC] \
-    [list device XMKSP pfet_01v8_lvt 0.42 1 1 GATEB {VDDC STOP}] \
+    [list device XMKSP pfet_01v8_lvt 0.42 1 1 KG {VDDC STOP}] \
     [list device XMI1P pfet_01v8_lvt 0.42 0.35 1 ITB {VDDC STOP}] \
-    [list device XMG1P pfet_01v8_lvt 0.42 1 1 STOP {VDDC GATEB}] \
+    [list device XMG1P pfet_01v8_lvt 0.42 1 1 STOP {GPU GATEB}] \
     [list device XMG2P pfet_01v8_lvt 0.42 1 1 READY {VDDC GATEB}] \
     [list device XMDP_0 pfet_01v8 4 0.15 1 GATEB {VDDC PG}] \
     [list device XMDP_1 pfet_01v8 4 0.15 1 GATEB {PG VDDC}] \
     [list tap VDDC] \
     [list well] \
     [list tap VNVC] \
-    [list device XMSW pfet_01v8_lvt 4 0.5 1 SWG {VNVC SB}] \
+    [list device XMSW pfet_01v8_lvt 4 0.5 1 SWG {VNVC SN}] \
     [list device XMKP pfet_01v8_lvt 0.42 0.35 1 GATEB {VNVC SWG}] \
     [list device XMHP pfet_01v8 0.42 1 1 READY {VNVC HOLD}] \
     [list tap VNVC]]]
+
+# Calibration logic NMOS, with a tap in the middle for LU.2
+lappend rows [list cal_n n [list \
+    [list tap VSS] \
+    [list device XMKSC nfet_01v8 0.42 4 1 CALEN {VSS STOP}] \
+    [list device XMKGN nfet_01v8_lvt 0.42 0.15 1 CALENB {GATEB KG}] \
+    [list device XMGCN nfet_01v8 0.84 0.15 1 CALEN {MID GATEB}] \
+    [list device XMDEN1 nfet_01v8_lvt 0.84 0.15 1 STOP {DEM DECB}] \
+    [list device XMDEN2 nfet_01v8 0.84 0.15 1 CALEN {VSS DEM}] \
+    [list device XMDON nfet_01v8 0.42 0.15 1 DECB {VSS DEC}] \
+    [list device XMCEN2 nfet_01v8 0.42 0.5 1 READY {VSS CEM}] \
+    [list device XMCEN1 nfet_01v8 0.42 0.5 1 CAL {CEM CALENB}] \
+    [list tap VSS] \
+    [list device XMCIN nfet_01v8_lvt 0.42 0.5 1 CALENB {VSS CALEN}] \
+    [list device XMDIN nfet_01v8_lvt 0.42 0.5 1 CALENB {VSS GISO}] \
+    [list device XMDCN nfet_01v8 0.42 0.5 1 CALEN {VSS GICO}] \
+    [list device XMCO2 nfet_01v8_lvt 0.42 0.5 1 CALEN {CSK ITB}] \
+    [list device XMCO1 nfet_01v8_lvt 1.1 8 1 NBIAS {VSS CSK}] \
+    [list tap VSS]]]
+
+# Calibration logic PMOS, wells at VDDC, GMAX and VCAL
+lappend rows [list cal_p p [list \
+    [list tap VDDC] \
+    [list device XMKGP pfet_01v8_lvt 0.42 0.35 1 CALEN {GATEB KG}] \
+    [list device XMKGU pfet_01v8_lvt 0.42 0.35 1 CALENB {VDDC KG}] \
+    [list device XMGCP pfet_01v8_lvt 0.84 0.35 1 CALEN {VDDC GPU}] \
+    [list device XMDEP2 pfet_01v8_lvt 0.84 0.35 1 CALENB {VDDC DPU}] \
+    [list device XMDEP1 pfet_01v8_lvt 0.42 1 1 STOP {DPU DECB}] \
+    [list device XMDEP3 pfet_01v8_lvt 0.42 1 1 CALEN {VDDC DECB}] \
+    [list device XMDOP pfet_01v8 0.84 0.15 1 DECB {VDDC DEC}] \
+    [list device XMCEP1 pfet_01v8_lvt 0.42 0.5 1 CAL {VDDC CALENB}] \
+    [list device XMCEP2 pfet_01v8_lvt 0.42 0.5 1 READY {VDDC CALENB}] \
+    [list device XMCIP pfet_01v8 0.42 0.5 1 CALENB {VDDC CALEN}] \
+    [list tap VDDC] \
+    [list well] \
+    [list tap GMAX] \
+    [list device XMXA pfet_01v8_lvt 0.42 1 1 VDDC {VNVC GMAX}] \
+    [list device XMXB pfet_01v8_lvt 0.42 1 1 VNVC {VDDC GMAX}] \
+    [list device XMDIP pfet_01v8 0.42 1 1 CALENB {GMAX GISO}] \
+    [list device XMDCP pfet_01v8 0.42 1 1 CALEN {GMAX GICO}] \
+    [list tap GMAX] \
+    [list well] \
+    [list tap VCAL] \
+    [list device XMCS pfet_01v8_lvt 4 0.5 1 CALENB {VCAL SC}] \
+    [list tap VCAL]]]
 
 # Item widths and stripe positions
 proc item_half_width {item} {
@@ -238,7 +287,7 @@ set cell_top $y
 puts "comparator: rows at [join $row_y { }] um, cell top $cell_top um"
 
 # Nets that need a riser on the right, and their order
-set port_nets {VNVC VREC VDDC NBIAS READY ITA ITB PG VSS}
+set port_nets {VNVC VREC VDDC NBIAS READY ITA ITB PG VSS CAL VCAL DEC}
 set strap_nets {VREC VDDC VSS}
 set riser_nets {}
 set net_tracks [dict create]
@@ -247,9 +296,10 @@ for {set c 0} {$c < $channel_count} {incr c} {
         dict lappend net_tracks [lindex $track 1] [list $c $track]
     }
 }
-foreach net {ITA ITB NBIAS READY PG SB GATEB STOP SWG HOLD MID} {
+foreach net {ITA ITB NBIAS READY PG CAL VCAL DEC SN SB SC GISO GICO GMAX GATEB STOP SWG HOLD MID
+             CALEN CALENB CEM GPU KG DECB DPU DEM CSK} {
     if {![dict exists $net_tracks $net]} continue
-    if {[llength [dict get $net_tracks $net]] > 1 || $net in $port_nets || $net eq "SB"} {
+    if {[llength [dict get $net_tracks $net]] > 1 || $net in $port_nets || $net eq "SN"} {
         lappend riser_nets $net
     }
 }
@@ -413,11 +463,11 @@ lassign [box values] resistor_x0 resistor_y0 resistor_x1 resistor_y1
 select clear
 puts "placed XRH: res_high_po_0p35, 10 segments of $resistor_segment um"
 
-# Contact the resistor ends and take them to the SB riser and the VNVC strap
+# Contact the resistor ends and take them to the SN riser and the VNVC strap
 set pad_y0 [expr {$resistor_y0 + 0.775}]
 set pad_y1 [expr {$resistor_y0 + 2.935}]
 set pad_mid [snap_um [expr {($pad_y0 + $pad_y1) / 2.0}]]
-set ends [list SB [expr {$resistor_x0 + 0.95}] VNVC [expr {$resistor_x1 - 0.95}]]
+set ends [list SN [expr {$resistor_x0 + 0.95}] VNVC [expr {$resistor_x1 - 0.95}]]
 foreach {net ex} $ends {
     rect viali [expr {$ex - 0.085}] [expr {$pad_y0 + 0.1}] [expr {$ex + 0.085}] [expr {$pad_y1 - 0.1}]
     rect metal1 [expr {$ex - 0.175}] $pad_y0 [expr {$ex + 0.175}] $pad_y1
@@ -426,10 +476,10 @@ foreach {net ex} $ends {
 set resistor_right $resistor_x1
 set vnvc_left [expr {max($resistor_right, $row_right) + 1.5}]
 set vnvc_right [expr {$vnvc_left + 2.0}]
-set sb_x [lindex $ends 1]
-rect metal2 [expr {$riser_x(SB) - 0.2}] [expr {$pad_mid - 0.16}] [expr {$sb_x + 0.2}] [expr {$pad_mid + 0.16}]
-rect via2 [expr {$riser_x(SB) - 0.14}] [expr {$pad_mid - 0.14}] [expr {$riser_x(SB) + 0.14}] [expr {$pad_mid + 0.14}]
-dict lappend net_track_y SB $pad_mid
+set sn_x [lindex $ends 1]
+rect metal2 [expr {$riser_x(SN) - 0.2}] [expr {$pad_mid - 0.16}] [expr {$sn_x + 0.2}] [expr {$pad_mid + 0.16}]
+rect via2 [expr {$riser_x(SN) - 0.14}] [expr {$pad_mid - 0.14}] [expr {$riser_x(SN) + 0.14}] [expr {$pad_mid + 0.14}]
+dict lappend net_track_y SN $pad_mid
 set vnvc_x [lindex $ends 3]
 rect metal2 [expr {$vnvc_x - 0.2}] [expr {$pad_mid - 0.16}] $vnvc_right [expr {$pad_mid + 0.16}]
 rect via2 [expr {$vnvc_left + 0.3}] [expr {$pad_mid - 0.14}] [expr {$vnvc_right - 0.3}] [expr {$pad_mid + 0.14}]
