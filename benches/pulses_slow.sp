@@ -5,11 +5,11 @@ KUSTRA gate pulses at 1.8 V and 800 Hz
 * Conditions
 .param freq=800 rload=5.5k cload=2u precharge={0.9*vdd} start_cycle=3 stop_cycle=6
 
-* Code 8 gives 10.7 mV of offset at ff_hot without mismatch (trim bench, schematic). The highest
-* offset of 30 samples trimmed at tt is 7.1 mV at ff_hot (make record), so no trimmed part turns
-* off at a higher current
+* Code 10 gives FF10 mV of offset at ff_hot without mismatch (trim bench, comparator extracted).
+* A trimmed part lies within 2 mV of the 7.5 mV target at tt and its offset falls when hot, so no
+* trimmed part turns off at a higher current
 VTRIM0 TRIM0 0 0
-VTRIM1 TRIM1 0 0
+VTRIM1 TRIM1 RAIL 0
 VTRIM2 TRIM2 0 0
 VTRIM3 TRIM3 RAIL 0
 

@@ -1,6 +1,6 @@
 * Nominal trim code
-* Code 6 puts the mismatch-free comparator nearest its target at tt.
-.param code=6
+* Code 7 puts the mismatch-free comparator nearest its target at tt.
+.param code=7
 
 * Trim pins follow VDDC (node RAIL)
 ETRIM0 TRIM0 0 RAIL 0 {code-2*floor(code/2)}

@@ -1014,9 +1014,9 @@ C {lab_pin.sym} 1180 2200 0 1 {name=l277 sig_type=std_logic lab=CALEN}
 C {lab_pin.sym} 1220 2230 0 0 {name=l278 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1220 2200 0 0 {name=l279 sig_type=std_logic lab=VDDC}
 T {Passes GATEB to the gate of MKSP in operation} 1140 2260 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MKGU
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2200 0 0 {name=MKGU
 W=0.42
-L=0.35
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1025,14 +1025,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 2170 0 0 {name=l280 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1580 2200 0 1 {name=l281 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 1620 2230 0 0 {name=l282 sig_type=std_logic lab=KG}
 C {lab_pin.sym} 1620 2200 0 0 {name=l283 sig_type=std_logic lab=VDDC}
-T {Holds MKSP off in calibration} 1540 2260 0 0 0.12 0.12 {}
+T {Holds MKSP off in calibration. Standard Vt, because a short low-Vt device here leaked 0.19 uA at ff_hot while PG is high} 1540 2260 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2200 0 0 {name=MDEP1
 W=0.42
 L=1

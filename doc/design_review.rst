@@ -264,3 +264,50 @@ A case that is still open is listed in ``signoff/pending`` as well.
        bench at tt on a patched copy, extracted core).
      - The [[fault]] trim2_steering_swapped in signoff/kustra.toml, which must fail
        trim_step.
+   * - E1
+     - A re-arm lockout that allows one turn-on a half-cycle would hold the first "off"
+       decision of a calibration, so every later trial would read "off" and the search would
+       end at code 0 to 3.
+     - high
+     - There is no lockout. DEC is taken from the decision itself, ahead of anything that
+       holds it, and in calibration MKSP is held off and a copy of MKS stays on, so the
+       decision has no hysteresis and follows its input both ways.
+     - Row dec_settling: VCAL steps of 0.5 mV to either side of the calibration trip and the
+       code steps 0, 15, 0, at codes 0, 6 and 15 at every corner.
+   * - E3
+     - A CAL that powers up high beats the start-up hold, the pass device becomes a plain
+       diode and the rail stalls below the level at which READY rises.
+     - high
+     - The comparator takes CAL through a gate with READY, with low-threshold pull-ups that
+       hold the calibration enable low on any rail while READY is low, so PG stays held low
+       during start-up.
+     - The start-up bench with the logic set high through .ic belongs to the search logic
+       and is not built yet. In this top cell CAL is tied low.
+   * - E4
+     - A reference above the rail cannot be made, and with the first steps of up to 2.84 mV
+       the search's landing error does not close within 2 mV.
+     - high
+     - The calibration shift is a group of 10 trim units steered into ITA, with VCAL tied to
+       VREC, so no node lies above the rail. The trim's unit is now 3/16 with one fixed unit
+       on ITA, for a centre step of about 1.9 mV with code 6 still nominal, and the shift is
+       placed half a centre step above the target.
+     - Rows calibration_trip (within 0.3 mV), calibration_shift_sigma (at most 0.2 mV) and
+       the trim rows.
+   * - F2
+     - With both inputs on VREC inside the cell, no bench can ramp the calibration input,
+       and an error of the matched switch is never measured.
+     - high
+     - VCAL is a comparator port, tied to VREC in the top cell. The calibration path has a
+       copy of each switch of the operating path, and a small sink on ITB makes up for the
+       regeneration of the keeper loop at turn-off, which the calibration trip does not have.
+     - Rows calibration_trip at codes 0, 6 and 15 at every corner, and
+       calibration_shift_sigma on 30 samples at tt.
+   * - F3
+     - The search's last decisions sit within about 1 mV of the shift, where DEC is slowest,
+       and a settling time taken at codes 0 and 15 alone would let the search read a stale
+       DEC.
+     - medium
+     - The DEC bench finds the static trip from a fast and then a slow pair of ramps in both
+       directions and steps VCAL 0.5 mV to either side of it. It also prints the smallest
+       of 0.5, 0.3, 0.2, 0.1 and 0.05 mV that settles within the row's limit.
+     - Row dec_settling.

@@ -378,3 +378,16 @@ The calibration bench first held VCAL at the rail until its ramp began at 60 mV 
 At codes whose calibration trip lies above the rail (code 15 at sf_hot) DEC was still falling
 when the ramp started, and the bench stopped with "DEC was not low". VCAL now waits at the
 ramp's first level.
+
+Second PG pulse at turn-on from a weaker keeper
+-----------------------------------------------
+
+The first calibration cut put a switch (MKPC, 0.42/0.35) in series with the keeper MKSP to
+hold it off in calibration. The weaker pull-up let the comparator turn on at a lower ITB,
+and right after turn-on ITB sat at the first inverter's trip point, so PG fell, rose within
+4 ns and fell for good about 80 ns later. The reverse bench counted 24 pulses at ff_hot
+(`signoff sim signoff/kustra.toml reverse --corner ff_hot --schematic`), where release 1 counts
+20. A wider switch (2/0.35) gave 20 in one run and 22 in another. MKSP now keeps its own path to
+VDDC, its gate takes GATEB through a transmission gate (MKGN, MKGP), and MKGU holds it off in
+calibration. The reverse and pce benches then count 20 pulses in every run at the four corners
+(comparator extracted).

@@ -11,14 +11,16 @@ from kustra.ngspice import command_setup, parse_measures, run
 from kustra.stdcell import CellError, load_inverter
 
 # Settling that a search may rely on, the design value of the dec_settling row
-SETTLE_LIMIT_US = 1.0
+SETTLE_LIMIT_US = 1.5
 
 OVERDRIVES_MV = (0.5, 0.3, 0.2, 0.1, 0.05)
 ROW_OVERDRIVE_MV = 0.5
 
-# Trip search, VCAL down and up again about the rail
+# Trip search, VCAL down and up again, first about the rail, then slowly about the first trip
 SWING_MV = 35.0
 RAMP_RATE_MV_PER_US = 0.2
+FINE_SWING_MV = 2.0
+FINE_RATE_MV_PER_US = 0.02
 RAMP_START_US = 60.0
 RAMP_STEP_US = 0.5
 
@@ -99,13 +101,14 @@ def figures(step_results, code_results, overdrive_results, limit=SETTLE_LIMIT_US
 
 # Decks
 
-def ramp_deck(header, netlist, vrail, code):
-    swing = SWING_MV / 1e3
-    duration = 2 * SWING_MV / RAMP_RATE_MV_PER_US
+def ramp_deck(header, netlist, vrail, code, centre, swing_mv, rate):
+    """VCAL from centre + swing down to centre - swing and back, in calibration with the group on."""
+    swing = swing_mv / 1e3
+    duration = 2 * swing_mv / rate
     turn = RAMP_START_US + duration
     stop = turn + duration
-    vcal = [(0, 0), (RAIL_RISE_US, vrail + swing), (RAMP_START_US, vrail + swing),
-            (turn, vrail - swing), (stop, vrail + swing)]
+    vcal = [(0, 0), (RAIL_RISE_US, centre + swing), (RAMP_START_US, centre + swing),
+            (turn, centre - swing), (stop, centre + swing)]
     vnvc = [(0, 0), (RAIL_RISE_US, vrail)]
     half = vrail / 2
     lines = ["* KUSTRA DEC trip, VCAL down and up"]
@@ -209,15 +212,16 @@ def main():
         work_dir.mkdir(parents=True, exist_ok=True)
         vrail = RAIL_FRACTION * vdd
 
-        print(f"dec_step: code {code}, trip from VCAL ramps at {RAMP_RATE_MV_PER_US:g} mV/us",
-              flush=True)
-        path = work_dir / "dec_trip.sp"
-        path.write_text(ramp_deck(header, netlist, vrail, code))
-        text, cpu = run(path, work_dir / "dec_trip.log")
+        trip = vrail
         names = ["trip_down", "trip_up", "dec_start", "dec_turn", "pg_turn"]
-        trip = trip_from_measures(parse_measures(text, names), vrail)
-        print(f"trip {1e3 * (trip - vrail):.3f} mV above the rail, ngspice cpu {cpu:.1f} s",
-              flush=True)
+        for name, swing, rate in (("dec_trip", SWING_MV, RAMP_RATE_MV_PER_US),
+                                  ("dec_trip_fine", FINE_SWING_MV, FINE_RATE_MV_PER_US)):
+            path = work_dir / f"{name}.sp"
+            path.write_text(ramp_deck(header, netlist, vrail, code, trip, swing, rate))
+            text, cpu = run(path, work_dir / f"{name}.log")
+            trip = trip_from_measures(parse_measures(text, names), vrail)
+            print(f"code {code}: VCAL ramps of {swing:g} mV at {rate:g} mV/us put the trip at "
+                  f"{1e3 * (trip - vrail):.3f} mV above the rail, ngspice cpu {cpu:.1f} s", flush=True)
 
         overdrive_results = {}
         for index, overdrive in enumerate(OVERDRIVES_MV):

@@ -9,7 +9,7 @@ from kustra.stdcell import load_inverter
 TARGET_MV = 7.5
 CODES = range(16)
 UNTRIMMED_CODE = 8
-NOMINAL_CODE = 6
+NOMINAL_CODE = 7
 
 # Turn-off ramp, relative to VREC
 CONDUCT_MV = 200.0

@@ -115,7 +115,7 @@ lappend rows [list cal_n n [list \
 lappend rows [list cal_p p [list \
     [list tap VDDC] \
     [list device XMKGP pfet_01v8_lvt 0.42 0.35 1 CALEN {GATEB KG}] \
-    [list device XMKGU pfet_01v8_lvt 0.42 0.35 1 CALENB {VDDC KG}] \
+    [list device XMKGU pfet_01v8 0.42 0.5 1 CALENB {VDDC KG}] \
     [list device XMGCP pfet_01v8_lvt 0.84 0.35 1 CALEN {VDDC GPU}] \
     [list device XMDEP2 pfet_01v8_lvt 0.84 0.35 1 CALENB {VDDC DPU}] \
     [list device XMDEP1 pfet_01v8_lvt 0.42 1 1 STOP {DPU DECB}] \

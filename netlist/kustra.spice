@@ -8,11 +8,11 @@ xdiode VNVC VREC PG VMAX active_diode
 xsub_bias VNVC VREC VMAX sub_bias
 
 * Control
-* No search logic in this cell, so calibration stays off and CODE holds the nominal code 6.
+* No search logic in this cell, so calibration stays off and CODE holds the nominal code 7.
 * VCAL sits on the rail, where the search will tie it.
 xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG VSS VSS VREC DEC comparator
 xbias VDDC NBIAS READY VSS bias
-xtrim VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO VSS VSS VDDC VDDC VSS trim
+xtrim VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO VSS VDDC VDDC VDDC VSS trim
 
 * Estimated wire loads between blocks
 * Wiring inside a drawn cell comes from its extracted netlist, so only the straps between cells are here.

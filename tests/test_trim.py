@@ -168,7 +168,7 @@ def test_deck_runs_calibration_at_nominal_code_group_off_then_on():
     deck, _ = trim.build_deck("header.spice", "netlist.spice", 1.5)
     tail = deck.split("meas tran trip_c15 ")[1]
     gains = [line.split()[-1] for line in tail.splitlines() if line.startswith("alter etrim")]
-    assert gains == ["0", "1", "1", "0"]
+    assert gains == ["1", "1", "1", "0"]
     assert tail.index("alter ecalt gain = 0") < tail.index("meas tran cal_trip_off")
     assert tail.index("alter ecalt gain = 1") < tail.index("meas tran cal_trip_on")
     assert "sky130_fd_sc_hd__inv_1" in deck

@@ -8,8 +8,10 @@ VREC. The active diode is a large PMOS whose gate is driven by a common-gate com
 that the pass device conducts with full gate drive while VNVC is above VREC and blocks
 otherwise (dynamic threshold cancellation). A dynamic substrate-bias pair ties the pass
 device's body to the higher of VNVC and VREC. A beta multiplier with its own start-up sets
-the comparator current, and a 4-bit current-steering trim from static pins sets the
-comparator offset.
+the comparator current, and a 4-bit current-steering trim sets the comparator offset, from
+static pins or, through a selector in the trim, from the code of an on-chip search. For that
+search the comparator has a calibration mode, in which it compares its own offset with a
+fixed shift and gives the decision on DEC.
 
 ```
            +--------+  VNVC   +--------------+  VREC  (storage capacitor and load)
@@ -21,7 +23,7 @@ comparator offset.
                          +----> comparator <----- VREC (sense)          |
                                  ^   ^   ^     supply VDDC <------------+ (tied at chip level)
                       ITA, ITB --+   |   +-- NBIAS, READY <-- bias
-                           trim <----+------ TRIM0 to TRIM3
+                           trim <----+------ TRIM0 to TRIM3, AUTO
 ```
 
 While the bias is not yet running (READY low), the comparator holds PG low, so the pass
@@ -56,6 +58,27 @@ mismatch, code 3 is negative at tt on 11 of the 30 samples, code 4 on 2 and code
 only, whose offset there is 6.56 mV at tt. You must set a code below 6 only where the trim
 search chose it for that part. The datasheet, doc/datasheet.md, gives the procedure step by
 step.
+
+## Calibration mode
+
+While CAL and READY are high, the comparator holds PG high, cuts its sense input from VNVC and
+ties it to VCAL through copies of the switches of the operating path, and gives its decision
+on DEC, high when the code's offset exceeds the shift. A group of 10 trim units steered into
+ITA while the trim's CAL is high sets the shift, 8.41 mV at code 6 at tt against its design
+value of 8.43 mV, half a centre step above the target. With READY low CAL does nothing. The
+top cell kustra ties CAL low, VCAL to VREC and the CODE inputs to code 6, and AUTO must be
+tied low. The datasheet gives the ports, the benches and the figures at every corner.
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.106 | 0.161 | 0.134 | 0.098 |
+| Shift at code 6 (mV) | calibration | reported | 8.41 | 7.84 | 9.13 | 9.00 |
+| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | SHIFT_SIGMA | | | |
+| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most DEC_LIMIT | DEC_TT | DEC_SS | DEC_FF | DEC_SF |
+
+These figures come from `signoff sim signoff/kustra.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`
+with `--at code=0,6,15` for calibration and dec_step and `--samples 30` for trim, on
+2026-12-23, with the comparator extracted and bias and trim from their schematics.
 
 ## Results
 
@@ -255,14 +278,16 @@ signoff/kustra.toml`.
 | nvc | 53.2 x 115.0 | 6113 | 84 | doc/plots/nvc.png |
 | active_diode | 18.6 x 42.2 | 783 | 12 | doc/plots/active_diode.png |
 | sub_bias | 6.5 x 6.5 | 42 | 2 | doc/plots/sub_bias.png |
-| comparator | 124.8 x 52.2 | 6512 | 39 | doc/plots/comparator.png |
+| comparator | 124.8 x 92.7 | 11564 | 71 | doc/plots/comparator.png |
 
 Each device of the NVC sits in its own guard ring (p+ to VSS around the NMOS, n+ to VNVC
 around the PMOS), and a p+ ring to VSS separates the PMOS well from the NMOS row. The power
 straps of the NVC and the pass device are sized for 10 mA, above the peaks of a 500 Ohm
 load at 1.8 V. The comparator's common-gate pair is one row of seven equal units, A B A B A
 B A, with a dummy at each end, and its sinks are one interdigitated row, B A B A B A B A B,
-with a dummy at each end. `$PYTHON_EXE doc/plots/layout_png.py CELL` makes each plot from
+with a dummy at each end. MISO and MICO sit in the well of the pair, and the calibration
+logic fills two rows above the release-1 logic, with wells at VDDC, GMAX and VCAL.
+`$PYTHON_EXE doc/plots/layout_png.py CELL` makes each plot from
 the built GDS.
 
 ## Using the project

@@ -272,6 +272,81 @@ the trimmed offset can leave the 2 mV window, which the specification sets at tt
 table takes sigma over the 30 samples as a population, while signoff takes the sample sigma, so
 the upper coverage at tt reads 0.64 here and 0.65 in the table above.
 
+## Calibration mode
+
+The comparator and the trim hold the analog half of an on-chip trim search, which a later
+logic block runs as a 4-bit successive approximation. The top cell kustra holds no logic, so
+it ties CAL low, VCAL to VREC and the CODE inputs to the nominal code 6, and AUTO must be tied
+low. The block ports are listed in the port order of the cells:
+
+| Cell | Ports |
+|---|---|
+| comparator | VNVC VREC VDDC NBIAS READY ITA ITB PG VSS CAL VCAL DEC |
+| trim | VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO CAL CODE0 CODE1 CODE2 CODE3 |
+
+| Port | Cell | Function |
+|---|---|---|
+| CAL | comparator | Calibration mode while CAL and READY are high. With READY low CAL does nothing, so the start-up hold always wins |
+| VCAL | comparator | Input of the calibration path, tied to VREC in the top cell |
+| DEC | comparator | The comparator's decision, rail to rail for a standard-cell input. High means "off", the state that raises PG in operation. Low while CAL is low |
+| AUTO | trim | Low: TRIM0 to TRIM3 steer the trim. High: CODE0 to CODE3 steer it |
+| CAL | trim | High steers the calibration group into ITA. Low switches it off |
+| CODE0 to CODE3 | trim | Code from the search, CODE3 the most significant bit |
+
+While CAL and READY are high, the comparator holds PG high, so the pass device is off. MISO
+cuts SB, the source of the sense side of the common-gate pair, from MSW and the hysteresis
+resistor, and SB is tied to VCAL through MCS, a copy of MSW, and MICO, a copy of MISO. Both
+paths then carry the same two switch drops at the trip, and the calibration path has no
+hysteresis resistor, as the operating path has none at turn-off. The gates of MISO and MICO
+are driven to the higher of VNVC and VDDC, so that the live input cannot leak into SB at its
+peaks or at its zero crossings. A copy of the keeper MKS holds STOP as MKS does up to turn-off,
+and MKSP is held off, so that DEC has no hysteresis and follows its input both ways. DEC is
+taken from a copy of the gate that drives GATEB. At turn-off the keeper loop regenerates about
+0.55 mV above the static trip that this copy sees, so a small sink of about 7 nA (MCO1) is
+switched onto ITB in calibration to lift the calibration trip by the same amount. While CAL is
+low none of these devices draws static current, and DEC does not toggle.
+
+The trim's calibration group is 10 units of the trim's own unit sink. While the trim's CAL is
+high they sink into ITA and move the trip down by the calibration shift. With VCAL at VREC,
+DEC is then high exactly when the code's offset exceeds the shift. The search keeps a trial
+bit while DEC reads low, so it lands on the largest code whose offset does not exceed the
+shift. The shift is therefore placed half a centre step above the 7.5 mV target, at a design
+value of 8.43 mV, and the search lands on the code nearest the target. Because the group
+sinks into ITA, whose current falls as the code rises, the shift grows with the code by about
+0.15 mV a code near the nominal code.
+
+The calibration bench, `signoff sim signoff/kustra.toml calibration --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15`
+(kustra/calibration.py), takes the turn-off offset as the trim search does, with VNVC falling
+at 0.2 mV/us through 100 Ohm, and the calibration trip with VCAL falling at the same rate
+through 100 Ohm, CAL high and the group off. Both trips are read at the source side of the
+100 Ohm. It then repeats the calibration ramp with the group on, and the difference is the
+shift. The figures below come from that run on 2026-12-23 (comparator extracted, bias and trim
+from their schematics).
+
+| Corner | Code | Offset in operation (mV) | Calibration trip (mV) | Difference (mV) | Shift (mV) |
+|---|---|---|---|---|---|
+| tt | 0 | -3.863 | -3.757 | 0.106 | 7.554 |
+| tt | 6 | 7.266 | 7.296 | 0.030 | 8.408 |
+| tt | 15 | 24.204 | 24.157 | 0.047 | 10.160 |
+| ss_cold | 0 | -3.193 | -3.207 | 0.014 | 7.047 |
+| ss_cold | 6 | 7.104 | 6.943 | 0.161 | 7.835 |
+| ss_cold | 15 | 22.570 | 22.465 | 0.105 | 9.442 |
+| ff_hot | 0 | -6.593 | -6.459 | 0.134 | 8.200 |
+| ff_hot | 6 | 5.687 | 5.804 | 0.117 | 9.125 |
+| ff_hot | 15 | 24.542 | 24.442 | 0.100 | 11.038 |
+| sf_hot | 0 | -3.759 | -3.678 | 0.081 | 8.051 |
+| sf_hot | 6 | 8.210 | 8.137 | 0.073 | 8.999 |
+| sf_hot | 15 | 26.329 | 26.231 | 0.098 | 10.969 |
+
+The row calibration_trip holds the difference within 0.3 mV at every corner. The shift
+follows the trim's own law and scales with absolute temperature, from 7.84 mV at ss_cold to
+9.13 mV at ff_hot at code 6. The trim search also takes the shift at code 6 on each of its 30
+mismatch samples, and the row calibration_shift_sigma holds its sigma to at most 0.2 mV.
+
+### DEC settling
+
+DEC_SETTLING_PLACEHOLDER
+
 ## Model and sweeps
 
 The Python model in kustra/model.py gives the periodic steady state of the rectifier for a
@@ -435,14 +510,15 @@ and the device counts are those of the extracted netlists in `signoff run signof
 | nvc | 53.2 x 115.0 | 6113 | 84 |
 | active_diode | 18.6 x 42.2 | 783 | 12 |
 | sub_bias | 6.5 x 6.5 | 42 | 2 |
-| comparator | 124.8 x 52.2 | 6512 | 39 |
+| comparator | 124.8 x 92.7 | 11564 | 71 |
 
 Every device of the NVC sits in its own guard ring, p+ to VSS around the NMOS and n+ to VNVC
 around the PMOS, and a p+ ring to VSS separates the PMOS well from the NMOS row. The power straps
 of the NVC and of the pass device are sized for 10 mA, above the peaks of a 500 Ohm load at
 1.8 V. The common-gate pair of the comparator is one row of seven equal units (A B A B A B A),
 and its current sinks are one interdigitated row (B A B A B A B A B), each row with a dummy at
-both ends.
+both ends. The isolating switches MISO and MICO share the well of the pair, and the
+calibration logic fills two rows of its own, with wells at VDDC, GMAX and VCAL.
 
 | nvc | active_diode | sub_bias | comparator |
 |---|---|---|---|
