@@ -5,7 +5,7 @@ KUSTRA gate pulses at 1.8 V and 800 Hz
 * Conditions
 .param freq=800 rload=5.5k cload=2u precharge={0.9*vdd} start_cycle=3 stop_cycle=6
 
-* Code 10 gives FF10 mV of offset at ff_hot without mismatch (trim bench, comparator extracted).
+* Code 10 gives 11.8 mV of offset at ff_hot without mismatch (trim bench, comparator extracted).
 * A trimmed part lies within 2 mV of the 7.5 mV target at tt and its offset falls when hot, so no
 * trimmed part turns off at a higher current
 VTRIM0 TRIM0 0 0

@@ -255,10 +255,12 @@ A case that is still open is listed in ``signoff/pending`` as well.
        quarter-width pass device or halved trim sinks pass every row, so no planted circuit
        fault moves a figure of the model.
      - medium
-     - The fault is planted in trim, which stays a schematic. Swapping TRIM2 and TRIM2_N on
-       the steering gates of the 4-unit group makes the offset step by 16 to 21 mV between
-       codes 3 and 4, 7 and 8, and 11 and 12 (trim search without mismatch at tt on a
-       patched copy, extracted core, 21.0 mV largest step), and moves the model's turn-off threshold at the nominal code from
+     - The fault is planted in trim, which stays a schematic. Swapping the two steering
+       gates of the 4-unit group made the offset step by 16 to 21 mV between codes 3 and 4,
+       7 and 8, and 11 and 12 on the first release's trim (trim search without mismatch at
+       tt on a patched copy, extracted core, 21.0 mV largest step), and 16.4 mV on the
+       release-2 trim, whose patch swaps SEL2 and SEL2_N (same run, comparator extracted,
+       2026-12-23). On the first release's trim it moved the model's turn-off threshold at the nominal code from
        +7.5 to -1.7 mV. The model then predicts a turn-off current of -0.41 mA and a reverse
        charge of 1.87% at 12.8 kHz against -0.39 mA and 1.78% on the transistors (model
        bench at tt on a patched copy, extracted core).
@@ -289,7 +291,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - high
      - The calibration shift is a group of 10 trim units steered into ITA, with VCAL tied to
        VREC, so no node lies above the rail. The trim's unit is now 3/16 with one fixed unit
-       on ITA, for a centre step of about 1.9 mV with code 6 still nominal, and the shift is
+       on ITA, for a centre step of about 1.9 mV with the window centred and code 7
+       nominal, and the shift is
        placed half a centre step above the target.
      - Rows calibration_trip (within 0.3 mV), calibration_shift_sigma (at most 0.2 mV) and
        the trim rows.

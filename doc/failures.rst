@@ -360,8 +360,8 @@ before the gate's own threshold, while DEC trips at that threshold. A weaker kee
 (L 4.65 instead of 4) centred the error at tt but spread it with temperature, from +0.25 mV at
 ss_cold to -0.29 mV at sf_hot. A sink of about 7 nA from NBIAS on ITB (MCO1, switched by MCO2
 while CAL and READY are high) now lifts the calibration trip instead. It scales with
-temperature as the offset does, and the error is within 0.22 mV at the four corners
-(calibration bench, schematic).
+temperature as the offset does, and the error is within 0.21 mV at codes 0, 6 and 15 at the
+four corners (calibration bench, comparator extracted).
 
 Turn-off trip read after the kick on VNVC
 -----------------------------------------
@@ -391,3 +391,15 @@ and right after turn-on ITB sat at the first inverter's trip point, so PG fell, 
 VDDC, its gate takes GATEB through a transmission gate (MKGN, MKGP), and MKGU holds it off in
 calibration. The reverse and pce benches then count 20 pulses in every run at the four corners
 (comparator extracted).
+
+Trim range lost with the smaller step
+-------------------------------------
+
+With the centre step cut to 1.9 mV and code 6 still nominal, the mismatch run on the extracted
+comparator gave a coverage of -0.56 to 1.06 (`signoff sim signoff/kustra.toml trim --corner tt
+--samples 30`). One sample sat 22.3 mV high at code 8 and reached the target only at code 0.
+The window had shrunk with the step, and code 6 sat one and a half codes below its middle, so
+that parts with a high offset had six codes of room and parts with a low one nine. Three fixed
+units on ITA now move every code down by about 2.7 mV, code 7 is nominal at 7.28 mV at tt, and
+the coverage without mismatch fell from 0.19 to 0.06.
+

@@ -43,38 +43,35 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 ## Trim
 
 The comparator's offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so
-that the diode turns off slightly before its current reverses. Code 6 (TRIM1 and TRIM2 high)
-is the nominal code, which puts the comparator without mismatch at 7.1 mV at tt. Each code
-moves the offset by about 2.3 mV at the centre of the range
-(`signoff sim signoff/kustra.toml trim --samples 0`, extracted core, as are the code offsets
-below). The code of a part is found in simulation by the trim search, which measures the
-offset at every code at tt and chooses the code nearest the target, because VNVC and PG are
-not ports. The trimmed offset then stays within 2 mV of the target at tt. From tt to ff_hot
-it falls by 0.9 to 2.6 mV on the 30 mismatch samples, whose lowest trimmed offset is 3.98 mV
-at ff_hot (trim table in doc/records), so no trimmed part reaches a negative offset. Without
-mismatch, codes 0 to 2 give a negative offset at tt and codes 0 to 3 at ff_hot. With
-mismatch, code 3 is negative at tt on 11 of the 30 samples, code 4 on 2 and code 5 on 1
-(doc/records/trim_codes_tt.csv). The search chose codes 3 to 8, and code 3 for one sample
-only, whose offset there is 6.56 mV at tt. You must set a code below 6 only where the trim
-search chose it for that part. The datasheet, doc/datasheet.md, gives the procedure step by
-step.
+that the diode turns off slightly before its current reverses. Code 7 (TRIM0, TRIM1 and TRIM2
+high) is the nominal code, which puts the comparator without mismatch at 7.28 mV at tt. Each
+code moves the offset by about 1.88 mV at the centre of the range, and three fixed units on
+ITA centre the trim window on the target (`signoff sim signoff/kustra.toml trim --samples 0`,
+comparator extracted). The code of a part is found in simulation by the trim search, which
+measures the offset at every code at tt and chooses the code nearest the target, because VNVC
+and PG are not ports. Without mismatch, codes 0 to 2 give a negative offset at tt and codes 0
+to 4 at ff_hot, so you must set a code below 7 only where the trim search chose it for that
+part. The datasheet, doc/datasheet.md, gives the procedure step by step and the figures of the
+30 mismatch samples. The trim table and the per-code record in doc/records were made with the
+first release's trim (code 6 nominal, 2.3 mV steps) and have not been rerun.
 
 ## Calibration mode
 
 While CAL and READY are high, the comparator holds PG high, cuts its sense input from VNVC and
 ties it to VCAL through copies of the switches of the operating path, and gives its decision
 on DEC, high when the code's offset exceeds the shift. A group of 10 trim units steered into
-ITA while the trim's CAL is high sets the shift, 8.41 mV at code 6 at tt against its design
-value of 8.43 mV, half a centre step above the target. With READY low CAL does nothing. The
-top cell kustra ties CAL low, VCAL to VREC and the CODE inputs to code 6, and AUTO must be
+ITA while the trim's CAL is high sets the shift, 8.25 mV at code 7 at tt against its design
+value of 8.44 mV, half a centre step above the target. With READY low CAL does nothing. The
+top cell kustra ties CAL low, VCAL to VREC and the CODE inputs to code 7, and AUTO must be
 tied low. The datasheet gives the ports, the benches and the figures at every corner.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
-| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.106 | 0.161 | 0.134 | 0.098 |
-| Shift at code 6 (mV) | calibration | reported | 8.41 | 7.84 | 9.13 | 9.00 |
-| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | SHIFT_SIGMA | | | |
-| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most DEC_LIMIT | DEC_TT | DEC_SS | DEC_FF | DEC_SF |
+| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.107 | 0.152 | 0.205 | 0.146 |
+| Shift at code 7 (mV), design value 8.44 | trim | reported | 8.25 | 7.69 | 8.95 | 8.82 |
+| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.076 | | | |
+| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.04 | 1.23 | 0.71 | 1.02 |
+| Smallest VCAL overdrive that settles within 1.5 us, worst code (mV) | dec_step | reported | 0.2 | 0.3 | 0.05 | 0.2 |
 
 These figures come from `signoff sim signoff/kustra.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`
 with `--at code=0,6,15` for calibration and dec_step and `--samples 30` for trim, on
@@ -98,7 +95,7 @@ mixed netlist as schematic.
 | Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 | 20 |
 | Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.122 | 0.103 | 0.152 | 0.126 |
 | Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
-| Quiescent current at 1.3 V, input idle, code 6 (uA) | quiescent | at most 3 | 0.61 | | | |
+| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.61 | | | |
 | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
 | Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
 | Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.6 | 16.6 | 11.9 | 14.5 |
@@ -116,7 +113,7 @@ The project adds rows of its own in the same run:
 |---|---|---|---|---|---|---|
 | Gate pulses at 1.2 V and at 1.8 V, 3.2 kHz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
 | Gate pulses at 1.5 V into 15.5 kOhm | pce | exactly 20 | 20 | | | |
-| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 8 | pulses_slow | exactly 6 | | | 6 | |
+| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 10 | pulses_slow | exactly 6 | | | 6 | |
 | Current into VREC and VDDC after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.79 | |
 | Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 | |
 | Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
@@ -144,10 +141,13 @@ the row allows at tt. All of the reverse charge is static, in the model and on t
 transistors: the comparator's own current out of VREC while PG is high.
 
 The run ends with SIGNOFF PASS, and both planted circuit faults are caught. bias_startup_gate
-fails bias_startup, and trim2_steering_swapped, which swaps TRIM2 and TRIM2_N on the 4-unit
-group, fails trim_step with steps of about 20 mV. That fault also moves the model's turn-off threshold
-at code 6 from +7.5 to -1.7 mV, and the model then predicts 1.87% reverse charge at 12.8 kHz
-against 1.78% on the transistors (model bench at tt on a patched copy, extracted core). The
+fails bias_startup, and trim2_steering_swapped, which swaps SEL2 and SEL2_N on the steering
+gates of the 4-unit group, fails trim_step. On the release-2 trim its largest step is 16.4 mV
+(`signoff sim signoff/kustra.toml trim --corner tt --samples 0` on a patched copy, 2026-12-23,
+comparator extracted). On the first release's trim the same fault moved the model's turn-off
+threshold at code 6 from +7.5 to -1.7 mV, and the model then predicted 1.87% reverse charge at
+12.8 kHz against 1.78% on the transistors (model bench at tt on a patched copy, extracted
+core). That model run has not been repeated on the release-2 trim. The
 layout fault well_tap_on_vrec of signoff/active_diode.toml is caught by LVS.
 
 Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
@@ -158,7 +158,7 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
 | Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
 | VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 6.73 | 7.53 | 4.12 |
+| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 6.73 | 7.53 | 4.12 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
 tightest are the output ratio (88.31% at sf_hot against 80%) and the comparator's offset at
@@ -258,6 +258,12 @@ start-up. A bench with several rows runs once for each combination of their cond
 | latch | 2 (both entries) | 40 |
 | restart | 1 | 32 |
 | model | 1 (seven block runs, then the pce and reverse decks) | 101 |
+
+The release-2 benches were timed from the ngspice CPU times that each command prints into its
+log at ss_cold (`signoff sim signoff/kustra.toml BENCH --corner ss_cold`, comparator
+extracted), without signoff's extraction and start-up: trim 31.7 s (1 sample, 16 codes and two
+calibration ramps), calibration 5.2 to 5.6 s a code (three ramps), dec_step 18.3 to 19.7 s a code
+(two ramp pairs, five VCAL step runs and the code steps).
 
 A whole `.ci/run` in a fresh clone with an empty HOME (commit a200f96), unit tests, every
 configuration and all three planted faults included, took 7 minutes 43 seconds on 8 cores

@@ -38,7 +38,7 @@ control can start.
 | VDDC | power input | tied to VREC | Supply of the bias, the comparator and the trim |
 | VSS | ground | | Substrate and low side of the NVC |
 | TRIM0 to TRIM3 | static digital input | VSS or VDDC | Offset trim code, TRIM3 is the most significant bit |
-| AUTO | static digital input | VSS or VDDC | Trim source. Low selects TRIM0 to TRIM3. High selects the code of the on-chip search, which this top cell does not hold yet, so it holds the nominal code 6. Tie AUTO low |
+| AUTO | static digital input | VSS or VDDC | Trim source. Low selects TRIM0 to TRIM3. High selects the code of the on-chip search, which this top cell does not hold yet, so it holds the nominal code 7. Tie AUTO low |
 
 ## Operating conditions
 
@@ -85,12 +85,12 @@ half-cycle nor chatters. These rows run at one corner each:
 |---|---|---|---|---|---|
 | PCE (%, stretch) | 1.2 V, 3.2 kHz, 5.5 kOhm, 2 uF | tt | 96.01 | at least 85 | pce |
 | PG pulses in 10 cycles | 1.5 V, 3.2 kHz, 15.5 kOhm | tt | 20 | exactly 20 | pce |
-| PG pulses in 3 cycles | 1.8 V, 800 Hz, 5.5 kOhm, code 8 | ff_hot | 6 | exactly 6 | pulses_slow |
+| PG pulses in 3 cycles | 1.8 V, 800 Hz, 5.5 kOhm, code 10 | ff_hot | 6 | exactly 6 | pulses_slow |
 | PG pulses in 10 cycles | 1.8 V, 800 Hz, 5.5 kOhm | sf_hot | 20 | exactly 20 | pce |
 
 The row at ff_hot and 800 Hz runs where the pass device has its lowest on-resistance and the
-comparator's hysteresis the least margin against chatter. It uses code 8, which gives a higher
-offset than the nominal code.
+comparator's hysteresis the least margin against chatter. It uses code 10, which gives a higher
+offset than the nominal code (11.8 mV at ff_hot without mismatch).
 
 Each drawn block also has its own configuration of kind analog, with DRC, LVS and one row on the
 block alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`). The run date
@@ -101,7 +101,7 @@ of these configurations is not recorded.
 | NVC resistance (Ohm) | 1.5 V drive, 1.5 mA | 5.95 (ff_hot) | 6.45 | 7.34 (ss_cold) | at most 9 | nvc, nvc_drop |
 | Pass device on-resistance (Ohm) | 1.5 mA | 12.2 (ff_hot) | 14.1 | 16.4 (ss_cold) | 10 to 20 | active_diode, ron |
 | VMAX below the higher side (mV) | full swings at 1.2 V | 11.4 (ff_hot) | 20.2 | 41.6 (ss_cold) | at most 100 | sub_bias, vmax |
-| Comparator turn-off offset (mV) | code 6 | 4.12 (ff_hot) | 6.73 | 7.53 (ss_cold) | 2 to 13 | comparator, offset |
+| Comparator turn-off offset (mV) | code 7 | 4.12 (ff_hot) | 6.73 | 7.53 (ss_cold) | 2 to 13 | comparator, offset |
 
 ### Load
 
@@ -177,8 +177,10 @@ both entries, so the comparator does not latch on even there.
 
 ## Quiescent current
 
-With the input idle and the rail held at 1.3 V, the rectifier draws 0.61 uA at tt at code 6
-(row quiescent, limit 3 uA, tt only). The recorded quiescent testbench at each corner
+With the input idle and the rail held at 1.3 V, the rectifier draws 0.61 uA at tt at code 7
+(row quiescent, limit 3 uA, tt only, `signoff sim signoff/kustra.toml quiescent --corner tt`,
+2026-12-23, comparator extracted, 0.37 uA into VREC and 0.24 uA into VDDC). The records below
+were made in the first release and have not been rerun. The recorded quiescent testbench at each corner
 (`make sweep`, which runs `signoff sim signoff/kustra.toml quiescent --corner tt,ss_cold,ff_hot`
 into doc/records/quiescent_corners.csv, extracted core) splits the current between the two
 supply pins:
@@ -196,10 +198,19 @@ the code. Over codes 0 to 15 at tt it lies between 0.52 and 0.68 uA, highest at 
 ## Trim
 
 The comparator offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so the
-pass device turns off slightly before its current reverses. The nominal code is 6 (TRIM1 and
-TRIM2 high), at which a comparator without mismatch sits at 7.1 mV at tt. Each code moves the
-offset by about 2.3 mV at the centre of the range. Both figures come from the trim search
-without mismatch (`signoff sim signoff/kustra.toml trim --samples 0`, tt, extracted core).
+pass device turns off slightly before its current reverses. The nominal code is 7 (TRIM0,
+TRIM1 and TRIM2 high), at which a comparator without mismatch sits at 7.28 mV at tt. Each code
+moves the offset by about 1.88 mV at the centre of the range, and three fixed units on ITA
+centre the window of the trim on the target. Both figures come from the trim search without
+mismatch (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`,
+2026-12-23, comparator extracted, bias and trim from their schematics):
+
+| Corner | Code 0 (mV) | Code 6 (mV) | Code 7 (mV) | Code 15 (mV) | Largest step (mV) |
+|---|---|---|---|---|---|
+| tt | -5.40 | 5.44 | 7.28 | 21.98 | 1.93 |
+| ss_cold | -4.76 | 5.31 | 6.96 | 20.47 | 1.77 |
+| ff_hot | -8.41 | 3.71 | 5.67 | 21.97 | 2.12 |
+| sf_hot | -5.41 | 6.20 | 8.09 | 23.93 | 2.06 |
 
 ### Finding the code
 
@@ -225,34 +236,41 @@ The search prints the residual from the target, the largest step between adjacen
 offset at the mid-scale code 8 (untrimmed), the coverage and the chosen code. Coverage is the
 untrimmed offset placed in the window of untrimmed offsets that the trim can bring to the
 target, as a fraction of the half window, so a value within -1 and 1 can be trimmed. VNVC and
-PG are internal nodes, and this release has no on-chip search, so the code is found in
-simulation. A start-up trim search follows in a later release.
+PG are internal nodes, so the code is found in simulation until the on-chip search of the
+calibration mode (see Calibration mode) is built. The search also prints the calibration
+shift at the nominal code as shift_mv.
 
 ![Comparator offset against trim code for 30 samples at tt](plots/trim.png)
 
 The plot is drawn by `doc/plots/trim_plot.py` from doc/records/trim_codes_tt.csv, the 16 code
-offsets of the 30 mismatch samples at tt. That record was made on 2026-12-23 by
-`python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv`, which
-runs `signoff sim signoff/kustra.toml trim --corner tt --samples 30` (extracted core). Its
-chosen codes and offsets are the same as those of the trim table below. The trim search chose
-codes 3 to 8.
+offsets of 30 mismatch samples at tt. That record was made with the first release's trim by
+`python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv` and has
+not been rerun. The table below comes from
+`signoff sim signoff/kustra.toml trim --corner tt --samples 30` on 2026-12-23 (comparator
+extracted, bias and trim from their schematics), in which the search chose codes 5 to 10.
 
 | Parameter | Limit | tt, 30 samples | Bench |
 |---|---|---|---|
-| Trimmed offset from the target, worst sample (mV) | at most 2 | 1.16 | trim |
-| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.84 | trim |
-| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.20 to 0.65 | trim |
-| Untrimmed offset at code 8, one sigma (mV) | reported | 2.47 | trim |
+| Trimmed offset from the target, worst sample (mV) | at most 2 | 0.914 | trim |
+| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.27 | trim |
+| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.59 to 0.72 | trim |
+| Untrimmed offset at code 8, one sigma (mV) | reported | 2.98 | trim |
+| Calibration shift at code 7, one sigma (mV) | at most 0.2 | 0.076 | trim |
+
+Each sample's mismatch draw depends on the devices of the netlist, so the
+30 samples of this run are not those of the first release. On an earlier cut of the trim with
+the same unit (code 6 nominal) one sample sat 22 mV high at code 8 and the coverage reached
+1.06 (see the failure notes).
 
 ### Codes you must not set by hand
 
-Without mismatch, codes 0 to 2 give a negative offset at tt, and codes 0 to 3 at ff_hot (trim
-bench with `--samples 0`, extracted core). With a negative offset the pass device can stay on
-and drain the rail back into the source, so never set these codes by hand. Mismatch widens the
-range. Of the 30 samples at tt, code 3 is negative on 11, code 4 on 2 and code 5 on 1
-(doc/records/trim_codes_tt.csv). Set a code below the nominal code 6 only when the trim search
-has chosen it for that part. The search chose code 3 for one sample only, whose offset there is
-6.56 mV at tt and 3.98 mV at ff_hot.
+Without mismatch, codes 0 to 2 give a negative offset at tt, ss_cold and sf_hot, and codes 0
+to 4 at ff_hot, and code 3 sits at 0.04 mV at tt (trim bench with `--samples 0`, the run
+above). With a negative offset the pass device can stay on and drain the rail back into the
+source, so never set these codes by hand. Mismatch widens the range. Set a code below the
+nominal code 7 only when the trim search has chosen it for that part. The per-code record of
+the 30 samples (doc/records/trim_codes_tt.csv) and the trim table below were made with the
+trim of the first release (code 6 nominal, 2.3 mV steps) and have not been rerun.
 
 ### Offset over temperature
 
@@ -276,7 +294,7 @@ the upper coverage at tt reads 0.64 here and 0.65 in the table above.
 
 The comparator and the trim hold the analog half of an on-chip trim search, which a later
 logic block runs as a 4-bit successive approximation. The top cell kustra holds no logic, so
-it ties CAL low, VCAL to VREC and the CODE inputs to the nominal code 6, and AUTO must be tied
+it ties CAL low, VCAL to VREC and the CODE inputs to the nominal code 7, and AUTO must be tied
 low. The block ports are listed in the port order of the cells:
 
 | Cell | Ports |
@@ -311,9 +329,10 @@ high they sink into ITA and move the trip down by the calibration shift. With VC
 DEC is then high exactly when the code's offset exceeds the shift. The search keeps a trial
 bit while DEC reads low, so it lands on the largest code whose offset does not exceed the
 shift. The shift is therefore placed half a centre step above the 7.5 mV target, at a design
-value of 8.43 mV, and the search lands on the code nearest the target. Because the group
+value of 8.44 mV, and the search lands on the code nearest the target. Because the group
 sinks into ITA, whose current falls as the code rises, the shift grows with the code by about
-0.15 mV a code near the nominal code.
+0.15 mV a code near the nominal code, and the integer number of units leaves it 0.19 mV
+below its design value at code 7 at tt.
 
 The calibration bench, `signoff sim signoff/kustra.toml calibration --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15`
 (kustra/calibration.py), takes the turn-off offset as the trim search does, with VNVC falling
@@ -325,27 +344,58 @@ from their schematics).
 
 | Corner | Code | Offset in operation (mV) | Calibration trip (mV) | Difference (mV) | Shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -3.863 | -3.757 | 0.106 | 7.554 |
-| tt | 6 | 7.266 | 7.296 | 0.030 | 8.408 |
-| tt | 15 | 24.204 | 24.157 | 0.047 | 10.160 |
-| ss_cold | 0 | -3.193 | -3.207 | 0.014 | 7.047 |
-| ss_cold | 6 | 7.104 | 6.943 | 0.161 | 7.835 |
-| ss_cold | 15 | 22.570 | 22.465 | 0.105 | 9.442 |
-| ff_hot | 0 | -6.593 | -6.459 | 0.134 | 8.200 |
-| ff_hot | 6 | 5.687 | 5.804 | 0.117 | 9.125 |
-| ff_hot | 15 | 24.542 | 24.442 | 0.100 | 11.038 |
-| sf_hot | 0 | -3.759 | -3.678 | 0.081 | 8.051 |
-| sf_hot | 6 | 8.210 | 8.137 | 0.073 | 8.999 |
-| sf_hot | 15 | 26.329 | 26.231 | 0.098 | 10.969 |
+| tt | 0 | -5.479 | -5.372 | +0.107 | 7.31 |
+| tt | 6 | 5.449 | 5.483 | +0.034 | 8.10 |
+| tt | 15 | 21.974 | 21.927 | -0.047 | 9.71 |
+| ss_cold | 0 | -4.688 | -4.714 | -0.026 | 6.82 |
+| ss_cold | 6 | 5.289 | 5.255 | -0.034 | 7.55 |
+| ss_cold | 15 | 20.549 | 20.397 | -0.152 | 9.03 |
+| ff_hot | 0 | -8.419 | -8.214 | +0.205 | 7.93 |
+| ff_hot | 6 | 3.767 | 3.834 | +0.067 | 8.79 |
+| ff_hot | 15 | 22.006 | 22.015 | +0.009 | 10.54 |
+| sf_hot | 0 | -5.409 | -5.408 | +0.001 | 7.78 |
+| sf_hot | 6 | 6.232 | 6.186 | -0.046 | 8.66 |
+| sf_hot | 15 | 23.953 | 23.807 | -0.146 | 10.46 |
 
-The row calibration_trip holds the difference within 0.3 mV at every corner. The shift
-follows the trim's own law and scales with absolute temperature, from 7.84 mV at ss_cold to
-9.13 mV at ff_hot at code 6. The trim search also takes the shift at code 6 on each of its 30
-mismatch samples, and the row calibration_shift_sigma holds its sigma to at most 0.2 mV.
+The row calibration_trip holds the difference within 0.3 mV at every corner, and the largest
+of these runs is 0.205 mV at ff_hot and code 0. The shift follows the trim's own law and scales
+with absolute temperature. The trim search also takes the shift at the nominal code 7 on each
+of its 30 mismatch samples (row calibration_shift_sigma, sigma at most 0.2 mV), and without
+mismatch it gives 8.25, 7.69, 8.95 and 8.82 mV at tt, ss_cold, ff_hot and sf_hot against the
+design value of 8.44 mV (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`).
 
 ### DEC settling
 
-DEC_SETTLING_PLACEHOLDER
+The DEC bench, `signoff sim signoff/kustra.toml dec_step --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15`
+(kustra/dec_step.py), runs in calibration mode with the group on. It finds the static trip as
+the mean of the trips of a falling and a rising VCAL ramp, first over 35 mV at 0.2 mV/us and
+then over 2 mV at 0.02 mV/us about the first result. It then holds VCAL 0.5 mV below the trip
+and steps it to 0.5 mV above, below and above again, with 100 ns edges through 100 Ohm and
+10 us between steps. In a second run it steps CODE0 to CODE3 from code 0 to 15 and back with
+AUTO high, VCAL on the rail and 1 ns edges through 1 kOhm. DEC drives the input of the kit's
+sky130_fd_sc_hd__inv_1 transistor netlist (with the drain areas that the project's cells use)
+and 20 fF of wire. The settling time of a step is the time until DEC passes half the rail, and
+a step counts only if DEC ends it in the outer fifth of the rail on the right side. The bench
+prints the longest settling time of the 0.5 mV steps and the code steps as settle_us, and no
+figure if DEC misses any of them. It repeats the VCAL steps at 0.3, 0.2, 0.1 and 0.05 mV and
+prints the smallest of these overdrives whose three steps all settle within the row's 1.5 us
+as min_overdrive_mv. The trip that the ramps find is itself good to about 0.05 to 0.1 mV, so
+the smallest overdrives are a guide only.
+
+| Corner | settle_us, codes 0, 6, 15 | Longest (us) | Smallest overdrive within 1.5 us, worst code (mV) |
+|---|---|---|---|
+| tt | 0.767, 0.748, 1.042 | 1.042 | 0.2 |
+| ss_cold | 0.909, 0.978, 1.233 | 1.233 | 0.3 |
+| ff_hot | 0.641, 0.641, 0.714 | 0.714 | 0.05 |
+| sf_hot | 0.768, 0.768, 1.022 | 1.022 | 0.2 |
+
+These figures come from that run on 2026-12-23 (comparator extracted, bias and trim from their
+schematics). The slowest step is the first one at code 15, where DEC falls as ITB rises. The
+code steps settle within 0.91 us. The row dec_settling holds settle_us to 1.5 us at every
+corner, so a search that reads DEC 1.5 us after each trial sees the decision of that trial,
+provided the oscillator's period is at least 2 us (500 kHz). A decision within about 0.3 mV of
+the shift may not have settled by then, and that overdrive belongs to the search's landing
+error.
 
 ## Model and sweeps
 
