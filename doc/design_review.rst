@@ -284,7 +284,9 @@ A case that is still open is listed in ``signoff/pending`` as well.
        hold the calibration enable low on any rail while READY is low, so PG stays held low
        during start-up.
      - The start-up bench with the logic set high through .ic belongs to the search logic
-       and is not built yet. In this top cell CAL is tied low.
+       and is not built yet, and in this top cell CAL is tied low. A scratch copy of the
+       startup deck at ss_cold with CAL tied to VDDC from power-up kept PG below 1% of the
+       rail until READY rose at 290 us (rail 0.65 V), after which PG was held high.
    * - E4
      - A reference above the rail cannot be made, and with the first steps of up to 2.84 mV
        the search's landing error does not close within 2 mV.

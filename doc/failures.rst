@@ -403,3 +403,14 @@ that parts with a high offset had six codes of room and parts with a low one nin
 units on ITA now move every code down by about 2.7 mV, code 7 is nominal at 7.28 mV at tt, and
 the coverage without mismatch fell from 0.19 to 0.06.
 
+
+Keeper path switch leaked at ff_hot
+-----------------------------------
+
+The first switch that holds MKSP off in calibration (MKGU) was a low-threshold PMOS of
+0.42/0.35. With PG high it stands with its full rail across it, and it drew 0.19 uA at ff_hot
+(operating point of the comparator with bias and trim in a scratch testbench, 0.85 against
+0.66 uA for the first release), which raised the latch bench's idle current at ff_hot from 0.79
+to 0.98 uA. It is now a standard-threshold device of 0.42/0.5, and the latch bench reads 0.81 uA
+at ff_hot (`signoff sim signoff/kustra.toml latch --corner ss_cold,ff_hot`, comparator
+extracted).

@@ -88,6 +88,39 @@ simulated from their extracted layouts (capacitance only), and bias and trim fro
 schematics, with the top cell's estimated wire loads between blocks. Signoff marks such a
 mixed netlist as schematic.
 
+Release 2 changed the comparator and the trim, and the full run has not been repeated since.
+Each bench was rerun on its own on 2026-12-23 with the new cells
+(`signoff sim signoff/kustra.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`, or at the row's own
+corners, comparator extracted, bias and trim from their schematics), and gives:
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.66 | 97.59 | 96.40 | 97.51 |
+| Output over input amplitude (%) | pce | at least 80 | 88.43 | 88.40 | 88.48 | 88.24 |
+| Gate pulses in 10 cycles at 3.2 kHz, at 1.5, 1.2 and 1.8 V | pce | exactly 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 |
+| Gate pulses at 1.5 V into 15.5 kOhm, and at 1.8 V and 800 Hz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.00 | 94.98 | 95.67 | 95.77 |
+| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.120 | 0.101 | 0.153 | 0.123 |
+| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
+| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.61 | | | |
+| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
+| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
+| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 19.5 | 22.7 | 16.6 | 19.7 |
+| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.914 | | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.27 | | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.59 to 0.72 | | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 2.98 | | | |
+| Current after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.81 | |
+| Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 | |
+| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 10 | pulses_slow | exactly 6 | | | 6 | |
+| Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
+| READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
+
+The bias now settles about 5 us later after a 1 us ramp, because the trim's larger units and
+the calibration group add gate capacitance on NBIAS. The model bench was not rerun. The tables
+below are those of the first release's full run:
+
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
 | PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.61 | 96.42 | 97.55 |
@@ -158,11 +191,11 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
 | Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
 | VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 6.73 | 7.53 | 4.12 |
+| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 7.04 | 7.16 | 4.23 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
 tightest are the output ratio (88.31% at sf_hot against 80%) and the comparator's offset at
-ff_hot (4.1 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
+ff_hot (4.2 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
 
 ### Integration
 

@@ -101,7 +101,7 @@ of these configurations is not recorded.
 | NVC resistance (Ohm) | 1.5 V drive, 1.5 mA | 5.95 (ff_hot) | 6.45 | 7.34 (ss_cold) | at most 9 | nvc, nvc_drop |
 | Pass device on-resistance (Ohm) | 1.5 mA | 12.2 (ff_hot) | 14.1 | 16.4 (ss_cold) | 10 to 20 | active_diode, ron |
 | VMAX below the higher side (mV) | full swings at 1.2 V | 11.4 (ff_hot) | 20.2 | 41.6 (ss_cold) | at most 100 | sub_bias, vmax |
-| Comparator turn-off offset (mV) | code 7 | 4.12 (ff_hot) | 6.73 | 7.53 (ss_cold) | 2 to 13 | comparator, offset |
+| Comparator turn-off offset (mV) | code 7 | 4.23 (ff_hot) | 7.04 | 7.16 (ss_cold) | 2 to 13 | comparator, offset |
 
 ### Load
 
