@@ -116,9 +116,11 @@ corners, comparator extracted, bias and trim from their schematics), and gives:
 | Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 10 | pulses_slow | exactly 6 | | | 6 | |
 | Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
 | READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
+| Model PCE against transistors (points) | model | at most 3 | 0.18 | | | |
+| Model against transistors, turn-off current and turn-on lag (%) | model | at most 25 | 13.3, 2.3 | | | |
 
 The bias now settles about 5 us later after a 1 us ramp, because the trim's larger units and
-the calibration group add gate capacitance on NBIAS. The model bench was not rerun. The tables
+the calibration group add gate capacitance on NBIAS. The model bench ran at tt only. The tables
 below are those of the first release's full run:
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |

@@ -65,6 +65,10 @@ extracted core. In the extracted core nvc, active_diode, sub_bias and comparator
 from their extracted layouts (capacitance only), and bias and trim from their schematics, with
 the top cell's estimated wire loads between the blocks. Signoff labels this mixed netlist as
 schematic. Figures from the model are only in the section Model and sweeps, which says so.
+The comparator and the trim changed in release 2 (see Calibration mode). The tables of this
+section are those of the first release's full run, and the bench reruns with the new cells are
+listed in the README under Results. The sections Trim and Calibration mode give the new
+figures of their own benches.
 
 Min and max are taken over tt, ss_cold and ff_hot, with the corner that gives them in
 parentheses, and typ is tt. The sf_hot column is the project corner.
