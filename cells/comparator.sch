@@ -635,9 +635,9 @@ C {lab_pin.sym} 800 330 0 0 {name=l74 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 780 300 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {About 240 kOhm. The branch current of MB gives about 104 mV of hysteresis at code 8 while MSW is off} 740 360 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MISO
-W=8
-L=0.35
-nf=2
+W=16
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -652,11 +652,11 @@ C {lab_pin.sym} 20 1370 0 0 {name=l200 sig_type=std_logic lab=SN}
 C {lab_pin.sym} -20 1400 0 1 {name=l201 sig_type=std_logic lab=GISO}
 C {lab_pin.sym} 20 1430 0 0 {name=l202 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 20 1400 0 0 {name=l203 sig_type=std_logic lab=VREC}
-T {Cuts MSW and RH off SB in calibration. Body at VREC, so it blocks VNVC at the zero crossings too. Wide and short for a small drop at turn-off} -60 1460 0 0 0.12 0.12 {}
+T {Cuts MSW and RH off SB in calibration. Body at VREC, so it blocks VNVC at the zero crossings too. L=1, because at L=0.35 it leaked 0.5 uA at ff_hot with VNVC at a zero crossing. W=16 for 1 kOhm at turn-off} -60 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MICO
-W=8
-L=0.35
-nf=2
+W=16
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -400,7 +400,7 @@ comparator gave a coverage of -0.56 to 1.06 (`signoff sim signoff/kustra.toml tr
 --samples 30`). One sample sat 22.3 mV high at code 8 and reached the target only at code 0.
 The window had shrunk with the step, and code 6 sat one and a half codes below its middle, so
 that parts with a high offset had six codes of room and parts with a low one nine. Three fixed
-units on ITA now move every code down by about 2.7 mV, code 7 is nominal at 7.28 mV at tt, and
+units on ITA now move every code down by about 2.7 mV, code 7 is nominal at 7.3 mV at tt, and
 the coverage without mismatch fell from 0.19 to 0.06.
 
 
@@ -414,3 +414,14 @@ The first switch that holds MKSP off in calibration (MKGU) was a low-threshold P
 to 0.98 uA. It is now a standard-threshold device of 0.42/0.5, and the latch bench reads 0.81 uA
 at ff_hot (`signoff sim signoff/kustra.toml latch --corner ss_cold,ff_hot`, comparator
 extracted).
+
+Live input leaked through the isolating switch
+----------------------------------------------
+
+MISO was first a low-threshold PMOS of 8/0.35. In calibration its gate sits at GMAX, which is
+VDDC while VNVC is low, so near the input's zero crossings it stood at zero gate drive with
+about 0.9 V across it, and at ff_hot it leaked about 0.5 uA from SB towards VNVC (DC run of
+the switch alone). With VNVC driven from 0.4 to 1.5 V at 12.8 kHz during the calibration ramp,
+the trip moved by 1.18 mV at ff_hot and code 6 (scratch copy of the calibration deck). MISO and
+its copy MICO are now 16/1 in four fingers, which leak about 140 times less and have about
+1 kOhm at turn-off, and the same check moves the trip by 0.016 mV.

@@ -56,8 +56,8 @@ foreach name {MA1 MB1 MA2 MB2 MA3 MB3 MA4} {
 lappend pair [list dummy XDP2 pfet_01v8_lvt 5 1 VREC] [list tap VREC]
 
 # Isolating switches of the two inputs, in the well of the pair
-lappend pair [list device XMISO pfet_01v8_lvt 8 0.35 2 GISO {SN SB SN}] \
-    [list device XMICO pfet_01v8_lvt 8 0.35 2 GICO {SC SB SC}] [list tap VREC]
+lappend pair [list device XMISO pfet_01v8_lvt 16 1 4 GISO {SN SB SN SB SN}] \
+    [list device XMICO pfet_01v8_lvt 16 1 4 GICO {SC SB SC SB SC}] [list tap VREC]
 lappend rows [list pair p $pair]
 
 # Logic NMOS on the substrate

@@ -44,7 +44,7 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 
 The comparator's offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so
 that the diode turns off slightly before its current reverses. Code 7 (TRIM0, TRIM1 and TRIM2
-high) is the nominal code, which puts the comparator without mismatch at 7.28 mV at tt. Each
+high) is the nominal code, which puts the comparator without mismatch at 7.37 mV at tt. Each
 code moves the offset by about 1.88 mV at the centre of the range, and three fixed units on
 ITA centre the trim window on the target (`signoff sim signoff/kustra.toml trim --samples 0`,
 comparator extracted). The code of a part is found in simulation by the trim search, which
@@ -67,7 +67,7 @@ tied low. The datasheet gives the ports, the benches and the figures at every co
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
-| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.107 | 0.152 | 0.205 | 0.146 |
+| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.108 | 0.105 | 0.146 | 0.212 |
 | Shift at code 7 (mV), design value 8.44 | trim | reported | 8.25 | 7.69 | 8.95 | 8.82 |
 | Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.076 | | | |
 | DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.04 | 1.23 | 0.71 | 1.02 |
@@ -193,11 +193,11 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
 | Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
 | VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 7.04 | 7.16 | 4.23 |
+| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 6.47 | 7.62 | 4.40 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
 tightest are the output ratio (88.31% at sf_hot against 80%) and the comparator's offset at
-ff_hot (4.2 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
+ff_hot (4.4 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
 
 ### Integration
 

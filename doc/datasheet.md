@@ -105,7 +105,7 @@ of these configurations is not recorded.
 | NVC resistance (Ohm) | 1.5 V drive, 1.5 mA | 5.95 (ff_hot) | 6.45 | 7.34 (ss_cold) | at most 9 | nvc, nvc_drop |
 | Pass device on-resistance (Ohm) | 1.5 mA | 12.2 (ff_hot) | 14.1 | 16.4 (ss_cold) | 10 to 20 | active_diode, ron |
 | VMAX below the higher side (mV) | full swings at 1.2 V | 11.4 (ff_hot) | 20.2 | 41.6 (ss_cold) | at most 100 | sub_bias, vmax |
-| Comparator turn-off offset (mV) | code 7 | 4.23 (ff_hot) | 7.04 | 7.16 (ss_cold) | 2 to 13 | comparator, offset |
+| Comparator turn-off offset (mV) | code 7 | 4.40 (ff_hot) | 6.47 | 7.62 (ss_cold) | 2 to 13 | comparator, offset |
 
 ### Load
 
@@ -203,7 +203,7 @@ the code. Over codes 0 to 15 at tt it lies between 0.52 and 0.68 uA, highest at 
 
 The comparator offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so the
 pass device turns off slightly before its current reverses. The nominal code is 7 (TRIM0,
-TRIM1 and TRIM2 high), at which a comparator without mismatch sits at 7.28 mV at tt. Each code
+TRIM1 and TRIM2 high), at which a comparator without mismatch sits at 7.37 mV at tt. Each code
 moves the offset by about 1.88 mV at the centre of the range, and three fixed units on ITA
 centre the window of the trim on the target. Both figures come from the trim search without
 mismatch (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`,
@@ -211,10 +211,10 @@ mismatch (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_ho
 
 | Corner | Code 0 (mV) | Code 6 (mV) | Code 7 (mV) | Code 15 (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
-| tt | -5.40 | 5.44 | 7.28 | 21.98 | 1.93 |
-| ss_cold | -4.76 | 5.31 | 6.96 | 20.47 | 1.77 |
-| ff_hot | -8.41 | 3.71 | 5.67 | 21.97 | 2.12 |
-| sf_hot | -5.41 | 6.20 | 8.09 | 23.93 | 2.06 |
+| tt | -5.38 | 5.61 | 7.37 | 22.13 | 1.90 |
+| ss_cold | -4.63 | 5.36 | 7.07 | 20.57 | 1.76 |
+| ff_hot | -8.32 | 3.86 | 5.86 | 22.07 | 2.13 |
+| sf_hot | -5.32 | 6.29 | 8.30 | 24.02 | 2.07 |
 
 ### Finding the code
 
@@ -269,7 +269,7 @@ the same unit (code 6 nominal) one sample sat 22 mV high at code 8 and the cover
 ### Codes you must not set by hand
 
 Without mismatch, codes 0 to 2 give a negative offset at tt, ss_cold and sf_hot, and codes 0
-to 4 at ff_hot, and code 3 sits at 0.04 mV at tt (trim bench with `--samples 0`, the run
+to 4 at ff_hot, and code 3 sits near 0 mV at tt (trim bench with `--samples 0`, the run
 above). With a negative offset the pass device can stay on and drain the rail back into the
 source, so never set these codes by hand. Mismatch widens the range. Set a code below the
 nominal code 7 only when the trim search has chosen it for that part. The per-code record of
@@ -348,21 +348,21 @@ from their schematics).
 
 | Corner | Code | Offset in operation (mV) | Calibration trip (mV) | Difference (mV) | Shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -5.479 | -5.372 | +0.107 | 7.31 |
-| tt | 6 | 5.449 | 5.483 | +0.034 | 8.10 |
-| tt | 15 | 21.974 | 21.927 | -0.047 | 9.71 |
-| ss_cold | 0 | -4.688 | -4.714 | -0.026 | 6.82 |
-| ss_cold | 6 | 5.289 | 5.255 | -0.034 | 7.55 |
-| ss_cold | 15 | 20.549 | 20.397 | -0.152 | 9.03 |
-| ff_hot | 0 | -8.419 | -8.214 | +0.205 | 7.93 |
-| ff_hot | 6 | 3.767 | 3.834 | +0.067 | 8.79 |
-| ff_hot | 15 | 22.006 | 22.015 | +0.009 | 10.54 |
-| sf_hot | 0 | -5.409 | -5.408 | +0.001 | 7.78 |
-| sf_hot | 6 | 6.232 | 6.186 | -0.046 | 8.66 |
-| sf_hot | 15 | 23.953 | 23.807 | -0.146 | 10.46 |
+| tt | 0 | -5.386 | -5.278 | +0.108 | 7.31 |
+| tt | 6 | 5.620 | 5.588 | -0.032 | 8.10 |
+| tt | 15 | 22.119 | 22.048 | -0.071 | 9.70 |
+| ss_cold | 0 | -4.595 | -4.629 | -0.034 | 6.82 |
+| ss_cold | 6 | 5.382 | 5.349 | -0.033 | 7.55 |
+| ss_cold | 15 | 20.608 | 20.503 | -0.105 | 9.03 |
+| ff_hot | 0 | -8.240 | -8.094 | +0.146 | 7.93 |
+| ff_hot | 6 | 3.868 | 3.970 | +0.102 | 8.79 |
+| ff_hot | 15 | 22.208 | 22.172 | -0.036 | 10.54 |
+| sf_hot | 0 | -5.332 | -5.282 | +0.050 | 7.78 |
+| sf_hot | 6 | 6.383 | 6.326 | -0.057 | 8.65 |
+| sf_hot | 15 | 24.180 | 23.968 | -0.212 | 10.45 |
 
 The row calibration_trip holds the difference within 0.3 mV at every corner, and the largest
-of these runs is 0.205 mV at ff_hot and code 0. The shift follows the trim's own law and scales
+of these runs is 0.212 mV at sf_hot and code 15. The shift follows the trim's own law and scales
 with absolute temperature. The trim search also takes the shift at the nominal code 7 on each
 of its 30 mismatch samples (row calibration_shift_sigma, sigma at most 0.2 mV), and without
 mismatch it gives 8.25, 7.69, 8.95 and 8.82 mV at tt, ss_cold, ff_hot and sf_hot against the
