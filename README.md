@@ -70,8 +70,8 @@ tied low. The datasheet gives the ports, the benches and the figures at every co
 | Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.108 | 0.105 | 0.146 | 0.212 |
 | Shift at code 7 (mV), design value 8.44 | trim | reported | 8.25 | 7.69 | 8.95 | 8.82 |
 | Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.076 | | | |
-| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.04 | 1.23 | 0.71 | 1.02 |
-| Smallest VCAL overdrive that settles within 1.5 us, worst code (mV) | dec_step | reported | 0.2 | 0.3 | 0.05 | 0.2 |
+| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.12 | 1.32 | 0.72 | 0.99 |
+| Smallest VCAL overdrive that settles within 1.5 us, worst code (mV) | dec_step | reported | 0.3 | 0.5 | 0.05 | 0.2 |
 
 These figures come from `signoff sim signoff/kustra.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`
 with `--at code=0,6,15` for calibration and dec_step and `--samples 30` for trim, on
@@ -100,7 +100,7 @@ corners, comparator extracted, bias and trim from their schematics), and gives:
 | Gate pulses in 10 cycles at 3.2 kHz, at 1.5, 1.2 and 1.8 V | pce | exactly 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 |
 | Gate pulses at 1.5 V into 15.5 kOhm, and at 1.8 V and 800 Hz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
 | PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.00 | 94.98 | 95.67 | 95.77 |
-| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.120 | 0.101 | 0.153 | 0.123 |
+| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.120 | 0.101 | 0.151 | 0.123 |
 | Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
 | Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.61 | | | |
 | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
@@ -120,7 +120,10 @@ corners, comparator extracted, bias and trim from their schematics), and gives:
 | Model against transistors, turn-off current and turn-on lag (%) | model | at most 25 | 13.3, 2.3 | | | |
 
 The bias now settles about 5 us later after a 1 us ramp, because the trim's larger units and
-the calibration group add gate capacitance on NBIAS. The model bench ran at tt only. The tables
+the calibration group add gate capacitance on NBIAS. The model bench ran at tt only. The pce,
+startup, bias_startup, restart, pulses_slow and model figures come from the cut before the last
+one, whose isolating switches MISO and MICO were 8/0.35 instead of 16/1. The other figures,
+and those of the calibration mode, come from the final cells. The tables
 below are those of the first release's full run:
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
@@ -298,7 +301,7 @@ The release-2 benches were timed from the ngspice CPU times that each command pr
 log at ss_cold (`signoff sim signoff/kustra.toml BENCH --corner ss_cold`, comparator
 extracted), without signoff's extraction and start-up: trim 31.7 s (1 sample, 16 codes and two
 calibration ramps), calibration 5.2 to 5.6 s a code (three ramps), dec_step 18.3 to 19.7 s a code
-(two ramp pairs, five VCAL step runs and the code steps).
+(two ramp pairs, five VCAL step runs and the code steps, 16.2 to 16.6 s with the final cells).
 
 A whole `.ci/run` in a fresh clone with an empty HOME (commit a200f96), unit tests, every
 configuration and all three planted faults included, took 7 minutes 43 seconds on 8 cores

@@ -388,18 +388,18 @@ the smallest overdrives are a guide only.
 
 | Corner | settle_us, codes 0, 6, 15 | Longest (us) | Smallest overdrive within 1.5 us, worst code (mV) |
 |---|---|---|---|
-| tt | 0.767, 0.748, 1.042 | 1.042 | 0.2 |
-| ss_cold | 0.909, 0.978, 1.233 | 1.233 | 0.3 |
-| ff_hot | 0.641, 0.641, 0.714 | 0.714 | 0.05 |
-| sf_hot | 0.768, 0.768, 1.022 | 1.022 | 0.2 |
+| tt | 0.782, 0.756, 1.121 | 1.121 | 0.3 |
+| ss_cold | 0.948, 0.950, 1.325 | 1.325 | 0.5 |
+| ff_hot | 0.636, 0.636, 0.715 | 0.715 | 0.05 |
+| sf_hot | 0.762, 0.762, 0.992 | 0.992 | 0.2 |
 
 These figures come from that run on 2026-12-23 (comparator extracted, bias and trim from their
 schematics). The slowest step is the first one at code 15, where DEC falls as ITB rises. The
 code steps settle within 0.91 us. The row dec_settling holds settle_us to 1.5 us at every
 corner, so a search that reads DEC 1.5 us after each trial sees the decision of that trial,
-provided the oscillator's period is at least 2 us (500 kHz). A decision within about 0.3 mV of
-the shift may not have settled by then, and that overdrive belongs to the search's landing
-error.
+provided the oscillator's period is at least 2 us (500 kHz). A decision within about 0.5 mV of
+the shift at ss_cold and code 15 may not have settled by then, and that overdrive belongs to
+the search's landing error.
 
 ## Model and sweeps
 
