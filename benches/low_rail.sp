@@ -9,7 +9,7 @@ VRAIL RAIL 0 pwl(0 0 10u {rail})
 * VNVC 0.2 V above the rail, then down through the turn-off point at 0.5 mV/us
 VNVC VNVC 0 pwl(0 0 10u {rail} 20u {rail + 0.2} 300u {rail + 0.2} 310u {rail + 0.05} 510u {rail - 0.05})
 
-* Control blocks at the nominal code, loaded by the pass device
+* Control blocks at the mid-scale code 8, loaded by the pass device
 xbias RAIL NBIAS READY 0 bias
 xtrim RAIL NBIAS 0 0 0 RAIL ITA ITB 0 0 0 0 0 0 0 trim
 xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 0 RAIL DEC comparator

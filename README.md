@@ -69,7 +69,7 @@ tied low. The datasheet gives the ports, the benches and the figures at every co
 |---|---|---|---|---|---|---|
 | Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.108 | 0.105 | 0.146 | 0.212 |
 | Shift at code 7 (mV), design value 8.44 | trim | reported | 8.25 | 7.69 | 8.95 | 8.82 |
-| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.076 | | | |
+| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.058 | | | |
 | DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.12 | 1.32 | 0.72 | 0.99 |
 | Smallest VCAL overdrive that settles within 1.5 us, worst code (mV) | dec_step | reported | 0.3 | 0.5 | 0.05 | 0.2 |
 
@@ -107,10 +107,10 @@ corners, comparator extracted, bias and trim from their schematics), and gives:
 | Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
 | Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 19.5 | 22.7 | 16.6 | 19.7 |
 | Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
-| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.914 | | | |
-| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.27 | | | |
-| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.59 to 0.72 | | | |
-| Untrimmed offset, one sigma (mV) | trim | reported | 2.98 | | | |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.956 | | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.24 | | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.53 to 0.75 | | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 2.94 | | | |
 | Current after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.81 | |
 | Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 | |
 | Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 10 | pulses_slow | exactly 6 | | | 6 | |

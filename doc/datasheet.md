@@ -251,15 +251,15 @@ offsets of 30 mismatch samples at tt. That record was made with the first releas
 `python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv` and has
 not been rerun. The table below comes from
 `signoff sim signoff/kustra.toml trim --corner tt --samples 30` on 2026-12-23 (comparator
-extracted, bias and trim from their schematics), in which the search chose codes 5 to 10.
+extracted, bias and trim from their schematics), in which the search chose codes 4 to 11.
 
 | Parameter | Limit | tt, 30 samples | Bench |
 |---|---|---|---|
-| Trimmed offset from the target, worst sample (mV) | at most 2 | 0.914 | trim |
-| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.27 | trim |
-| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.59 to 0.72 | trim |
-| Untrimmed offset at code 8, one sigma (mV) | reported | 2.98 | trim |
-| Calibration shift at code 7, one sigma (mV) | at most 0.2 | 0.076 | trim |
+| Trimmed offset from the target, worst sample (mV) | at most 2 | 0.956 | trim |
+| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.24 | trim |
+| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.53 to 0.75 | trim |
+| Untrimmed offset at code 8, one sigma (mV) | reported | 2.94 | trim |
+| Calibration shift at code 7, one sigma (mV) | at most 0.2 | 0.058 | trim |
 
 Each sample's mismatch draw depends on the devices of the netlist, so the
 30 samples of this run are not those of the first release. On an earlier cut of the trim with
