@@ -426,3 +426,91 @@ phase, while cycles 30 to 120 of a longer run average 87.0% at tt and 86.7% at f
 (`signoff sim signoff/kustra.toml piezo --corner tt,ff_hot --at cp=22n --at vdd=1.2 --at
 freq=800 --at rload=55k --at cycles=120`). A lower turn-on threshold would cut the loss, and
 is open, as is a longer window for the row. The row piezo_power_weak stays in as a miss.
+Calibration input open to the live VNVC
+---------------------------------------
+
+The first calibration path switched MSW off, cut RH and tied SB through a copy of MSW to
+VCAL. In calibration the pass device is off, so VNVC swings from about 0.4 V to the input peak
+while SB sits at VCAL. MSW's body is at VNVC, so its drain junction to SB would be forward
+biased by about 0.9 V near the zero crossings, and a low-threshold switch with its gate at
+VDDC conducts 8.5 uA at ff_hot once VNVC is 0.22 V above the rail (DC run of the switch alone
+in a scratch testbench). SB is now cut from MSW and RH by MISO, whose body is at VREC, and
+MISO's gate in calibration is driven to GMAX, the higher of VNVC and VDDC. The calibration
+path carries a copy of MISO (MICO) behind its copy of MSW, so both paths have the same two
+drops at the trip.
+
+Calibration trip below the turn-off offset
+------------------------------------------
+
+With MKS copied for calibration and DEC taken from a copy of the GATEB gate, the calibration
+trip lay 0.5 to 0.7 mV below the turn-off offset at codes 0, 6 and 15 at every corner. At
+turn-off the keeper loop through GATEB and MKS regenerates as soon as GATEB starts to fall,
+before the gate's own threshold, while DEC trips at that threshold. A weaker keeper copy
+(L 4.65 instead of 4) centred the error at tt but spread it with temperature, from +0.25 mV at
+ss_cold to -0.29 mV at sf_hot. A sink of about 7 nA from NBIAS on ITB (MCO1, switched by MCO2
+while CAL and READY are high) now lifts the calibration trip instead. It scales with
+temperature as the offset does, and the error is within 0.21 mV at codes 0, 6 and 15 at the
+four corners (calibration bench, comparator extracted).
+
+Turn-off trip read after the kick on VNVC
+-----------------------------------------
+
+With VNVC driven through 100 Ohm, the trip read at VNVC when PG crossed half the rail included
+a kick of up to 0.56 mV from the switching of MSW (ff_hot, code 15, scratch testbench). The
+calibration bench reads both trips at the source side of the 100 Ohm, where the static drop of
+the branch current is the same in both modes.
+
+Calibration ramp began with DEC still high
+------------------------------------------
+
+The calibration bench first held VCAL at the rail until its ramp began at 60 mV above the rail.
+At codes whose calibration trip lies above the rail (code 15 at sf_hot) DEC was still falling
+when the ramp started, and the bench stopped with "DEC was not low". VCAL now waits at the
+ramp's first level.
+
+Second PG pulse at turn-on from a weaker keeper
+-----------------------------------------------
+
+The first calibration cut put a switch (MKPC, 0.42/0.35) in series with the keeper MKSP to
+hold it off in calibration. The weaker pull-up let the comparator turn on at a lower ITB,
+and right after turn-on ITB sat at the first inverter's trip point, so PG fell, rose within
+4 ns and fell for good about 80 ns later. The reverse bench counted 24 pulses at ff_hot
+(`signoff sim signoff/kustra.toml reverse --corner ff_hot --schematic`), where release 1 counts
+20. A wider switch (2/0.35) gave 20 in one run and 22 in another. MKSP now keeps its own path to
+VDDC, its gate takes GATEB through a transmission gate (MKGN, MKGP), and MKGU holds it off in
+calibration. The reverse and pce benches then count 20 pulses in every run at the four corners
+(comparator extracted).
+
+Trim range lost with the smaller step
+-------------------------------------
+
+With the centre step cut to 1.9 mV and code 6 still nominal, the mismatch run on the extracted
+comparator gave a coverage of -0.56 to 1.06 (`signoff sim signoff/kustra.toml trim --corner tt
+--samples 30`). One sample sat 22.3 mV high at code 8 and reached the target only at code 0.
+The window had shrunk with the step, and code 6 sat one and a half codes below its middle, so
+that parts with a high offset had six codes of room and parts with a low one nine. Three fixed
+units on ITA now move every code down by about 2.7 mV, code 7 is nominal at 7.3 mV at tt, and
+the coverage without mismatch fell from 0.19 to 0.06.
+
+
+Keeper path switch leaked at ff_hot
+-----------------------------------
+
+The first switch that holds MKSP off in calibration (MKGU) was a low-threshold PMOS of
+0.42/0.35. With PG high it stands with its full rail across it, and it drew 0.19 uA at ff_hot
+(operating point of the comparator with bias and trim in a scratch testbench, 0.85 against
+0.66 uA for the first release), which raised the latch bench's idle current at ff_hot from 0.79
+to 0.98 uA. It is now a standard-threshold device of 0.42/0.5, and the latch bench reads 0.81 uA
+at ff_hot (`signoff sim signoff/kustra.toml latch --corner ss_cold,ff_hot`, comparator
+extracted).
+
+Live input leaked through the isolating switch
+----------------------------------------------
+
+MISO was first a low-threshold PMOS of 8/0.35. In calibration its gate sits at GMAX, which is
+VDDC while VNVC is low, so near the input's zero crossings it stood at zero gate drive with
+about 0.9 V across it, and at ff_hot it leaked about 0.5 uA from SB towards VNVC (DC run of
+the switch alone). With VNVC driven from 0.4 to 1.5 V at 12.8 kHz during the calibration ramp,
+the trip moved by 1.18 mV at ff_hot and code 6 (scratch copy of the calibration deck). MISO and
+its copy MICO are now 16/1 in four fingers, which leak about 140 times less and have about
+1 kOhm at turn-off, and the same check moves the trip by 0.016 mV.

@@ -8,8 +8,10 @@ VREC. The active diode is a large PMOS whose gate is driven by a common-gate com
 that the pass device conducts with full gate drive while VNVC is above VREC and blocks
 otherwise (dynamic threshold cancellation). A dynamic substrate-bias pair ties the pass
 device's body to the higher of VNVC and VREC. A beta multiplier with its own start-up sets
-the comparator current, and a 4-bit current-steering trim from static pins sets the
-comparator offset.
+the comparator current, and a 4-bit current-steering trim sets the comparator offset, from
+static pins or, through a selector in the trim, from the code of an on-chip search. For that
+search the comparator has a calibration mode, in which it compares its own offset with a
+fixed shift and gives the decision on DEC.
 
 ```
            +--------+  VNVC   +--------------+  VREC  (storage capacitor and load)
@@ -21,7 +23,7 @@ comparator offset.
                          +----> comparator <----- VREC (sense)          |
                                  ^   ^   ^     supply VDDC <------------+ (tied at chip level)
                       ITA, ITB --+   |   +-- NBIAS, READY <-- bias
-                           trim <----+------ TRIM0 to TRIM3
+                           trim <----+------ TRIM0 to TRIM3, AUTO
 ```
 
 While the bias is not yet running (READY low), the comparator holds PG low, so the pass
@@ -36,25 +38,44 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 | VDDC | power in | tied to VREC | Supply of bias, comparator and trim |
 | VSS | ground | | Substrate and NVC low side |
 | TRIM0 to TRIM3 | static digital in | VSS or VDDC | Offset trim code, TRIM3 the most significant |
+| AUTO | static digital in | VSS or VDDC | Trim source: low for TRIM0 to TRIM3, high for the on-chip code (tie low in this release) |
 
 ## Trim
 
 The comparator's offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so
-that the diode turns off slightly before its current reverses. Code 6 (TRIM1 and TRIM2 high)
-is the nominal code, which puts the comparator without mismatch at 7.1 mV at tt. Each code
-moves the offset by about 2.3 mV at the centre of the range
-(`signoff sim signoff/kustra.toml trim --samples 0`, extracted core, as are the code offsets
-below). The code of a part is found in simulation by the trim search, which measures the
-offset at every code at tt and chooses the code nearest the target, because VNVC and PG are
-not ports. The trimmed offset then stays within 2 mV of the target at tt. From tt to ff_hot
-it falls by 0.9 to 2.6 mV on the 30 mismatch samples, whose lowest trimmed offset is 3.98 mV
-at ff_hot (trim table in doc/records), so no trimmed part reaches a negative offset. Without
-mismatch, codes 0 to 2 give a negative offset at tt and codes 0 to 3 at ff_hot. With
-mismatch, code 3 is negative at tt on 11 of the 30 samples, code 4 on 2 and code 5 on 1
-(doc/records/trim_codes_tt.csv). The search chose codes 3 to 8, and code 3 for one sample
-only, whose offset there is 6.56 mV at tt. You must set a code below 6 only where the trim
-search chose it for that part. The datasheet, doc/datasheet.md, gives the procedure step by
-step.
+that the diode turns off slightly before its current reverses. Code 7 (TRIM0, TRIM1 and TRIM2
+high) is the nominal code, which puts the comparator without mismatch at 7.37 mV at tt. Each
+code moves the offset by about 1.88 mV at the centre of the range, and three fixed units on
+ITA centre the trim window on the target (`signoff sim signoff/kustra.toml trim --samples 0`,
+comparator extracted). The code of a part is found in simulation by the trim search, which
+measures the offset at every code at tt and chooses the code nearest the target, because VNVC
+and PG are not ports. Without mismatch, codes 0 to 2 give a negative offset at tt and codes 0
+to 4 at ff_hot, so you must set a code below 7 only where the trim search chose it for that
+part. The datasheet, doc/datasheet.md, gives the procedure step by step and the figures of the
+30 mismatch samples. The trim table and the per-code record in doc/records were made with the
+first release's trim (code 6 nominal, 2.3 mV steps) and have not been rerun.
+
+## Calibration mode
+
+While CAL and READY are high, the comparator holds PG high, cuts its sense input from VNVC and
+ties it to VCAL through copies of the switches of the operating path, and gives its decision
+on DEC, high when the code's offset exceeds the shift. A group of 10 trim units steered into
+ITA while the trim's CAL is high sets the shift, 8.25 mV at code 7 at tt against its design
+value of 8.44 mV, half a centre step above the target. With READY low CAL does nothing. The
+top cell kustra ties CAL low, VCAL to VREC and the CODE inputs to code 7, and AUTO must be
+tied low. The datasheet gives the ports, the benches and the figures at every corner.
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.108 | 0.105 | 0.146 | 0.212 |
+| Shift at code 7 (mV), design value 8.44 | trim | reported | 8.25 | 7.69 | 8.95 | 8.82 |
+| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.058 | | | |
+| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.12 | 1.32 | 0.72 | 0.99 |
+| Smallest VCAL overdrive that settles within 1.5 us, worst code (mV) | dec_step | reported | 0.3 | 0.5 | 0.05 | 0.2 |
+
+These figures come from `signoff sim signoff/kustra.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`
+with `--at code=0,6,15` for calibration and dec_step and `--samples 30` for trim, on
+2026-12-23, with the comparator extracted and bias and trim from their schematics.
 
 ## Results
 
@@ -67,6 +88,44 @@ simulated from their extracted layouts (capacitance only), and bias and trim fro
 schematics, with the top cell's estimated wire loads between blocks. Signoff marks such a
 mixed netlist as schematic.
 
+Release 2 changed the comparator and the trim, and the full run has not been repeated since.
+Each bench was rerun on its own on 2026-12-23 with the new cells
+(`signoff sim signoff/kustra.toml BENCH --corner tt,ss_cold,ff_hot,sf_hot`, or at the row's own
+corners, comparator extracted, bias and trim from their schematics), and gives:
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.66 | 97.59 | 96.40 | 97.51 |
+| Output over input amplitude (%) | pce | at least 80 | 88.43 | 88.40 | 88.48 | 88.24 |
+| Gate pulses in 10 cycles at 3.2 kHz, at 1.5, 1.2 and 1.8 V | pce | exactly 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 |
+| Gate pulses at 1.5 V into 15.5 kOhm, and at 1.8 V and 800 Hz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.00 | 94.98 | 95.67 | 95.77 |
+| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.120 | 0.101 | 0.151 | 0.123 |
+| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
+| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.61 | | | |
+| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
+| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
+| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 19.5 | 22.7 | 16.6 | 19.7 |
+| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.956 | | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.24 | | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.53 to 0.75 | | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 2.94 | | | |
+| Current after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.81 | |
+| Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 | |
+| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 10 | pulses_slow | exactly 6 | | | 6 | |
+| Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
+| READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
+| Model PCE against transistors (points) | model | at most 3 | 0.18 | | | |
+| Model against transistors, turn-off current and turn-on lag (%) | model | at most 25 | 13.3, 2.3 | | | |
+
+The bias now settles about 5 us later after a 1 us ramp, because the trim's larger units and
+the calibration group add gate capacitance on NBIAS. The model bench ran at tt only. The pce,
+startup, bias_startup, restart, pulses_slow and model figures come from the cut before the last
+one, whose isolating switches MISO and MICO were 8/0.35 instead of 16/1. The other figures,
+and those of the calibration mode, come from the final cells. The tables
+below are those of the first release's full run:
+
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
 | PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.69 | 97.61 | 96.42 | 97.55 |
@@ -74,7 +133,7 @@ mixed netlist as schematic.
 | Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 | 20 |
 | Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.122 | 0.103 | 0.152 | 0.126 |
 | Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
-| Quiescent current at 1.3 V, input idle, code 6 (uA) | quiescent | at most 3 | 0.61 | | | |
+| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.61 | | | |
 | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
 | Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
 | Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 14.6 | 16.6 | 11.9 | 14.5 |
@@ -92,7 +151,7 @@ The project adds rows of its own in the same run:
 |---|---|---|---|---|---|---|
 | Gate pulses at 1.2 V and at 1.8 V, 3.2 kHz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
 | Gate pulses at 1.5 V into 15.5 kOhm | pce | exactly 20 | 20 | | | |
-| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 8 | pulses_slow | exactly 6 | | | 6 | |
+| Gate pulses in 3 cycles at 1.8 V and 800 Hz, code 10 | pulses_slow | exactly 6 | | | 6 | |
 | Current into VREC and VDDC after 20 idle cycles, code 5, both entries (uA) | latch | at most 3 | | 0.53 | 0.79 | |
 | Gate pulses in cycles 4 to 6 after a restart, code 5 | restart | exactly 6 | | 6 | 6 | |
 | Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
@@ -120,10 +179,13 @@ the row allows at tt. All of the reverse charge is static, in the model and on t
 transistors: the comparator's own current out of VREC while PG is high.
 
 The run ends with SIGNOFF PASS, and both planted circuit faults are caught. bias_startup_gate
-fails bias_startup, and trim2_steering_swapped, which swaps TRIM2 and TRIM2_N on the 4-unit
-group, fails trim_step with steps of about 20 mV. That fault also moves the model's turn-off threshold
-at code 6 from +7.5 to -1.7 mV, and the model then predicts 1.87% reverse charge at 12.8 kHz
-against 1.78% on the transistors (model bench at tt on a patched copy, extracted core). The
+fails bias_startup, and trim2_steering_swapped, which swaps SEL2 and SEL2_N on the steering
+gates of the 4-unit group, fails trim_step. On the release-2 trim its largest step is 16.4 mV
+(`signoff sim signoff/kustra.toml trim --corner tt --samples 0` on a patched copy, 2026-12-23,
+comparator extracted). On the first release's trim the same fault moved the model's turn-off
+threshold at code 6 from +7.5 to -1.7 mV, and the model then predicted 1.87% reverse charge at
+12.8 kHz against 1.78% on the transistors (model bench at tt on a patched copy, extracted
+core). That model run has not been repeated on the release-2 trim. The
 layout fault well_tap_on_vrec of signoff/active_diode.toml is caught by LVS.
 
 Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
@@ -134,11 +196,11 @@ alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 | NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
 | Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
 | VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 6 (mV) | comparator | 2 to 13 | 6.73 | 7.53 | 4.12 |
+| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 6.47 | 7.62 | 4.40 |
 
 Every binding row keeps at least 10% of its limit as margin at its worst corner. The
 tightest are the output ratio (88.31% at sf_hot against 80%) and the comparator's offset at
-ff_hot (4.1 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
+ff_hot (4.4 mV against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
 
 ### Integration
 
@@ -237,6 +299,12 @@ start-up. A bench with several rows runs once for each combination of their cond
 | model | 1 (seven block runs, then the pce and reverse decks) | 101 |
 | piezo | 2 (headline harvester, 52 s alone, and weak harvester, 118 s alone) | 174 |
 
+The release-2 benches were timed from the ngspice CPU times that each command prints into its
+log at ss_cold (`signoff sim signoff/kustra.toml BENCH --corner ss_cold`, comparator
+extracted), without signoff's extraction and start-up: trim 31.7 s (1 sample, 16 codes and two
+calibration ramps), calibration 5.2 to 5.6 s a code (three ramps), dec_step 18.3 to 19.7 s a code
+(two ramp pairs, five VCAL step runs and the code steps, 16.2 to 16.6 s with the final cells).
+
 A whole `.ci/run` in a fresh clone with an empty HOME (commit a200f96), unit tests, every
 configuration and all three planted faults included, took 7 minutes 43 seconds on 8 cores
 (38.3 CPU minutes).
@@ -256,14 +324,16 @@ signoff/kustra.toml`.
 | nvc | 53.2 x 115.0 | 6113 | 84 | doc/plots/nvc.png |
 | active_diode | 18.6 x 42.2 | 783 | 12 | doc/plots/active_diode.png |
 | sub_bias | 6.5 x 6.5 | 42 | 2 | doc/plots/sub_bias.png |
-| comparator | 124.8 x 52.2 | 6512 | 39 | doc/plots/comparator.png |
+| comparator | 124.8 x 92.7 | 11564 | 71 | doc/plots/comparator.png |
 
 Each device of the NVC sits in its own guard ring (p+ to VSS around the NMOS, n+ to VNVC
 around the PMOS), and a p+ ring to VSS separates the PMOS well from the NMOS row. The power
 straps of the NVC and the pass device are sized for 10 mA, above the peaks of a 500 Ohm
 load at 1.8 V. The comparator's common-gate pair is one row of seven equal units, A B A B A
 B A, with a dummy at each end, and its sinks are one interdigitated row, B A B A B A B A B,
-with a dummy at each end. `$PYTHON_EXE doc/plots/layout_png.py CELL` makes each plot from
+with a dummy at each end. MISO and MICO sit in the well of the pair, and the calibration
+logic fills two rows above the release-1 logic, with wells at VDDC, GMAX and VCAL.
+`$PYTHON_EXE doc/plots/layout_png.py CELL` makes each plot from
 the built GDS.
 
 ## Using the project

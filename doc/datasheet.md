@@ -38,6 +38,7 @@ control can start.
 | VDDC | power input | tied to VREC | Supply of the bias, the comparator and the trim |
 | VSS | ground | | Substrate and low side of the NVC |
 | TRIM0 to TRIM3 | static digital input | VSS or VDDC | Offset trim code, TRIM3 is the most significant bit |
+| AUTO | static digital input | VSS or VDDC | Trim source. Low selects TRIM0 to TRIM3. High selects the code of the on-chip search, which this top cell does not hold yet, so it holds the nominal code 7. Tie AUTO low |
 
 ## Operating conditions
 
@@ -64,6 +65,10 @@ extracted core. In the extracted core nvc, active_diode, sub_bias and comparator
 from their extracted layouts (capacitance only), and bias and trim from their schematics, with
 the top cell's estimated wire loads between the blocks. Signoff labels this mixed netlist as
 schematic. Figures from the model are only in the section Model and sweeps, which says so.
+The comparator and the trim changed in release 2 (see Calibration mode). The tables of this
+section are those of the first release's full run, and the bench reruns with the new cells are
+listed in the README under Results. The sections Trim and Calibration mode give the new
+figures of their own benches.
 
 Min and max are taken over tt, ss_cold and ff_hot, with the corner that gives them in
 parentheses, and typ is tt. The sf_hot column is the project corner.
@@ -84,12 +89,12 @@ half-cycle nor chatters. These rows run at one corner each:
 |---|---|---|---|---|---|
 | PCE (%, stretch) | 1.2 V, 3.2 kHz, 5.5 kOhm, 2 uF | tt | 96.01 | at least 85 | pce |
 | PG pulses in 10 cycles | 1.5 V, 3.2 kHz, 15.5 kOhm | tt | 20 | exactly 20 | pce |
-| PG pulses in 3 cycles | 1.8 V, 800 Hz, 5.5 kOhm, code 8 | ff_hot | 6 | exactly 6 | pulses_slow |
+| PG pulses in 3 cycles | 1.8 V, 800 Hz, 5.5 kOhm, code 10 | ff_hot | 6 | exactly 6 | pulses_slow |
 | PG pulses in 10 cycles | 1.8 V, 800 Hz, 5.5 kOhm | sf_hot | 20 | exactly 20 | pce |
 
 The row at ff_hot and 800 Hz runs where the pass device has its lowest on-resistance and the
-comparator's hysteresis the least margin against chatter. It uses code 8, which gives a higher
-offset than the nominal code.
+comparator's hysteresis the least margin against chatter. It uses code 10, which gives a higher
+offset than the nominal code (11.8 mV at ff_hot without mismatch).
 
 Each drawn block also has its own configuration of kind analog, with DRC, LVS and one row on the
 block alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`). The run date
@@ -100,7 +105,7 @@ of these configurations is not recorded.
 | NVC resistance (Ohm) | 1.5 V drive, 1.5 mA | 5.95 (ff_hot) | 6.45 | 7.34 (ss_cold) | at most 9 | nvc, nvc_drop |
 | Pass device on-resistance (Ohm) | 1.5 mA | 12.2 (ff_hot) | 14.1 | 16.4 (ss_cold) | 10 to 20 | active_diode, ron |
 | VMAX below the higher side (mV) | full swings at 1.2 V | 11.4 (ff_hot) | 20.2 | 41.6 (ss_cold) | at most 100 | sub_bias, vmax |
-| Comparator turn-off offset (mV) | code 6 | 4.12 (ff_hot) | 6.73 | 7.53 (ss_cold) | 2 to 13 | comparator, offset |
+| Comparator turn-off offset (mV) | code 7 | 4.40 (ff_hot) | 6.47 | 7.62 (ss_cold) | 2 to 13 | comparator, offset |
 
 ### Load
 
@@ -330,8 +335,10 @@ both entries, so the comparator does not latch on even there.
 
 ## Quiescent current
 
-With the input idle and the rail held at 1.3 V, the rectifier draws 0.61 uA at tt at code 6
-(row quiescent, limit 3 uA, tt only). The recorded quiescent testbench at each corner
+With the input idle and the rail held at 1.3 V, the rectifier draws 0.61 uA at tt at code 7
+(row quiescent, limit 3 uA, tt only, `signoff sim signoff/kustra.toml quiescent --corner tt`,
+2026-12-23, comparator extracted, 0.37 uA into VREC and 0.24 uA into VDDC). The records below
+were made in the first release and have not been rerun. The recorded quiescent testbench at each corner
 (`make sweep`, which runs `signoff sim signoff/kustra.toml quiescent --corner tt,ss_cold,ff_hot`
 into doc/records/quiescent_corners.csv, extracted core) splits the current between the two
 supply pins:
@@ -349,10 +356,19 @@ the code. Over codes 0 to 15 at tt it lies between 0.52 and 0.68 uA, highest at 
 ## Trim
 
 The comparator offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so the
-pass device turns off slightly before its current reverses. The nominal code is 6 (TRIM1 and
-TRIM2 high), at which a comparator without mismatch sits at 7.1 mV at tt. Each code moves the
-offset by about 2.3 mV at the centre of the range. Both figures come from the trim search
-without mismatch (`signoff sim signoff/kustra.toml trim --samples 0`, tt, extracted core).
+pass device turns off slightly before its current reverses. The nominal code is 7 (TRIM0,
+TRIM1 and TRIM2 high), at which a comparator without mismatch sits at 7.37 mV at tt. Each code
+moves the offset by about 1.88 mV at the centre of the range, and three fixed units on ITA
+centre the window of the trim on the target. Both figures come from the trim search without
+mismatch (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`,
+2026-12-23, comparator extracted, bias and trim from their schematics):
+
+| Corner | Code 0 (mV) | Code 6 (mV) | Code 7 (mV) | Code 15 (mV) | Largest step (mV) |
+|---|---|---|---|---|---|
+| tt | -5.38 | 5.61 | 7.37 | 22.13 | 1.90 |
+| ss_cold | -4.63 | 5.36 | 7.07 | 20.57 | 1.76 |
+| ff_hot | -8.32 | 3.86 | 5.86 | 22.07 | 2.13 |
+| sf_hot | -5.32 | 6.29 | 8.30 | 24.02 | 2.07 |
 
 ### Finding the code
 
@@ -378,34 +394,41 @@ The search prints the residual from the target, the largest step between adjacen
 offset at the mid-scale code 8 (untrimmed), the coverage and the chosen code. Coverage is the
 untrimmed offset placed in the window of untrimmed offsets that the trim can bring to the
 target, as a fraction of the half window, so a value within -1 and 1 can be trimmed. VNVC and
-PG are internal nodes, and this release has no on-chip search, so the code is found in
-simulation. A start-up trim search follows in a later release.
+PG are internal nodes, so the code is found in simulation until the on-chip search of the
+calibration mode (see Calibration mode) is built. The search also prints the calibration
+shift at the nominal code as shift_mv.
 
 ![Comparator offset against trim code for 30 samples at tt](plots/trim.png)
 
 The plot is drawn by `doc/plots/trim_plot.py` from doc/records/trim_codes_tt.csv, the 16 code
-offsets of the 30 mismatch samples at tt. That record was made on 2026-12-23 by
-`python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv`, which
-runs `signoff sim signoff/kustra.toml trim --corner tt --samples 30` (extracted core). Its
-chosen codes and offsets are the same as those of the trim table below. The trim search chose
-codes 3 to 8.
+offsets of 30 mismatch samples at tt. That record was made with the first release's trim by
+`python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv` and has
+not been rerun. The table below comes from
+`signoff sim signoff/kustra.toml trim --corner tt --samples 30` on 2026-12-23 (comparator
+extracted, bias and trim from their schematics), in which the search chose codes 4 to 11.
 
 | Parameter | Limit | tt, 30 samples | Bench |
 |---|---|---|---|
-| Trimmed offset from the target, worst sample (mV) | at most 2 | 1.16 | trim |
-| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.84 | trim |
-| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.20 to 0.65 | trim |
-| Untrimmed offset at code 8, one sigma (mV) | reported | 2.47 | trim |
+| Trimmed offset from the target, worst sample (mV) | at most 2 | 0.956 | trim |
+| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.24 | trim |
+| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.53 to 0.75 | trim |
+| Untrimmed offset at code 8, one sigma (mV) | reported | 2.94 | trim |
+| Calibration shift at code 7, one sigma (mV) | at most 0.2 | 0.058 | trim |
+
+Each sample's mismatch draw depends on the devices of the netlist, so the
+30 samples of this run are not those of the first release. On an earlier cut of the trim with
+the same unit (code 6 nominal) one sample sat 22 mV high at code 8 and the coverage reached
+1.06 (see the failure notes).
 
 ### Codes you must not set by hand
 
-Without mismatch, codes 0 to 2 give a negative offset at tt, and codes 0 to 3 at ff_hot (trim
-bench with `--samples 0`, extracted core). With a negative offset the pass device can stay on
-and drain the rail back into the source, so never set these codes by hand. Mismatch widens the
-range. Of the 30 samples at tt, code 3 is negative on 11, code 4 on 2 and code 5 on 1
-(doc/records/trim_codes_tt.csv). Set a code below the nominal code 6 only when the trim search
-has chosen it for that part. The search chose code 3 for one sample only, whose offset there is
-6.56 mV at tt and 3.98 mV at ff_hot.
+Without mismatch, codes 0 to 2 give a negative offset at tt, ss_cold and sf_hot, and codes 0
+to 4 at ff_hot, and code 3 sits near 0 mV at tt (trim bench with `--samples 0`, the run
+above). With a negative offset the pass device can stay on and drain the rail back into the
+source, so never set these codes by hand. Mismatch widens the range. Set a code below the
+nominal code 7 only when the trim search has chosen it for that part. The per-code record of
+the 30 samples (doc/records/trim_codes_tt.csv) and the trim table below were made with the
+trim of the first release (code 6 nominal, 2.3 mV steps) and have not been rerun.
 
 ### Offset over temperature
 
@@ -496,6 +519,112 @@ latch and hold it at its midpoint (see doc/failures.rst). The frequency does not
 step, but the current on does: at tt and 1.8 V it reads 114, 114, 118 and 123 nA with a limit of
 50, 10, 5 and 2 ns, while the frequency stays within 0.3%. These step runs were made by hand on
 the deck that signoff wrote, with its start-up file, and are not a signoff record.
+## Calibration mode
+
+The comparator and the trim hold the analog half of an on-chip trim search, which a later
+logic block runs as a 4-bit successive approximation. The top cell kustra holds no logic, so
+it ties CAL low, VCAL to VREC and the CODE inputs to the nominal code 7, and AUTO must be tied
+low. The block ports are listed in the port order of the cells:
+
+| Cell | Ports |
+|---|---|
+| comparator | VNVC VREC VDDC NBIAS READY ITA ITB PG VSS CAL VCAL DEC |
+| trim | VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO CAL CODE0 CODE1 CODE2 CODE3 |
+
+| Port | Cell | Function |
+|---|---|---|
+| CAL | comparator | Calibration mode while CAL and READY are high. With READY low CAL does nothing, so the start-up hold always wins |
+| VCAL | comparator | Input of the calibration path, tied to VREC in the top cell |
+| DEC | comparator | The comparator's decision, rail to rail for a standard-cell input. High means "off", the state that raises PG in operation. Low while CAL is low |
+| AUTO | trim | Low: TRIM0 to TRIM3 steer the trim. High: CODE0 to CODE3 steer it |
+| CAL | trim | High steers the calibration group into ITA. Low switches it off |
+| CODE0 to CODE3 | trim | Code from the search, CODE3 the most significant bit |
+
+While CAL and READY are high, the comparator holds PG high, so the pass device is off. MISO
+cuts SB, the source of the sense side of the common-gate pair, from MSW and the hysteresis
+resistor, and SB is tied to VCAL through MCS, a copy of MSW, and MICO, a copy of MISO. Both
+paths then carry the same two switch drops at the trip, and the calibration path has no
+hysteresis resistor, as the operating path has none at turn-off. The gates of MISO and MICO
+are driven to the higher of VNVC and VDDC, so that the live input cannot leak into SB at its
+peaks or at its zero crossings. A copy of the keeper MKS holds STOP as MKS does up to turn-off,
+and MKSP is held off, so that DEC has no hysteresis and follows its input both ways. DEC is
+taken from a copy of the gate that drives GATEB. At turn-off the keeper loop regenerates about
+0.55 mV above the static trip that this copy sees, so a small sink of about 7 nA (MCO1) is
+switched onto ITB in calibration to lift the calibration trip by the same amount. While CAL is
+low none of these devices draws static current, and DEC does not toggle.
+
+The trim's calibration group is 10 units of the trim's own unit sink. While the trim's CAL is
+high they sink into ITA and move the trip down by the calibration shift. With VCAL at VREC,
+DEC is then high exactly when the code's offset exceeds the shift. The search keeps a trial
+bit while DEC reads low, so it lands on the largest code whose offset does not exceed the
+shift. The shift is therefore placed half a centre step above the 7.5 mV target, at a design
+value of 8.44 mV, and the search lands on the code nearest the target. Because the group
+sinks into ITA, whose current falls as the code rises, the shift grows with the code by about
+0.15 mV a code near the nominal code, and the integer number of units leaves it 0.19 mV
+below its design value at code 7 at tt.
+
+The calibration bench, `signoff sim signoff/kustra.toml calibration --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15`
+(kustra/calibration.py), takes the turn-off offset as the trim search does, with VNVC falling
+at 0.2 mV/us through 100 Ohm, and the calibration trip with VCAL falling at the same rate
+through 100 Ohm, CAL high and the group off. Both trips are read at the source side of the
+100 Ohm. It then repeats the calibration ramp with the group on, and the difference is the
+shift. The figures below come from that run on 2026-12-23 (comparator extracted, bias and trim
+from their schematics).
+
+| Corner | Code | Offset in operation (mV) | Calibration trip (mV) | Difference (mV) | Shift (mV) |
+|---|---|---|---|---|---|
+| tt | 0 | -5.386 | -5.278 | +0.108 | 7.31 |
+| tt | 6 | 5.620 | 5.588 | -0.032 | 8.10 |
+| tt | 15 | 22.119 | 22.048 | -0.071 | 9.70 |
+| ss_cold | 0 | -4.595 | -4.629 | -0.034 | 6.82 |
+| ss_cold | 6 | 5.382 | 5.349 | -0.033 | 7.55 |
+| ss_cold | 15 | 20.608 | 20.503 | -0.105 | 9.03 |
+| ff_hot | 0 | -8.240 | -8.094 | +0.146 | 7.93 |
+| ff_hot | 6 | 3.868 | 3.970 | +0.102 | 8.79 |
+| ff_hot | 15 | 22.208 | 22.172 | -0.036 | 10.54 |
+| sf_hot | 0 | -5.332 | -5.282 | +0.050 | 7.78 |
+| sf_hot | 6 | 6.383 | 6.326 | -0.057 | 8.65 |
+| sf_hot | 15 | 24.180 | 23.968 | -0.212 | 10.45 |
+
+The row calibration_trip holds the difference within 0.3 mV at every corner, and the largest
+of these runs is 0.212 mV at sf_hot and code 15. The shift follows the trim's own law and scales
+with absolute temperature. The trim search also takes the shift at the nominal code 7 on each
+of its 30 mismatch samples (row calibration_shift_sigma, sigma at most 0.2 mV), and without
+mismatch it gives 8.25, 7.69, 8.95 and 8.82 mV at tt, ss_cold, ff_hot and sf_hot against the
+design value of 8.44 mV (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`).
+
+### DEC settling
+
+The DEC bench, `signoff sim signoff/kustra.toml dec_step --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15`
+(kustra/dec_step.py), runs in calibration mode with the group on. It finds the static trip as
+the mean of the trips of a falling and a rising VCAL ramp, first over 35 mV at 0.2 mV/us and
+then over 2 mV at 0.02 mV/us about the first result. It then holds VCAL 0.5 mV below the trip
+and steps it to 0.5 mV above, below and above again, with 100 ns edges through 100 Ohm and
+10 us between steps. In a second run it steps CODE0 to CODE3 from code 0 to 15 and back with
+AUTO high, VCAL on the rail and 1 ns edges through 1 kOhm. DEC drives the input of the kit's
+sky130_fd_sc_hd__inv_1 transistor netlist (with the drain areas that the project's cells use)
+and 20 fF of wire. The settling time of a step is the time until DEC passes half the rail, and
+a step counts only if DEC ends it in the outer fifth of the rail on the right side. The bench
+prints the longest settling time of the 0.5 mV steps and the code steps as settle_us, and no
+figure if DEC misses any of them. It repeats the VCAL steps at 0.3, 0.2, 0.1 and 0.05 mV and
+prints the smallest of these overdrives whose three steps all settle within the row's 1.5 us
+as min_overdrive_mv. The trip that the ramps find is itself good to about 0.05 to 0.1 mV, so
+the smallest overdrives are a guide only.
+
+| Corner | settle_us, codes 0, 6, 15 | Longest (us) | Smallest overdrive within 1.5 us, worst code (mV) |
+|---|---|---|---|
+| tt | 0.782, 0.756, 1.121 | 1.121 | 0.3 |
+| ss_cold | 0.948, 0.950, 1.325 | 1.325 | 0.5 |
+| ff_hot | 0.636, 0.636, 0.715 | 0.715 | 0.05 |
+| sf_hot | 0.762, 0.762, 0.992 | 0.992 | 0.2 |
+
+These figures come from that run on 2026-12-23 (comparator extracted, bias and trim from their
+schematics). The slowest step is the first one at code 15, where DEC falls as ITB rises. The
+code steps settle within 0.91 us. The row dec_settling holds settle_us to 1.5 us at every
+corner, so a search that reads DEC 1.5 us after each trial sees the decision of that trial,
+provided the oscillator's period is at least 2 us (500 kHz). A decision within about 0.5 mV of
+the shift at ss_cold and code 15 may not have settled by then, and that overdrive belongs to
+the search's landing error.
 
 ## Model and sweeps
 
@@ -660,14 +789,15 @@ and the device counts are those of the extracted netlists in `signoff run signof
 | nvc | 53.2 x 115.0 | 6113 | 84 |
 | active_diode | 18.6 x 42.2 | 783 | 12 |
 | sub_bias | 6.5 x 6.5 | 42 | 2 |
-| comparator | 124.8 x 52.2 | 6512 | 39 |
+| comparator | 124.8 x 92.7 | 11564 | 71 |
 
 Every device of the NVC sits in its own guard ring, p+ to VSS around the NMOS and n+ to VNVC
 around the PMOS, and a p+ ring to VSS separates the PMOS well from the NMOS row. The power straps
 of the NVC and of the pass device are sized for 10 mA, above the peaks of a 500 Ohm load at
 1.8 V. The common-gate pair of the comparator is one row of seven equal units (A B A B A B A),
 and its current sinks are one interdigitated row (B A B A B A B A B), each row with a dummy at
-both ends.
+both ends. The isolating switches MISO and MICO share the well of the pair, and the
+calibration logic fills two rows of its own, with wells at VDDC, GMAX and VCAL.
 
 | nvc | active_diode | sub_bias | comparator |
 |---|---|---|---|
