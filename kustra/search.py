@@ -4,15 +4,21 @@ import re
 import sys
 from pathlib import Path
 
-from kustra import trim
+from kustra import dec_step, trim
 from kustra.ngspice import SimulationError, command_setup, run
+from kustra.stdcell import CellError, load_inverter
 
 BITS = (8, 4, 2, 1)
-NOMINAL_CODE = 6
+NOMINAL_CODE = trim.NOMINAL_CODE
 
-# DEC is read this long after each code change: the comparator's settling time in
-# calibration mode, which the dec_step bench holds at every corner
-READ_US = 2.0
+# DEC is read this long after each code change: the settling time that the dec_step
+# bench holds at every corner
+READ_US = dec_step.SETTLE_LIMIT_US
+
+# CAL rises at the nominal code this long before the first trial. Entered during conduction,
+# the comparator's decision node starts far on the "on" side and needs about 2.6 us at tt to
+# come back to the trip, longer than a settling time within calibration mode.
+ENTRY_US = 3 * READ_US
 
 # Logic inputs: standard-cell edges through a driver's resistance
 EDGE_NS = 2.0
@@ -23,7 +29,7 @@ PINS = ("cal", "code0", "code1", "code2", "code3")
 TRIAL_STEP_US = 0.1
 
 # DEC load: a standard-cell input and its wire
-DEC_LOAD = "xcdec dec 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1"
+DEC_LOAD = ("xload dec nload vrail 0 load_inverter", "cdec dec 0 20f")
 
 SearchError = SimulationError
 
@@ -66,8 +72,12 @@ def read_us():
     return code_change_us() + READ_US
 
 
+def cal_rise_us():
+    return code_change_us() - ENTRY_US
+
+
 def drive_lines(before, after):
-    """Alter each logic input to step from one level to another at the code change."""
+    """Alter each logic input to step from one level to another (CAL ahead of the code)."""
     lines = []
     for pin in PINS:
         lines.append(f"alter e{pin}_before gain = {before[pin]}")
@@ -136,11 +146,14 @@ def build_deck(header, netlist, vdd):
         "",
         "* Logic inputs: level before the code change plus the step at it",
         f"vstep step 0 pwl(0 0 {change:g}u 0 {change + EDGE_NS / 1e3:g}u {vrail:.6f})",
+        f"vcalstep calstep 0 pwl(0 0 {cal_rise_us():g}u 0 {cal_rise_us() + EDGE_NS / 1e3:g}u "
+        f"{vrail:.6f})",
     ]
     for pin in PINS:
+        step = "calstep" if pin == "cal" else "step"
         lines += [
             f"e{pin}_before {pin}_before 0 vrail 0 0",
-            f"e{pin}_step {pin}_driver {pin}_before step 0 0",
+            f"e{pin}_step {pin}_driver {pin}_before {step} 0 0",
             f"r{pin} {pin}_driver {pin} {PIN_OHMS}",
         ]
     lines += [
@@ -150,7 +163,7 @@ def build_deck(header, netlist, vdd):
         "xtrim vrail nbias 0 0 0 0 ita itb 0 vrail cal code0 code1 code2 code3 trim",
         "xcomp vnvc vrail vrail nbias ready ita itb pg 0 cal vrail dec comparator",
         "xpass vnvc vrail pg vrail active_diode",
-        DEC_LOAD,
+        *DEC_LOAD,
         "",
         ".save v(pg) v(vnvc) v(ready) v(dec)",
         "",
@@ -158,7 +171,7 @@ def build_deck(header, netlist, vdd):
         "set num_threads=1",
     ]
     lines += trial_lines(BITS[0], NOMINAL_CODE, half)
-    lines += [".endc", ".end", ""]
+    lines += [".endc", "", load_inverter(), ".end", ""]
     return "\n".join(lines), vrail
 
 
@@ -229,7 +242,7 @@ def main():
         text, cpu = run(deck_path, work_dir / "search.log")
         print(f"ngspice cpu time {cpu:.1f} s", flush=True)
         code, visited, offset = read_log(text, vrail)
-    except SearchError as error:
+    except (SearchError, CellError) as error:
         print(f"trim search failed: {error}".replace("=", " "), file=sys.stderr)
         return 1
 

@@ -102,6 +102,16 @@ def test_deck_reads_dec_after_the_settling_time():
     assert f"find v(dec) at={change + search.READ_US:g}u" in deck
 
 
+def test_deck_raises_cal_ahead_of_the_first_code():
+    deck, _ = search.build_deck("/header.spice", "/netlist.spice", 1.5)
+    change = trim.RAIL_RISE_US + trim.SETTLE_US
+    assert search.ENTRY_US > search.READ_US
+    assert f"vcalstep calstep 0 pwl(0 0 {change - search.ENTRY_US:g}u 0 " in deck
+    assert "ecal_step cal_driver cal_before calstep 0 0" in deck
+    for bit in range(4):
+        assert f"ecode{bit}_step code{bit}_driver code{bit}_before step 0 0" in deck
+
+
 def test_read_log_replays_decisions_and_takes_offset():
     shift = 8.5
     text = fake_log(OFFSETS, shift)
