@@ -95,11 +95,11 @@ corners, comparator extracted, bias and trim from their schematics), and gives:
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.66 | 97.59 | 96.40 | 97.51 |
-| Output over input amplitude (%) | pce | at least 80 | 88.43 | 88.40 | 88.48 | 88.24 |
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.65 | 97.59 | 96.39 | 97.52 |
+| Output over input amplitude (%) | pce | at least 80 | 88.42 | 88.40 | 88.47 | 88.24 |
 | Gate pulses in 10 cycles at 3.2 kHz, at 1.5, 1.2 and 1.8 V | pce | exactly 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 | 20, 20, 20 |
 | Gate pulses at 1.5 V into 15.5 kOhm, and at 1.8 V and 800 Hz | pce | exactly 20 | 20, 20 | 20, 20 | 20, 20 | 20, 20 |
-| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 96.00 | 94.98 | 95.67 | 95.77 |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 95.98 | 94.97 | 95.66 | 95.76 |
 | Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.120 | 0.101 | 0.151 | 0.123 |
 | Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
 | Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.61 | | | |
@@ -120,7 +120,7 @@ corners, comparator extracted, bias and trim from their schematics), and gives:
 | Model against transistors, turn-off current and turn-on lag (%) | model | at most 25 | 13.3, 2.3 | | | |
 
 The bias now settles about 5 us later after a 1 us ramp, because the trim's larger units and
-the calibration group add gate capacitance on NBIAS. The model bench ran at tt only. The pce,
+the calibration group add gate capacitance on NBIAS. The model bench ran at tt only. The
 startup, bias_startup, restart, pulses_slow and model figures come from the cut before the last
 one, whose isolating switches MISO and MICO were 8/0.35 instead of 16/1. The other figures,
 and those of the calibration mode, come from the final cells. The tables
