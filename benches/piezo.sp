@@ -18,7 +18,7 @@ CP INP INN {cp}
 RLEAK INN 0 1G
 
 * Rectifier, VDDC tied to the rail behind the sense source
-xdut INP INN VOUT RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 kustra
+xdut INP INN VOUT RAIL 0 TRIM0 TRIM1 TRIM2 TRIM3 0 kustra
 VSENSE VOUT RAIL 0
 CLOAD RAIL 0 {cload}
 RLOAD RAIL 0 {rload}
