@@ -61,9 +61,12 @@ record: netlists layout
 	$(PYTHON) -m kustra.trim_table --output doc/records/trim_corners.csv \
 	  --codes-output doc/records/trim_codes_tt.csv
 	$(SWEEP) reverse_codes --bench reverse --corner ss_cold --at code=5,6,7 \
-	  --output doc/records/reverse_ss_cold_codes.csv
+	  --target record --output doc/records/reverse_ss_cold_codes.csv
 	$(SWEEP) quiescent_codes --bench quiescent --corner tt \
-	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --output doc/records/quiescent_tt_codes.csv
+	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --target record \
+	  --output doc/records/quiescent_tt_codes.csv
+	$(SWEEP) search_landing --bench search --corner ss_cold,ff_hot --samples 30 --target record \
+	  --output doc/records/search_landing_corners.csv
 
 # Recorded sweeps, outside CI
 CROSSINGS := ss_cold,ff_hot,ff_hot_high_rc,ss_cold_low_rc,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold

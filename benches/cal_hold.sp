@@ -22,8 +22,8 @@ set num_threads=1
 save v(PG) v(READY) v(RAIL) v(DEC)
 tran 1u 1.2m 0 1u
 
-* Hold: from a 0.3 V rail until READY reaches half the rail
-meas tran hold_from when v(RAIL)=0.3 rise=1
+* Hold: from a 0.45 V rail, which the pass device reaches as a plain diode, until READY
+meas tran hold_from when v(RAIL)=0.45 rise=1
 let ready_over_rail = v(READY) - 0.5 * v(RAIL)
 meas tran ready_at when ready_over_rail=0 rise=1 from=$&hold_from
 let hold_to = ready_at - 1e-6

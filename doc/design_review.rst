@@ -6,7 +6,9 @@ was raised against it later. Each failing case below was worked by hand on the p
 table gives its severity, what was done about it, and the bench, row or run that covers it.
 The failing cases of R1 to R9 are hand estimates on the plan. Those of C1, C2 and D1 to D8
 come from reruns of the first circuit, and those of D9 and D10 from the plan for the model
-and the drawn core. Each figure in the fixes names the run that made it and its netlist: the schematic, or
+and the drawn core. E1 to E5 were raised against the plan of the second release and F1 to F5
+against its first work, and their failing cases are hand estimates, except where a fix names
+a run. Each figure in the fixes names the run that made it and its netlist: the schematic, or
 the extracted core (nvc, active_diode, sub_bias and comparator drawn, bias and trim from
 their schematics).
 A case that is still open is listed in ``signoff/pending`` as well.
@@ -273,31 +275,76 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - high
      - There is no lockout. DEC is taken from the decision itself, ahead of anything that
        holds it, and in calibration MKSP is held off and a copy of MKS stays on, so the
-       decision has no hysteresis and follows its input both ways.
-     - Row dec_settling: VCAL steps of 0.5 mV to either side of the calibration trip and the
-       code steps 0, 15, 0, at codes 0, 6 and 15 at every corner.
+       decision has no hysteresis and follows its input both ways. A calibration entered
+       while the pass device conducts starts with the decision far on the "on" side, and DEC
+       then took 2.6 us at tt to fall back to the trip, longer than the settling time within
+       calibration. The search therefore raises CAL three settling times ahead of its first
+       trial code.
+     - Row dec_settling (VCAL steps of 0.5 mV to either side of the calibration trip and the
+       code steps 0, 15, 0, at codes 0, 6 and 15 at every corner), and row search_landing,
+       whose first trial enters calibration from conduction with VNVC 0.2 V above the rail.
+   * - E2
+     - A lockout of one pulse a half-cycle turns the active diode passive on a weak
+       capacitive source, whose current stays below the turn-off current, and a pulse count
+       would pass it.
+     - high
+     - There is no lockout, and the capacitive source is judged by energy: load power
+       against an ideal bridge on the same source, and the share of the forward charge
+       carried with PG low. At the weak source (22 nF, 1.2 V, 800 Hz, 55 kOhm) four or five
+       pulses carry each half-cycle and more than 99.9% of the charge flows with PG low at
+       every corner. The load power misses 85% at tt and ff_hot, because after the last
+       pulse of each half-cycle Cp keeps a residue of up to the turn-on threshold, which is
+       lost twice, and the rail relaxes between four and five pulses a half-cycle with a
+       110 ms time constant. Three attempts are recorded in doc/attempts.
+     - Rows piezo_active_weak and piezo_power_weak at every corner (the latter pending), the
+       recorded grid and 30 samples at tt (make piezo).
    * - E3
      - A CAL that powers up high beats the start-up hold, the pass device becomes a plain
        diode and the rail stalls below the level at which READY rises.
      - high
      - The comparator takes CAL through a gate with READY, with low-threshold pull-ups that
        hold the calibration enable low on any rail while READY is low, so PG stays held low
-       during start-up.
-     - The start-up bench with the logic set high through .ic belongs to the search logic
-       and is not built yet, and in this top cell CAL is tied low. A scratch copy of the
-       startup deck at ss_cold with CAL tied to VDDC from power-up kept PG below 1% of the
-       rail until READY rose at 290 us (rail 0.65 V), after which PG was held high.
+       during start-up. The oscillator has its own enable and stop keeper, for a start flag
+       from the turn-on count and a glitch-free stop from a registered DONE.
+     - Rows cal_start_hold and cal_after_ready of bench cal_hold (CAL high from power-up on a
+       1 ms rail ramp) at every corner, and rows osc_start and osc_stop. The start-up bench
+       with the logic set high through .ic belongs to the search logic, which is not built
+       yet (pending).
    * - E4
      - A reference above the rail cannot be made, and with the first steps of up to 2.84 mV
        the search's landing error does not close within 2 mV.
      - high
-     - The calibration shift is a group of 10 trim units steered into ITA, with VCAL tied to
-       VREC, so no node lies above the rail. The trim's unit is now 3/16 with one fixed unit
-       on ITA, for a centre step of about 1.9 mV with the window centred and code 7
-       nominal, and the shift is
-       placed half a centre step above the target.
-     - Rows calibration_trip (within 0.3 mV), calibration_shift_sigma (at most 0.2 mV) and
-       the trim rows.
+     - The calibration shift is a group of 5 trim units that sits on ITB while CAL is low and
+       moves to ITA while CAL is high, with VCAL tied to VREC, so no node lies above the rail.
+       A first group of 10 units added to ITA gave a shift that grew with the code (8.10 mV
+       at code 6 and 9.70 mV at code 15 at tt, calibration bench), and a part whose crossing
+       lay at code 12 landed 2.75 mV from the target. Moving the group makes the shift five
+       steps of the trim's own law, which vary by little over the codes where parts land.
+       The unit is 3/16 with eight fixed units on ITA, for a centre step of about 1.65 mV
+       with code 7 nominal, and the shift is placed half a centre step above the target.
+     - Rows calibration_trip (within 0.3 mV), calibration_shift_sigma (at most 0.2 mV),
+       search_landing (at most 2 mV on 30 samples at tt), the trim rows, the recorded search
+       at ss_cold and ff_hot (make record), and the landing sum in the README.
+   * - E5
+     - The drawn IP and the new rows overrun CI.
+     - medium
+     - The capacitive-source rows run at their two binding points from a precharged rail,
+       and the grid over capacitance, frequency and amplitude is the make target piezo. The
+       top cell kustra keeps no logic and no oscillator, and the AUTO selector sits in the
+       analog trim cell.
+     - The CPU times at ss_cold in the README. The device counts and CPU time per time point
+       before and after bias, trim and osc are drawn belong to the drawing of those blocks,
+       which is not done yet (pending).
+   * - F1
+     - A source that gives the headline's power (110 to 130 nF, near 4 mA peak) reaches the
+       turn-off current only at the end of each conduction, so a lockout would lose only
+       about 4% of the charge and pass both energy rows. The weak source was in no row.
+     - high
+     - Rows at two binding points, the headline source (130 nF, 1.5 V, 3.2 kHz, 5.5 kOhm) and
+       the weak source (22 nF, 1.2 V, 800 Hz, 55 kOhm), and a recorded grid with capacitance
+       as an axis.
+     - Rows piezo_power_headline, piezo_active_headline, piezo_power_weak and
+       piezo_active_weak at every corner, and make piezo.
    * - F2
      - With both inputs on VREC inside the cell, no bench can ramp the calibration input,
        and an error of the matched switch is never measured.
@@ -314,5 +361,28 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - medium
      - The DEC bench finds the static trip from a fast and then a slow pair of ramps in both
        directions and steps VCAL 0.5 mV to either side of it. It also prints the smallest
-       of 0.5, 0.3, 0.2, 0.1 and 0.05 mV that settles within the row's limit.
-     - Row dec_settling.
+       of 0.5, 0.3, 0.2, 0.1 and 0.05 mV that settles within the row's limit, and that
+       overdrive joins the landing sum in the README. The Python search reads DEC at the
+       row's limit of 1.5 us, and the oscillator's shortest period is 3.86 us (sf_hot, 0.9 V
+       rail).
+     - Rows dec_settling, search_landing and osc_frequency.
+   * - F4
+     - "CODE stays nominal until DONE" keeps the trial codes from the trim, and a bench that
+       compares with the nearest code fails a correct search on the samples where the first
+       code past the crossing is not the nearest.
+     - medium
+     - The trim's selector passes CODE while AUTO is high, so the search's trial codes reach
+       the sinks while CAL is high. The Python search keeps a trial bit while DEC reads low
+       and is judged on the offset it lands on, not on a code.
+     - Row search_landing. The code contract of the logic (trial code while CAL is high,
+       nominal code until DONE, the result after it) and its bench against a reference
+       search belong to the search logic, which is not built yet (pending).
+   * - F5
+     - Logic in the top cell would label every figure of the specification schematic and
+       slow every bench.
+     - high
+     - The top cell kustra keeps no logic. It ties CAL low, CODE to the nominal code and VCAL
+       to VREC, and its new port AUTO is tied low in every bench of the specification's rows.
+       The oscillator is a cell of its own and is not placed in kustra.
+     - The port table in the README. The second top cell kustra_auto, with search and osc,
+       belongs to the search logic (pending).

@@ -514,3 +514,41 @@ the switch alone). With VNVC driven from 0.4 to 1.5 V at 12.8 kHz during the cal
 the trip moved by 1.18 mV at ff_hot and code 6 (scratch copy of the calibration deck). MISO and
 its copy MICO are now 16/1 in four fingers, which leak about 140 times less and have about
 1 kOhm at turn-off, and the same check moves the trip by 0.016 mV.
+
+First search decision read before the comparator left conduction
+-----------------------------------------------------------------
+
+The first Python search raised CAL together with its first trial code. In operation the
+pass device conducts with VNVC above VREC, so the decision node starts far on the "on" side,
+and DEC took 2.6 us at tt to reach the "off" decision of code 8, against the 1.5 us read
+time. The first bit was kept where it should have been dropped, and 30 samples at tt landed
+up to 3.60 mV from the target (`signoff sim signoff/kustra.toml search --corner tt`, VNVC
+0.2 V above the rail during the trials, schematic). With VNVC at the rail the same sample
+landed on code 7. The search now raises CAL at the nominal code three read times ahead of
+its first trial, which brought the worst of 30 samples to 2.75 mV with the first calibration
+group.
+
+Calibration shift grew with the code
+------------------------------------
+
+The first calibration group added 10 trim units to ITA while CAL was high. Its shift is
+n UT ln(1 + 10 u / IA), and IA falls as the code steers units to ITB, so the shift rose from
+8.10 mV at code 6 to 9.70 mV at code 15 at tt (`signoff sim signoff/kustra.toml calibration
+--corner tt --samples 0`, schematic). A part whose crossing lay at code 12 landed on it, 2.75 mV
+from the target. The group is now 5 units that sit on ITB while CAL is low and move to ITA
+while CAL is high, so the shift is five steps of the trim's own law, and five more fixed
+units on ITA keep code 7 nominal. The shift is then 8.41, 8.24 and 8.36 mV at codes 0, 6 and
+15, and the worst of 30 samples lands 1.29 mV from the target (`signoff sim
+signoff/kustra.toml search --corner tt`, schematic).
+
+Start-up hold weak on a rail below 0.42 V at ss_cold
+----------------------------------------------------
+
+The first cal_hold bench judged PG from a 0.3 V rail on and read 0.94 of the rail at ss_cold,
+with CAL high and also with CAL tied low, so the calibration request played no part. On a
+rail below about 0.42 V at ss_cold the hold inverter, which runs from VNVC, drives MHD too
+weakly to pull PG down, and PG falls to 0.0006 of the rail from 0.42 V on (scratch copy of
+the bench reading PG at several rail levels, `signoff sim` at tt, ss_cold, ff_hot and sf_hot).
+The pass device used as a plain diode lifts the rail to about 0.45 V there, so start-up is
+not affected, and the startup rows are met at every corner. The row cal_start_hold now
+judges PG from a 0.45 V rail until READY.

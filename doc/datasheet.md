@@ -537,7 +537,7 @@ low. The block ports are listed in the port order of the cells:
 | VCAL | comparator | Input of the calibration path, tied to VREC in the top cell |
 | DEC | comparator | The comparator's decision, rail to rail for a standard-cell input. High means "off", the state that raises PG in operation. Low while CAL is low |
 | AUTO | trim | Low: TRIM0 to TRIM3 steer the trim. High: CODE0 to CODE3 steer it |
-| CAL | trim | High steers the calibration group into ITA. Low switches it off |
+| CAL | trim | High moves the calibration group from ITB to ITA |
 | CODE0 to CODE3 | trim | Code from the search, CODE3 the most significant bit |
 
 While CAL and READY are high, the comparator holds PG high, so the pass device is off. MISO
@@ -553,15 +553,16 @@ taken from a copy of the gate that drives GATEB. At turn-off the keeper loop reg
 switched onto ITB in calibration to lift the calibration trip by the same amount. While CAL is
 low none of these devices draws static current, and DEC does not toggle.
 
-The trim's calibration group is 10 units of the trim's own unit sink. While the trim's CAL is
-high they sink into ITA and move the trip down by the calibration shift. With VCAL at VREC,
-DEC is then high exactly when the code's offset exceeds the shift. The search keeps a trial
-bit while DEC reads low, so it lands on the largest code whose offset does not exceed the
-shift. The shift is therefore placed half a centre step above the 7.5 mV target, at a design
-value of 8.44 mV, and the search lands on the code nearest the target. Because the group
-sinks into ITA, whose current falls as the code rises, the shift grows with the code by about
-0.15 mV a code near the nominal code, and the integer number of units leaves it 0.19 mV
-below its design value at code 7 at tt.
+The trim's calibration group is 5 units of the trim's own unit sink. While the trim's CAL is
+low they sink from ITB, as part of that branch's fixed current, and while it is high they
+sink from ITA, which moves the trip down by the calibration shift. Moving the group adds no
+current, and the shift is then five steps of the trim's own law, which hardly varies over the
+codes where parts land. With VCAL at VREC, DEC is high exactly when the code's offset exceeds
+the shift. The search keeps a trial bit while DEC reads low, so it lands on the largest code
+whose offset does not exceed the shift. The shift is therefore placed half a centre step above
+the 7.5 mV target, at a design value of 8.33 mV, and the search lands on the code nearest the
+target. A first group of 10 units that was added to ITA gave a shift that grew by about
+0.18 mV a code, because the ITA current falls as the code rises (see the failure notes).
 
 The calibration bench, `signoff sim signoff/kustra.toml calibration --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15`
 (kustra/calibration.py), takes the turn-off offset as the trim search does, with VNVC falling
