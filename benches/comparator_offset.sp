@@ -19,16 +19,27 @@ IBIAS VDDC NBIAS {bias}
 XMBIAS NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
 
 * Trim at the nominal code 7, its unit sinks and closed steering switches
-* Groups 1, 2 and 4 steer to ITB, group 8 and the fixed group of 3 to ITA. The calibration
-* group is off, as it is while CAL is low.
+* Groups 1, 2 and 4 steer to ITB, group 8 and the fixed group of 8 to ITA. The calibration
+* group of 5 sinks from ITB, as it does while CAL is low.
 XMSB0 ITB VREC SINK0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSA3 ITA VREC SINK3 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSB1 ITB VREC SINK1 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSB2 ITB VREC SINK2 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSF ITA VREC SINKF 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSF ITA VREC SINKF 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSCB ITB VREC SINKC 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMUF1 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMUF2 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMUF3 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUF4 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUF5 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUF6 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUF7 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUF8 SINKF NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUC1 SINKC NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUC2 SINKC NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUC3 SINKC NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUC4 SINKC NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUC5 SINKC NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMU1 SINK0 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMU2 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMU3 SINK1 NBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

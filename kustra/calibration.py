@@ -20,7 +20,7 @@ SOURCE_OHM = 100
 CODE_OHM = 1000
 
 # Design value of the shift: half a centre step above the target
-CENTRE_STEP_MV = 1.65
+CENTRE_STEP_MV = 1.68
 SHIFT_DESIGN_MV = TARGET_MV + CENTRE_STEP_MV / 2
 
 RUNS = ("operation", "group_off", "group_on")

@@ -560,7 +560,7 @@ current, and the shift is then five steps of the trim's own law, which hardly va
 codes where parts land. With VCAL at VREC, DEC is high exactly when the code's offset exceeds
 the shift. The search keeps a trial bit while DEC reads low, so it lands on the largest code
 whose offset does not exceed the shift. The shift is therefore placed half a centre step above
-the 7.5 mV target, at a design value of 8.33 mV, and the search lands on the code nearest the
+the 7.5 mV target, at a design value of 8.34 mV, and the search lands on the code nearest the
 target. A first group of 10 units that was added to ITA gave a shift that grew by about
 0.18 mV a code, because the ITA current falls as the code rises (see the failure notes).
 
