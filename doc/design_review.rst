@@ -323,8 +323,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
        The unit is 3/16 with eight fixed units on ITA, for a centre step of about 1.65 mV
        with code 7 nominal, and the shift is placed half a centre step above the target.
      - Rows calibration_trip (within 0.3 mV), calibration_shift_sigma (at most 0.2 mV),
-       search_landing (at most 2 mV on 30 samples at tt), the trim rows, the recorded search
-       at ss_cold and ff_hot (make record), and the landing sum in the README.
+       search_landing (at most 2 mV on 30 samples at tt, worst 1.79 mV), the trim rows, and
+       the landing sum in the README. The recorded search at ss_cold and ff_hot (make record)
+       lands beyond 2 mV on 9 and 1 of 30 samples, because on some samples the calibration
+       trip lies far below the operating offset, which a row without mismatch cannot see.
+       That is open and pending.
    * - E5
      - The drawn IP and the new rows overrun CI.
      - medium

@@ -357,18 +357,18 @@ the code. Over codes 0 to 15 at tt it lies between 0.52 and 0.68 uA, highest at 
 
 The comparator offset is VNVC - VREC at its turn-off trip point. Its target is +7.5 mV, so the
 pass device turns off slightly before its current reverses. The nominal code is 7 (TRIM0,
-TRIM1 and TRIM2 high), at which a comparator without mismatch sits at 7.37 mV at tt. Each code
-moves the offset by about 1.88 mV at the centre of the range, and three fixed units on ITA
+TRIM1 and TRIM2 high), at which a comparator without mismatch sits at 7.42 mV at tt. Each code
+moves the offset by about 1.68 mV at the centre of the range, and eight fixed units on ITA
 centre the window of the trim on the target. Both figures come from the trim search without
 mismatch (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`,
 2026-12-23, comparator extracted, bias and trim from their schematics):
 
 | Corner | Code 0 (mV) | Code 6 (mV) | Code 7 (mV) | Code 15 (mV) | Largest step (mV) |
 |---|---|---|---|---|---|
-| tt | -5.38 | 5.61 | 7.37 | 22.13 | 1.90 |
-| ss_cold | -4.63 | 5.36 | 7.07 | 20.57 | 1.76 |
-| ff_hot | -8.32 | 3.86 | 5.86 | 22.07 | 2.13 |
-| sf_hot | -5.32 | 6.29 | 8.30 | 24.02 | 2.07 |
+| tt | -4.25 | 5.74 | 7.42 | 20.74 | 1.70 |
+| ss_cold | -3.64 | 5.54 | 7.08 | 19.29 | 1.64 |
+| ff_hot | -6.80 | 4.25 | 6.04 | 20.85 | 1.92 |
+| sf_hot | -4.14 | 6.48 | 8.25 | 22.62 | 1.85 |
 
 ### Finding the code
 
@@ -401,19 +401,18 @@ shift at the nominal code as shift_mv.
 ![Comparator offset against trim code for 30 samples at tt](plots/trim.png)
 
 The plot is drawn by `doc/plots/trim_plot.py` from doc/records/trim_codes_tt.csv, the 16 code
-offsets of 30 mismatch samples at tt. That record was made with the first release's trim by
-`python3 -m kustra.trim_table --corners tt --codes-output doc/records/trim_codes_tt.csv` and has
-not been rerun. The table below comes from
-`signoff sim signoff/kustra.toml trim --corner tt --samples 30` on 2026-12-23 (comparator
-extracted, bias and trim from their schematics), in which the search chose codes 4 to 11.
+offsets of 30 mismatch samples at tt, which `make record` wrote on 2026-12-23 with the
+release-2 trim. The table below comes from `signoff run signoff/kustra.toml` on 2026-12-23
+(comparator extracted, bias and trim from their schematics), in which the trim bench chose
+codes 4 to 10.
 
 | Parameter | Limit | tt, 30 samples | Bench |
 |---|---|---|---|
-| Trimmed offset from the target, worst sample (mV) | at most 2 | 0.956 | trim |
-| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.24 | trim |
-| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.53 to 0.75 | trim |
-| Untrimmed offset at code 8, one sigma (mV) | reported | 2.94 | trim |
-| Calibration shift at code 7, one sigma (mV) | at most 0.2 | 0.058 | trim |
+| Trimmed offset from the target, worst sample (mV) | at most 2 | 0.78 | trim |
+| Largest step between adjacent codes, worst sample (mV) | at most 4 | 2.02 | trim |
+| Coverage, mean minus and plus 3 sigma | within -1 and 1 | -0.47 to 0.55 | trim |
+| Untrimmed offset at code 8, one sigma (mV) | reported | 2.11 | trim |
+| Calibration shift at code 7, one sigma (mV) | at most 0.2 | 0.098 | trim |
 
 Each sample's mismatch draw depends on the devices of the netlist, so the
 30 samples of this run are not those of the first release. On an earlier cut of the trim with
@@ -423,12 +422,12 @@ the same unit (code 6 nominal) one sample sat 22 mV high at code 8 and the cover
 ### Codes you must not set by hand
 
 Without mismatch, codes 0 to 2 give a negative offset at tt, ss_cold and sf_hot, and codes 0
-to 4 at ff_hot, and code 3 sits near 0 mV at tt (trim bench with `--samples 0`, the run
+to 3 at ff_hot (trim bench with `--samples 0`, the run
 above). With a negative offset the pass device can stay on and drain the rail back into the
 source, so never set these codes by hand. Mismatch widens the range. Set a code below the
 nominal code 7 only when the trim search has chosen it for that part. The per-code record of
-the 30 samples (doc/records/trim_codes_tt.csv) and the trim table below were made with the
-trim of the first release (code 6 nominal, 2.3 mV steps) and have not been rerun.
+the 30 samples (doc/records/trim_codes_tt.csv) and the trim table below were rerun by
+`make record` on 2026-12-23 with the release-2 trim.
 
 ### Offset over temperature
 
@@ -438,15 +437,16 @@ ss_cold and ff_hot with the code that each sample chose at tt:
 
 | Corner | Lowest offset (mV) | Highest offset (mV) | Largest step (mV) | Coverage, mean minus and plus 3 sigma |
 |---|---|---|---|---|
-| tt | 6.34 | 8.50 | 2.84 | -0.20 to 0.64 |
-| ss_cold | 5.79 | 8.87 | 2.65 | -0.26 to 0.67 |
-| ff_hot | 3.98 | 7.19 | 3.12 | -0.24 to 0.51 |
+| tt | 6.74 | 8.28 | 2.02 | -0.46 to 0.54 |
+| ss_cold | 6.07 | 7.97 | 1.87 | -0.54 to 0.54 |
+| ff_hot | 5.13 | 7.50 | 2.18 | -0.50 to 0.40 |
 
-From tt to ff_hot the trimmed offset falls by 0.9 to 2.6 mV, and the lowest trimmed offset at
-ff_hot is 3.98 mV, so no trimmed part of the run reaches a negative offset. Note that at ff_hot
+From tt to ff_hot the trimmed offset falls by 0.8 to 1.9 mV, and the lowest trimmed offset at
+ff_hot is 5.13 mV, so no trimmed part of the run reaches a negative offset (trim table of
+`make record`, 2026-12-23, release-2 trim). Note that at ff_hot
 the trimmed offset can leave the 2 mV window, which the specification sets at tt only. The trim
 table takes sigma over the 30 samples as a population, while signoff takes the sample sigma, so
-the upper coverage at tt reads 0.64 here and 0.65 in the table above.
+the coverage at tt reads slightly narrower here than in the table above.
 
 ## Trim oscillator
 
@@ -569,30 +569,30 @@ The calibration bench, `signoff sim signoff/kustra.toml calibration --corner tt,
 at 0.2 mV/us through 100 Ohm, and the calibration trip with VCAL falling at the same rate
 through 100 Ohm, CAL high and the group off. Both trips are read at the source side of the
 100 Ohm. It then repeats the calibration ramp with the group on, and the difference is the
-shift. The figures below come from that run on 2026-12-23 (comparator extracted, bias and trim
-from their schematics).
+shift. The figures below come from `signoff run signoff/kustra.toml` on 2026-12-23 (comparator
+extracted, bias and trim from their schematics).
 
 | Corner | Code | Offset in operation (mV) | Calibration trip (mV) | Difference (mV) | Shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -5.386 | -5.278 | +0.108 | 7.31 |
-| tt | 6 | 5.620 | 5.588 | -0.032 | 8.10 |
-| tt | 15 | 22.119 | 22.048 | -0.071 | 9.70 |
-| ss_cold | 0 | -4.595 | -4.629 | -0.034 | 6.82 |
-| ss_cold | 6 | 5.382 | 5.349 | -0.033 | 7.55 |
-| ss_cold | 15 | 20.608 | 20.503 | -0.105 | 9.03 |
-| ff_hot | 0 | -8.240 | -8.094 | +0.146 | 7.93 |
-| ff_hot | 6 | 3.868 | 3.970 | +0.102 | 8.79 |
-| ff_hot | 15 | 22.208 | 22.172 | -0.036 | 10.54 |
-| sf_hot | 0 | -5.332 | -5.282 | +0.050 | 7.78 |
-| sf_hot | 6 | 6.383 | 6.326 | -0.057 | 8.65 |
-| sf_hot | 15 | 24.180 | 23.968 | -0.212 | 10.45 |
+| tt | 0 | -4.117 | -4.172 | -0.055 | 8.42 |
+| tt | 6 | 5.821 | 5.736 | -0.085 | 8.25 |
+| tt | 15 | 20.794 | 20.712 | -0.082 | 8.37 |
+| ss_cold | 0 | -3.631 | -3.731 | -0.100 | 7.72 |
+| ss_cold | 6 | 5.463 | 5.387 | -0.076 | 7.59 |
+| ss_cold | 15 | 19.389 | 19.198 | -0.191 | 7.72 |
+| ff_hot | 0 | -6.746 | -6.666 | +0.080 | 9.36 |
+| ff_hot | 6 | 4.261 | 4.323 | +0.062 | 9.15 |
+| ff_hot | 15 | 20.938 | 20.878 | -0.060 | 9.25 |
+| sf_hot | 0 | -4.108 | -4.100 | +0.008 | 8.96 |
+| sf_hot | 6 | 6.524 | 6.463 | -0.061 | 8.79 |
+| sf_hot | 15 | 22.645 | 22.470 | -0.175 | 8.96 |
 
 The row calibration_trip holds the difference within 0.3 mV at every corner, and the largest
-of these runs is 0.212 mV at sf_hot and code 15. The shift follows the trim's own law and scales
-with absolute temperature. The trim search also takes the shift at the nominal code 7 on each
+of these runs is 0.191 mV at ss_cold and code 15. The shift follows the trim's own law and scales
+with absolute temperature, so it moves by less than 0.2 mV over the codes at each corner. The trim search also takes the shift at the nominal code 7 on each
 of its 30 mismatch samples (row calibration_shift_sigma, sigma at most 0.2 mV), and without
-mismatch it gives 8.25, 7.69, 8.95 and 8.82 mV at tt, ss_cold, ff_hot and sf_hot against the
-design value of 8.44 mV (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`).
+mismatch it gives 8.24, 7.59, 9.13 and 8.78 mV at tt, ss_cold, ff_hot and sf_hot against the
+design value of 8.34 mV (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`).
 
 ### DEC settling
 
@@ -614,18 +614,43 @@ the smallest overdrives are a guide only.
 
 | Corner | settle_us, codes 0, 6, 15 | Longest (us) | Smallest overdrive within 1.5 us, worst code (mV) |
 |---|---|---|---|
-| tt | 0.782, 0.756, 1.121 | 1.121 | 0.3 |
-| ss_cold | 0.948, 0.950, 1.325 | 1.325 | 0.5 |
-| ff_hot | 0.636, 0.636, 0.715 | 0.715 | 0.05 |
-| sf_hot | 0.762, 0.762, 0.992 | 0.992 | 0.2 |
+| tt | 0.798, 0.769, 1.137 | 1.137 | 0.3 |
+| ss_cold | 0.970, 0.964, 1.341 | 1.341 | 0.5 |
+| ff_hot | 0.645, 0.645, 0.723 | 0.723 | 0.05 |
+| sf_hot | 0.771, 0.771, 1.003 | 1.003 | 0.2 |
 
-These figures come from that run on 2026-12-23 (comparator extracted, bias and trim from their
-schematics). The slowest step is the first one at code 15, where DEC falls as ITB rises. The
-code steps settle within 0.91 us. The row dec_settling holds settle_us to 1.5 us at every
+These figures come from `signoff run signoff/kustra.toml` on 2026-12-23 (comparator extracted,
+bias and trim from their schematics). The slowest step is the first one at code 15, where DEC
+falls as ITB rises. The row dec_settling holds settle_us to 1.5 us at every
 corner, so a search that reads DEC 1.5 us after each trial sees the decision of that trial,
-provided the oscillator's period is at least 2 us (500 kHz). A decision within about 0.5 mV of
+provided the oscillator's period is at least 2 us (500 kHz). The oscillator's shortest period
+is 3.86 us. A calibration entered while the pass device conducts needs longer, about 2.6 us at
+tt, so the search raises CAL three settling times ahead of its first trial (see Trim search). A decision within about 0.5 mV of
 the shift at ss_cold and code 15 may not have settled by then, and that overdrive belongs to
 the search's landing error.
+
+### Trim search
+
+The trim search that a later release puts into logic must keep this order, which the search
+bench (`signoff sim signoff/kustra.toml search --corner tt`, kustra/search.py) runs on the
+transistors, one mismatch sample a run:
+
+1. Raise CAL on the comparator and the trim with the nominal code on CODE0 to CODE3 and AUTO
+   high, and wait three settling times (4.5 us).
+2. For each bit from CODE3 to CODE0, set the bit on top of the bits kept so far, wait one
+   settling time (1.5 us), read DEC, and keep the bit if DEC is low.
+3. Lower CAL and apply the result.
+
+The bench holds VNVC 0.2 V above the rail during the trials, as while the pass device conducts,
+and runs each trial as a transient of its own from the settled previous code. It then measures
+the offset in operation at the chosen code with the slow ramp of the trim bench. Over 30
+samples at tt the search chose codes 4 to 9 and landed at most 1.79 mV from the target (row
+search_landing, `signoff run signoff/kustra.toml`, 2026-12-23, comparator extracted, bias and
+trim from their schematics). The README gives the landing budget term by term. The same run
+at ss_cold and ff_hot (doc/records/search_landing_corners.csv, make record) lands up to 2.70 and
+2.11 mV from the target, beyond 2 mV on 9 and 1 of the 30 samples, because on some mismatch
+samples at ss_cold the calibration trip lies far below the operating offset. That is open, and
+until it is traced you must treat a searched code at ss_cold with care.
 
 ## Model and sweeps
 
@@ -816,8 +841,8 @@ no part of it. These limits of this release remain:
 - Bias and trim are simulated from their schematics and are not drawn. So is the trim
   oscillator, which is characterised at the corners, over the crossings and with 30 mismatch
   samples at tt, but not with ripple on the rail.
-- The weak capacitive harvester (22 nF, 1.2 V, 800 Hz, 55 kOhm) gives 81.3% of the ideal
-  bridge's load power at tt and 76.5% at ff_hot in the project row's 30-cycle run, against
-  85%. Averaged over 90 cycles it gives 87.0 and 86.7% (see Capacitive source).
-- The code is found in simulation only, as described under Trim. A start-up trim search
-  follows in a later release.
+- The code is found in simulation, as described under Trim. The search in calibration mode
+  runs in a Python bench on the transistors, and its logic follows in a later release. At
+  ss_cold it lands beyond 2 mV of the target on 9 of 30 samples (see Trim search).
+- The weak capacitive harvester misses its load-power row at ss_cold, ff_hot and sf_hot in the
+  final run (see Capacitive source and the README).
