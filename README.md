@@ -347,7 +347,9 @@ start-up. A bench with several rows runs once for each combination of their cond
 The rows above the piezo bench were timed in the first release, and the trim bench of this
 release prints 31.7 s of ngspice time for one sample at ss_cold, with two calibration ramps
 added. The whole `signoff run signoff/kustra.toml` of 2026-12-23 took 13 minutes 18 seconds on
-8 cores (87.7 CPU minutes), its planted faults included. CI_TIME
+8 cores (87.7 CPU minutes), its planted faults included. A whole `.ci/run` in a fresh clone
+with an empty HOME (commit 324191a), unit tests, every configuration and all three planted
+faults included, took 17 minutes 11 seconds on 8 cores.
 
 ## Layout
 
