@@ -325,9 +325,9 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - Rows calibration_trip (within 0.3 mV), calibration_shift_sigma (at most 0.2 mV),
        search_landing (at most 2 mV on 30 samples at tt, worst 1.79 mV), the trim rows, and
        the landing sum in the README. The recorded search at ss_cold and ff_hot (make record)
-       lands beyond 2 mV on 9 and 1 of 30 samples, because on some samples the calibration
-       trip lies far below the operating offset, which a row without mismatch cannot see.
-       That is open and pending.
+       lands beyond 2 mV on 9 and 1 of 30 samples. A VNVC 50 mV above the rail moves the
+       calibration decision by more than 0.8 mV at tt, which the calibration and dec_step
+       benches, with VNVC at the rail, cannot see. That is open and pending.
    * - E5
      - The drawn IP and the new rows overrun CI.
      - medium

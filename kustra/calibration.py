@@ -3,7 +3,7 @@
 import os
 import sys
 
-from kustra.ngspice import SimulationError, command_setup, parse_measures, run
+from kustra.ngspice import SimulationError, command_setup, parse_measures, print_figures, run
 from kustra.stdcell import CellError, load_inverter
 from kustra.trim import NOMINAL_CODE, TARGET_MV
 
@@ -184,8 +184,7 @@ def main():
     except (CalibrationError, CellError) as error:
         print(f"calibration failed: {error}".replace("=", " "), file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(results)
     return 0
 
 

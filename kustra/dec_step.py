@@ -7,7 +7,7 @@ import numpy as np
 from kustra import measure
 from kustra.calibration import (RAIL_FRACTION, RAIL_RISE_US, CalibrationError, circuit,
                                 environment_code)
-from kustra.ngspice import command_setup, parse_measures, run
+from kustra.ngspice import command_setup, parse_measures, print_figures, run
 from kustra.stdcell import CellError, load_inverter
 
 # Settling that a search may rely on, the design value of the dec_settling row
@@ -159,6 +159,16 @@ CODE_SEQUENCE = (0, 15, 0)
 CODE_DEC = (1, 0)
 
 
+def step_control(stop, data_name):
+    """Calibration with the group on, DEC and the rail written for the settling times."""
+    return [".save v(dec) v(vrail)", "", ".control", "set num_threads=1",
+            "set wr_singlescale", "set wr_vecnames", "alter ecalc gain = 1",
+            "alter ecalt gain = 1",
+            f"tran 0.01u {stop:g}u 0 {STEP_MAX_US:g}u",
+            f"wrdata {data_name} v(dec) v(vrail)",
+            ".endc", "", load_inverter(), ".end", ""]
+
+
 def step_deck(header, netlist, vrail, code, levels, data_name):
     """VCAL held at each of levels in turn, calibration mode with the group on."""
     _, points, stop = step_schedule(levels)
@@ -166,12 +176,7 @@ def step_deck(header, netlist, vrail, code, levels, data_name):
     vcal = [(0, 0), (RAIL_RISE_US, levels[0])] + points[1:]
     lines = ["* KUSTRA DEC settling after VCAL steps"]
     lines += circuit(header, netlist, vrail, vnvc, vcal, code)
-    lines += [".save v(dec) v(vrail)", "", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "alter ecalc gain = 1",
-              "alter ecalt gain = 1",
-              f"tran 0.01u {stop:g}u 0 {STEP_MAX_US:g}u",
-              f"wrdata {data_name} v(dec) v(vrail)",
-              ".endc", "", load_inverter(), ".end", ""]
+    lines += step_control(stop, data_name)
     return "\n".join(lines)
 
 
@@ -187,12 +192,7 @@ def code_deck(header, netlist, vrail, data_name):
     vcal = [(0, 0), (RAIL_RISE_US, vrail)]
     lines = ["* KUSTRA DEC settling after code steps"]
     lines += circuit(header, netlist, vrail, vnvc, vcal, 0, auto_code=code_points)
-    lines += [".save v(dec) v(vrail)", "", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "alter ecalc gain = 1",
-              "alter ecalt gain = 1",
-              f"tran 0.01u {stop:g}u 0 {STEP_MAX_US:g}u",
-              f"wrdata {data_name} v(dec) v(vrail)",
-              ".endc", "", load_inverter(), ".end", ""]
+    lines += step_control(stop, data_name)
     return "\n".join(lines), times
 
 
@@ -251,8 +251,7 @@ def main():
     except (CalibrationError, CellError, measure.MeasurementError) as error:
         print(f"dec_step failed: {error}".replace("=", " "), file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+    print_figures(results)
     return 0
 
 

@@ -85,3 +85,9 @@ def command_setup():
         if not path.is_file():
             raise SimulationError(f"missing file {path}")
     return work_dir, header, netlist, vdd
+
+
+def print_figures(results):
+    """Print each figure as name = value, whole numbers as such."""
+    for name, value in results.items():
+        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from kustra import dec_step, trim
-from kustra.ngspice import SimulationError, command_setup, run
+from kustra.ngspice import SimulationError, command_setup, print_figures, run
 from kustra.stdcell import CellError, load_inverter
 
 BITS = (8, 4, 2, 1)
@@ -248,8 +248,7 @@ def main():
 
     for trial, high in visited:
         print(f"trial code {trial}: DEC {'high' if high else 'low'}")
-    for name, value in figures(code, offset).items():
-        print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print_figures(figures(code, offset))
     return 0
 
 

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from kustra.ngspice import SimulationError, command_setup, parse_measures, run
+from kustra.ngspice import SimulationError, command_setup, parse_measures, print_figures, run
 from kustra.stdcell import load_inverter
 
 TARGET_MV = 7.5
@@ -218,11 +218,7 @@ def main():
         print(f"trim search failed: {error}".replace("=", " "), file=sys.stderr)
         return 1
 
-    for name, value in results.items():
-        if name == "best_code":
-            print(f"{name} = {value:d}")
-        else:
-            print(f"{name} = {value:.4f}")
+    print_figures(results)
     return 0
 
 

@@ -6,6 +6,7 @@ import re
 import pytest
 
 from kustra import search, trim
+from kustra.ngspice import print_figures
 
 VRAIL = 1.35
 
@@ -166,3 +167,8 @@ def test_read_log_rejects_missing_and_garbled_lines():
         search.read_log(re.sub(r"^dec_c8 .*$", "", text, flags=re.MULTILINE), VRAIL)
     with pytest.raises(search.SearchError, match="one search_code"):
         search.read_log(text + "search_code = 3\n", VRAIL)
+
+
+def test_figures_print_whole_numbers_as_such(capsys):
+    print_figures({"search_code": 9, "landing_error_mv": 1.23456})
+    assert capsys.readouterr().out == "search_code = 9\nlanding_error_mv = 1.2346\n"

@@ -117,9 +117,13 @@ doc/records/search_landing_corners.csv). They land up to 2.70 mV from the target
 not explain. On sample 7 at ss_cold, whose offset in operation is 9.94 mV at code 8 against a
 shift of 7.58 mV (trim bench on that sample), DEC still reads low at code 8 18 us after the
 code change, with VNVC at the rail as well as 0.2 V above it (hand runs of the search deck that
-signoff wrote). The calibration trip of that sample must then lie more than 2 mV below its
-operating offset, a difference that the calibration_trip row cannot see, because it runs
-without mismatch. The cause has not been traced, and the item is pending.
+signoff wrote). The live input also moves the decision without mismatch: at tt, where code 8
+lies 0.80 mV above the shift in the calibration bench (`signoff sim signoff/kustra.toml
+calibration --corner tt --at code=8`), DEC reads high at code 8 with VNVC at the rail and low
+with VNVC 50 or 200 mV above it, so the search lands on code 7 or on code 8 (hand runs of the
+search deck that signoff wrote). The calibration and dec_step benches hold VNVC at the rail and
+cannot see this. The path by which VNVC reaches the decision has not been traced, and the item
+is pending.
 
 ## Capacitive source
 

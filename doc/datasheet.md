@@ -648,9 +648,10 @@ samples at tt the search chose codes 4 to 9 and landed at most 1.79 mV from the 
 search_landing, `signoff run signoff/kustra.toml`, 2026-12-23, comparator extracted, bias and
 trim from their schematics). The README gives the landing budget term by term. The same run
 at ss_cold and ff_hot (doc/records/search_landing_corners.csv, make record) lands up to 2.70 and
-2.11 mV from the target, beyond 2 mV on 9 and 1 of the 30 samples, because on some mismatch
-samples at ss_cold the calibration trip lies far below the operating offset. That is open, and
-until it is traced you must treat a searched code at ss_cold with care.
+2.11 mV from the target, beyond 2 mV on 9 and 1 of the 30 samples. A VNVC only 50 mV above
+the rail already moves the calibration decision by more than 0.8 mV at tt, so a search that
+runs while the input swings above the rail can land one code high. That is open, and until it
+is traced you must treat a searched code with care.
 
 ## Model and sweeps
 
