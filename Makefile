@@ -1,6 +1,6 @@
 # KUSTRA build and checks
 
-CELLS := nvc active_diode sub_bias comparator bias trim osc
+CELLS := kustra_nvc kustra_active_diode kustra_sub_bias kustra_comparator kustra_bias kustra_trim kustra_osc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -112,7 +112,7 @@ piezo: netlists layout
 	  --samples 30 --cores 2 --target piezo --output doc/records/piezo_samples_tt.csv
 
 # Datasheet plots from a fresh start-up run, the records and the built layouts
-DRAWN := nvc active_diode sub_bias comparator
+DRAWN := kustra_nvc kustra_active_diode kustra_sub_bias kustra_comparator
 STARTUP_RUN := build/signoff/kustra.sim.startup/spec/startup/tt_vdd_1.2
 
 plots: netlists layout

@@ -10,11 +10,11 @@ VNVC VNVC 0 pwl(0 0 1m {rail + 0.2})
 RCAL RAIL CAL 1k
 
 * Control blocks at the nominal code, loaded by the pass device and a standard-cell input
-xbias RAIL NBIAS READY 0 bias
-xtrim RAIL NBIAS RAIL RAIL RAIL 0 ITA ITB 0 0 CAL 0 0 0 0 trim
-xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 CAL RAIL DEC comparator
-xdiode VNVC RAIL PG VMAX active_diode
-xsub_bias VNVC RAIL VMAX sub_bias
+xbias RAIL NBIAS READY 0 kustra_bias
+xtrim RAIL NBIAS RAIL RAIL RAIL 0 ITA ITB 0 0 CAL 0 0 0 0 kustra_trim
+xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 CAL RAIL DEC kustra_comparator
+xdiode VNVC RAIL PG VMAX kustra_active_diode
+xsub_bias VNVC RAIL VMAX kustra_sub_bias
 XCDEC DEC 0 sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1
 
 .control

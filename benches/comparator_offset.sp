@@ -68,7 +68,7 @@ VHALF HALF 0 {rail / 2}
 * Calibration off, VCAL on the rail as in the top cell, DEC into a standard-cell input's load
 VCAL VCAL VREC 0
 CDEC DEC 0 22f
-xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG 0 0 VCAL DEC comparator
+xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG 0 0 VCAL DEC kustra_comparator
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ RSRC SRC VNVC 100
 
 * Pass device fully on, body at VNVC as the substrate bias ties it while VNVC is higher
 VPG PG 0 0
-xdiode VNVC VREC PG VNVC active_diode
+xdiode VNVC VREC PG VNVC kustra_active_diode
 
 .control
 set num_threads=1

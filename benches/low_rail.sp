@@ -10,11 +10,11 @@ VRAIL RAIL 0 pwl(0 0 10u {rail})
 VNVC VNVC 0 pwl(0 0 10u {rail} 20u {rail + 0.2} 300u {rail + 0.2} 310u {rail + 0.05} 510u {rail - 0.05})
 
 * Control blocks at the mid-scale code 8, loaded by the pass device
-xbias RAIL NBIAS READY 0 bias
-xtrim RAIL NBIAS 0 0 0 RAIL ITA ITB 0 0 0 0 0 0 0 trim
-xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 0 RAIL DEC comparator
-xdiode VNVC RAIL PG VMAX active_diode
-xsub_bias VNVC RAIL VMAX sub_bias
+xbias RAIL NBIAS READY 0 kustra_bias
+xtrim RAIL NBIAS 0 0 0 RAIL ITA ITB 0 0 0 0 0 0 0 kustra_trim
+xcomparator VNVC RAIL RAIL NBIAS READY ITA ITB PG 0 0 RAIL DEC kustra_comparator
+xdiode VNVC RAIL PG VMAX kustra_active_diode
+xsub_bias VNVC RAIL VMAX kustra_sub_bias
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ RSRC SRC INP 100
 RLEAK INN 0 1G
 
 * Next stage: the active diode's conduction current and its input capacitance
-xnvc INP INN VNVC 0 nvc
+xnvc INP INN VNVC 0 kustra_nvc
 ILOAD VNVC 0 pwl(0 0 20u 0 40u {load} 100u {load} 120u 0 140u {load} 200u {load})
 CLOAD VNVC 0 1p
 

@@ -1,6 +1,6 @@
 KUSTRA oscillator on the bias current
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Conditions
 * The corner's vdd is the harvester amplitude, so the rail is a parameter of its own.
@@ -15,8 +15,8 @@ VSENSE RAIL VDDC 0
 VLEVEL NRAIL 0 {rail}
 
 * Bias cell feeding the oscillator
-xbias RAIL NBIAS READY 0 bias
-xosc VDDC NBIAS EN CLK 0 osc
+xbias RAIL NBIAS READY 0 kustra_bias
+xosc VDDC NBIAS EN CLK 0 kustra_osc
 
 * EN from a standard-cell buffer on the rail, its input through 10 kOhm
 VENABLE ENSRC 0 pwl(0 0 {on1} 0 {on1+edge} {rail} {off1} {rail} {off1+edge} 0

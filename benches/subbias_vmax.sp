@@ -15,7 +15,7 @@ RREC RECSRC VREC 100
 CWELL VMAX 0 1p
 RWELL VMAX 0 {rail / ileak}
 
-xsub VNVC VREC VMAX sub_bias
+xsub VNVC VREC VMAX kustra_sub_bias
 
 .control
 set num_threads=1

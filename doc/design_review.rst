@@ -212,7 +212,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - low
      - The pass device was lengthened from 0.15 to 0.18 um and widened from 400 to 480 um,
        which keeps its on-resistance (16.4 ohm at ss_cold, row diode_ron of
-       ``signoff run signoff/active_diode.toml``, extracted) and cuts its
+       ``signoff run signoff/kustra_active_diode.toml``, extracted) and cuts its
        off-state leakage. Quiescent current is 0.61, 0.52 and 0.78 uA at tt, ss_cold and
        ff_hot, of which 0.37, 0.32 and 0.47 uA enter at VREC (quiescent bench over corners,
        make sweep, extracted core).
@@ -234,7 +234,7 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - The planted layout fault lands the pass device's well tap on VREC instead of VMAX.
        Magic's DRC still passes it, and LVS reports VREC with an extra pfet body and VMAX
        with one missing.
-     - The [[fault]] well_tap_on_vrec in signoff/active_diode.toml, caught by check lvs.
+     - The [[fault]] well_tap_on_vrec in signoff/kustra_active_diode.toml, caught by check lvs.
    * - D9
      - Most of the reverse charge at 12.8 kHz is the comparator's own current leaving
        through VREC while PG is high, and a model without offset, hysteresis or delay gives

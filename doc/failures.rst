@@ -123,7 +123,7 @@ NVC on-resistance above its first-cut budget
 --------------------------------------------
 
 The plan gave the NVC at most 6 ohm at 1.2 V drive at ss_cold. The nvc_drop bench at 1.2 V
-(`signoff sim signoff/nvc.toml nvc_drop --corner ss_cold --at vdd=1.2`) reads 19.6 ohm on
+(`signoff sim signoff/kustra_nvc.toml nvc_drop --corner ss_cold --at vdd=1.2`) reads 19.6 ohm on
 the extracted layout and 20.3 ohm on the schematic, and 13.2 ohm at tt. The 100 ohm source
 drops 0.15 V at 1.5 mA, so both devices see only about 1 V of gate drive, close to twice
 the slow threshold at 0 C. No circuit change is made, because PCE at 1.2 V stays at 96.3%
@@ -135,7 +135,7 @@ VMAX not held at small differences
 
 The first substrate-bias testbench drove VNVC and VREC 0.2 V apart in turn, with VMAX loaded
 by 1 pF and 1 uA. VMAX fell 580 to 730 mV below the higher side at all three corners
-(`signoff sim signoff/sub_bias.toml vmax --at swing=0.2`, extracted layout). Each device of the
+(`signoff sim signoff/kustra_sub_bias.toml vmax --at swing=0.2`, extracted layout). Each device of the
 pair has only the difference as its gate drive, and the pfet_01v8 threshold is about 0.9 V
 at ff_hot, so neither conducts well until the difference nears 1 V. Against the 1 uA load
 VMAX stays within 100 mV of the higher side once the difference reaches 1.0 V at tt and
@@ -204,7 +204,7 @@ Comparator sinks too far from a substrate tap
 
 The first comparator layout had p+ taps only at the ends and in the middle of the row of
 current sinks, whose devices are 8 um long. Magic's rules in `signoff run
-signoff/comparator.toml` reported 8 errors of LU.2 (n+ diffusion more than 15 um from a
+signoff/kustra_comparator.toml` reported 8 errors of LU.2 (n+ diffusion more than 15 um from a
 p+ tap). A tap strip now sits between every two devices of the row, so the row stays
 symmetric about its centre and every diffusion is within 5 um of a tap.
 
@@ -215,7 +215,7 @@ With the risers placed to the right of the row of sinks, the logic tracks ran ab
 across the cell, and the ITB track lay between the STOP and GATEB tracks. Extraction gave
 18 fF from ITB to each of them, and the offset bench read 5.34 mV at tt and 5.70 mV at
 ss_cold on the extracted layout against 6.73 and 6.72 mV on the schematic
-(`signoff run signoff/comparator.toml`). ITB is the high-impedance output of the
+(`signoff run signoff/kustra_comparator.toml`). ITB is the high-impedance output of the
 common-gate pair, so a kick from the switching inverter moved the trip point. The risers now
 stand beside the upper rows, which keeps the logic tracks short, and the ITB track comes
 first in its channel with the static READY track beside it. Both couplings fell below 1 fF,

@@ -80,9 +80,9 @@ def circuit(header, netlist, vrail, vnvc, vcal, code, auto_code=None, max_step=N
                       f"rcode{bit} codesrc{bit} code{bit} {CODE_OHM}"]
     lines += [
         "",
-        "xbias vrail nbias ready 0 bias",
-        "xtrim vrail nbias trim0 trim1 trim2 trim3 ita itb 0 auto calt code0 code1 code2 code3 trim",
-        "xcomp vnvc vrail vrail nbias ready ita itb pg 0 calc vcal dec comparator",
+        "xbias vrail nbias ready 0 kustra_bias",
+        "xtrim vrail nbias trim0 trim1 trim2 trim3 ita itb 0 auto calt code0 code1 code2 code3 kustra_trim",
+        "xcomp vnvc vrail vrail nbias ready ita itb pg 0 calc vcal dec kustra_comparator",
         "",
         "* Pass device's gate, 480 um x 0.18 um of thin oxide",
         "xcpg pg 0 sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1",

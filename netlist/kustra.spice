@@ -3,16 +3,16 @@
 .subckt kustra INP INN VREC VDDC VSS TRIM0 TRIM1 TRIM2 TRIM3 AUTO
 
 * Power path
-xnvc INP INN VNVC VSS nvc
-xdiode VNVC VREC PG VMAX active_diode
-xsub_bias VNVC VREC VMAX sub_bias
+xnvc INP INN VNVC VSS kustra_nvc
+xdiode VNVC VREC PG VMAX kustra_active_diode
+xsub_bias VNVC VREC VMAX kustra_sub_bias
 
 * Control
 * No search logic in this cell, so calibration stays off and CODE holds the nominal code 7.
 * VCAL sits on the rail, where the search will tie it.
-xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG VSS VSS VREC DEC comparator
-xbias VDDC NBIAS READY VSS bias
-xtrim VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO VSS VDDC VDDC VDDC VSS trim
+xcomparator VNVC VREC VDDC NBIAS READY ITA ITB PG VSS VSS VREC DEC kustra_comparator
+xbias VDDC NBIAS READY VSS kustra_bias
+xtrim VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO VSS VDDC VDDC VDDC VSS kustra_trim
 
 * Estimated wire loads between blocks
 * Wiring inside a drawn cell comes from its extracted netlist, so only the straps between cells are here.

@@ -3,15 +3,15 @@
 units microns
 
 # Start from an empty cell, because Magic would load a stale .mag left here
-file delete -force active_diode.mag
-load active_diode
+file delete -force kustra_active_diode.mag
+load kustra_active_diode
 box values 0 0 0 0
 
 # Place the pass PMOS, 12 fingers of 40 um with its n-well tap ring
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 pass w 40 l 0.18 nf 12 \
     guard 1 full_metal 1 viagr 100
 select cell pass
-puts "active_diode: pass device placed at [box values]"
+puts "kustra_active_diode: pass device placed at [box values]"
 select clear
 
 # Geometry of the generated device, in um from the placement origin.
@@ -108,6 +108,6 @@ port make 4
 select top cell
 drc check
 drc catchup
-puts "active_diode: [drc list count total] Magic DRC errors"
-gds write active_diode
+puts "kustra_active_diode: [drc list count total] Magic DRC errors"
+gds write kustra_active_diode
 quit -noprompt

@@ -3,18 +3,18 @@
 units microns
 
 # Start from an empty cell, because Magic would load a stale .mag left here
-file delete -force sub_bias.mag
-load sub_bias
+file delete -force kustra_sub_bias.mag
+load kustra_sub_bias
 
 # Place XMA and XMB without rings, side by side in one well
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 xma w 4 l 0.5 nf 1 guard 0 full_metal 1
 select cell xma
-puts "sub_bias: XMA placed at [box values]"
+puts "kustra_sub_bias: XMA placed at [box values]"
 box values 2.6 0 2.6 0
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 xmb w 4 l 0.5 nf 1 guard 0 full_metal 1
 select cell xmb
-puts "sub_bias: XMB placed at [box values]"
+puts "kustra_sub_bias: XMB placed at [box values]"
 select clear
 
 # Device centres. In each device the left metal1 stripe is at -0.51 to -0.28
@@ -125,7 +125,7 @@ port make 3
 select top cell
 drc check
 drc catchup
-puts "sub_bias: [drc list count total] Magic DRC errors"
+puts "kustra_sub_bias: [drc list count total] Magic DRC errors"
 drc listall why
-gds write sub_bias
+gds write kustra_sub_bias
 quit -noprompt

@@ -1,10 +1,10 @@
 # Negative voltage converter layout
 
 # Start from an empty cell, never from a stale nvc.mag in the build folder
-file delete -force nvc.mag
+file delete -force kustra_nvc.mag
 drc off
 snap internal
-load nvc
+load kustra_nvc
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -228,5 +228,5 @@ pin VNVC metal2 $cell_left $vnvc_bus $cell_right [expr {$vnvc_bus + 5.0}] 3
 pin VSS metal2 $cell_left $vss_bus $cell_right [expr {$vss_bus + 5.0}] 4
 
 # Write the layout
-gds write nvc
+gds write kustra_nvc
 quit -noprompt

@@ -3,10 +3,10 @@
 units microns
 
 # Start from an empty cell, because Magic would load a stale .mag left here
-file delete -force comparator.mag
+file delete -force kustra_comparator.mag
 drc off
-load comparator
-set top comparator
+load kustra_comparator
+set top kustra_comparator
 
 # Grid and routing pitches
 # Devices sit in rows. Source and drain stripes drop on metal1 into the channel below a
@@ -284,7 +284,7 @@ for {set c 0} {$c < $channel_count} {incr c} {
     }
 }
 set cell_top $y
-puts "comparator: rows at [join $row_y { }] um, cell top $cell_top um"
+puts "kustra_comparator: rows at [join $row_y { }] um, cell top $cell_top um"
 
 # Nets that need a riser on the right, and their order
 set port_nets {VNVC VREC VDDC NBIAS READY ITA ITB PG VSS CAL VCAL DEC}
@@ -529,7 +529,7 @@ select top cell
 drc on
 drc check
 drc catchup
-puts "comparator: [drc list count total] Magic DRC errors"
+puts "kustra_comparator: [drc list count total] Magic DRC errors"
 drc listall why
-gds write comparator
+gds write kustra_comparator
 quit -noprompt

@@ -223,7 +223,7 @@ of the 4-unit group, fails trim_step. On the first release's trim the same fault
 model's turn-off threshold at code 6 from +7.5 to -1.7 mV, and the model then predicted 1.87%
 reverse charge at 12.8 kHz against 1.78% on the transistors (model bench at tt on a patched
 copy, extracted core). That model run has not been repeated on the release-2 trim. The layout
-fault well_tap_on_vrec of signoff/active_diode.toml is caught by LVS.
+fault well_tap_on_vrec of signoff/kustra_active_diode.toml is caught by LVS.
 
 Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
 alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
@@ -367,10 +367,10 @@ signoff/kustra.toml`.
 
 | Block | Size (um) | Area (um2) | Extracted devices | Plot |
 |---|---|---|---|---|
-| nvc | 53.2 x 115.0 | 6113 | 84 | doc/plots/nvc.png |
-| active_diode | 18.6 x 42.2 | 783 | 12 | doc/plots/active_diode.png |
-| sub_bias | 6.5 x 6.5 | 42 | 2 | doc/plots/sub_bias.png |
-| comparator | 124.8 x 92.7 | 11564 | 71 | doc/plots/comparator.png |
+| nvc | 53.2 x 115.0 | 6113 | 84 | doc/plots/kustra_nvc.png |
+| active_diode | 18.6 x 42.2 | 783 | 12 | doc/plots/kustra_active_diode.png |
+| sub_bias | 6.5 x 6.5 | 42 | 2 | doc/plots/kustra_sub_bias.png |
+| comparator | 124.8 x 92.7 | 11564 | 71 | doc/plots/kustra_comparator.png |
 
 Each device of the NVC sits in its own guard ring (p+ to VSS around the NMOS, n+ to VNVC
 around the PMOS), and a p+ ring to VSS separates the PMOS well from the NMOS row. The power
@@ -395,7 +395,7 @@ Run the headline bench at tt, or one drawn block's configuration:
 
 ```
 make sim BENCH=pce CORNER=tt
-signoff run signoff/comparator.toml
+signoff run signoff/kustra_comparator.toml
 ```
 
 Run the tests, which are the unit tests of the measurement code followed by `signoff run`

@@ -828,7 +828,7 @@ calibration logic fills two rows of its own, with wells at VDDC, GMAX and VCAL.
 
 | nvc | active_diode | sub_bias | comparator |
 |---|---|---|---|
-| ![nvc layout](plots/nvc.png) | ![active_diode layout](plots/active_diode.png) | ![sub_bias layout](plots/sub_bias.png) | ![comparator layout](plots/comparator.png) |
+| ![nvc layout](plots/kustra_nvc.png) | ![active_diode layout](plots/kustra_active_diode.png) | ![sub_bias layout](plots/kustra_sub_bias.png) | ![comparator layout](plots/kustra_comparator.png) |
 
 ## Open items
 
