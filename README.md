@@ -29,6 +29,69 @@ fixed shift and gives the decision on DEC.
 While the bias is not yet running (READY low), the comparator holds PG low, so the pass
 device conducts fully and the NVC can lift the rail to a level at which the control starts.
 
+## Results
+
+The corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and
+C) of the specification, and the project's own sf_hot (sf, 70 C), where the crossing runs
+once found a fault. Rows without a corner list of their own run at all four. Every figure
+below comes from `signoff run signoff/kustra.toml` on 2026-12-23 under gear integration:
+nvc, active_diode, sub_bias and comparator are simulated from their extracted layouts
+(capacitance only), and bias and trim from their schematics, with the top cell's estimated
+wire loads between blocks. Signoff labels such a mixed netlist schematic.
+
+| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|
+| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.57 | 97.48 | 96.30 | 97.39 |
+| Output over input amplitude (%) | pce | at least 80 | 88.09 | 88.10 | 88.10 | 87.87 |
+| Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 | 20 |
+| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.134 | 0.112 | 0.169 | 0.138 |
+| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
+| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.65 | | | |
+| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
+| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
+| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 19.3 | 23.2 | 17.0 | 21.0 |
+| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
+| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.78 | | | |
+| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.02 | | | |
+| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.47 to 0.55 | | | |
+| Untrimmed offset, one sigma (mV) | trim | reported | 2.11 | | | |
+| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 95.79 | | | |
+| Model PCE against transistors (points) | model | at most 3 | 0.17 | | | |
+
+## Using the project
+
+You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Python 3 with numpy,
+pytest and matplotlib (requirements.txt), GNU make, and `signoff`, the sign-off command of this machine,
+which judges every row of the specification and runs DRC, LVS and extraction of the drawn
+cells with Magic, netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list in
+signoff/pending, which lists what is not met or not built yet.
+
+Run the headline bench at tt, or one drawn block's configuration:
+
+```
+make sim BENCH=pce CORNER=tt
+signoff run signoff/kustra_comparator.toml
+```
+
+Run the tests, which are the unit tests of the measurement code followed by `signoff run`
+on every configuration in signoff/, and print the pending list:
+
+```
+make check
+```
+
+`make test` runs the unit tests alone. `make record` and `make sweep` repeat the recorded
+runs, which take about 10 and 30 minutes on 8 cores. `make piezo` runs the capacitive-source records in about 70
+minutes on 2 cores. `make plots` redraws the datasheet's
+plots from the records, a fresh start-up run and the built layouts. The model's steady state
+for one condition is `python3 -m kustra.model PARAMETER_FILE --amplitude 1.2 --frequency 800`,
+on a parameter file that the `model` bench wrote (doc/records holds one for each corner). The leaf cells are xschem schematics in
+cells/, which the Makefile netlists into build/xschem, and the drawn cells are Magic scripts
+in layout/. The top cell is netlist/kustra.spice. The benches are ngspice decks in benches/,
+and their measurements are in the Python package kustra. sweeps/crossings.toml adds the
+crossing corners for `make sweep` and is not part of the sign-off.
+
 ## Ports
 
 | Port | Direction | Range | Function |
@@ -164,34 +227,7 @@ not follow the rail, so the frequency moves little with VDDC.
 The shortest period, 3.86 us at sf_hot on a 0.9 V rail, exceeds the DEC settling time of
 1.5 us, and the longest, 6.52 us at ss_cold on 1.8 V, gives 130 us for 20 periods.
 
-## Results
-
-The corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and
-C) of the specification, and the project's own sf_hot (sf, 70 C), where the crossing runs
-once found a fault. Rows without a corner list of their own run at all four. Every figure
-below comes from `signoff run signoff/kustra.toml` on 2026-12-23 under gear integration:
-nvc, active_diode, sub_bias and comparator are simulated from their extracted layouts
-(capacitance only), and bias and trim from their schematics, with the top cell's estimated
-wire loads between blocks. Signoff labels such a mixed netlist schematic.
-
-| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
-|---|---|---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.57 | 97.48 | 96.30 | 97.39 |
-| Output over input amplitude (%) | pce | at least 80 | 88.09 | 88.10 | 88.10 | 87.87 |
-| Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 | 20 |
-| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.134 | 0.112 | 0.169 | 0.138 |
-| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
-| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.65 | | | |
-| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
-| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
-| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 19.3 | 23.2 | 17.0 | 21.0 |
-| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
-| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.78 | | | |
-| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.02 | | | |
-| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.47 to 0.55 | | | |
-| Untrimmed offset, one sigma (mV) | trim | reported | 2.11 | | | |
-| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 95.79 | | | |
-| Model PCE against transistors (points) | model | at most 3 | 0.17 | | | |
+## Project rows
 
 The project adds rows of its own in the same run, besides those of the sections above:
 
@@ -381,40 +417,6 @@ with a dummy at each end. MISO and MICO sit in the well of the pair, and the cal
 logic fills two rows above the release-1 logic, with wells at VDDC, GMAX and VCAL.
 `$PYTHON_EXE doc/plots/layout_png.py CELL` makes each plot from
 the built GDS.
-
-## Using the project
-
-You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Python 3 with numpy,
-pytest and matplotlib (requirements.txt), GNU make, and `signoff`, the sign-off command of this machine,
-which judges every row of the specification and runs DRC, LVS and extraction of the drawn
-cells with Magic, netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the pending list in
-signoff/pending, which lists what is not met or not built yet.
-
-Run the headline bench at tt, or one drawn block's configuration:
-
-```
-make sim BENCH=pce CORNER=tt
-signoff run signoff/kustra_comparator.toml
-```
-
-Run the tests, which are the unit tests of the measurement code followed by `signoff run`
-on every configuration in signoff/, and print the pending list:
-
-```
-make check
-```
-
-`make test` runs the unit tests alone. `make record` and `make sweep` repeat the recorded
-runs, which take about 10 and 30 minutes on 8 cores. `make piezo` runs the capacitive-source records in about 70
-minutes on 2 cores. `make plots` redraws the datasheet's
-plots from the records, a fresh start-up run and the built layouts. The model's steady state
-for one condition is `python3 -m kustra.model PARAMETER_FILE --amplitude 1.2 --frequency 800`,
-on a parameter file that the `model` bench wrote (doc/records holds one for each corner). The leaf cells are xschem schematics in
-cells/, which the Makefile netlists into build/xschem, and the drawn cells are Magic scripts
-in layout/. The top cell is netlist/kustra.spice. The benches are ngspice decks in benches/,
-and their measurements are in the Python package kustra. sweeps/crossings.toml adds the
-crossing corners for `make sweep` and is not part of the sign-off.
 
 ## Documents
 

@@ -40,6 +40,22 @@ control can start.
 | TRIM0 to TRIM3 | static digital input | VSS or VDDC | Offset trim code, TRIM3 is the most significant bit |
 | AUTO | static digital input | VSS or VDDC | Trim source. Low selects TRIM0 to TRIM3. High selects the code of the on-chip search, which this top cell does not hold yet, so it holds the nominal code 7. Tie AUTO low |
 
+## Absolute maximum ratings
+
+Every device of the IP is a 1.8 V thin-oxide device of the kit, rated for 1.95 V across any
+two terminals. The ratings below hold with respect to VSS. Stress beyond them can damage the
+part, and the characteristics are only given within the operating conditions. The IP has no
+ESD protection of its own, so you must place the chip's pad clamps on INP, INN and VREC.
+
+| Pin | Min | Max | Note |
+|---|---|---|---|
+| INP, INN | -0.3 V | 1.95 V | Below VSS the drain junctions of the NVC's NMOS pair and the substrate are forward biased. In operation the low terminal sits below VSS by the pass current times the NMOS on-resistance (about 20 mV at 10 mA) |
+| INP - INN | -1.95 V | 1.95 V | Peak differential amplitude, which VNVC and VREC follow |
+| INP, INN current | | 10 mA peak | Current density of the NVC's and the pass device's straps |
+| VREC, VDDC | -0.3 V | 1.95 V | VDDC must be tied to VREC at chip level. Below VSS the n-well junctions conduct |
+| TRIM0 to TRIM3, AUTO | VDDC - 1.95 V | 1.95 V | Gate inputs only, so no current flows. The limits keep every gate oxide within its rating. In operation drive them to VSS or VDDC |
+| Junction temperature | 0 C | 70 C | The characterised range. Outside it no figure of this datasheet applies |
+
 ## Operating conditions
 
 | Parameter | Range | Note |
