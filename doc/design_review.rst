@@ -389,3 +389,78 @@ A case that is still open is listed in ``signoff/pending`` as well.
        The oscillator is a cell of its own and is not placed in kustra.
      - The port table in the README. The second top cell kustra_auto, with search and osc,
        belongs to the search logic (pending).
+   * - G1
+     - With VNVC equal to VDDC, MXA and MXB are both off and GMAX floats (1.11 V on a 1.35 V
+       rail at tt, code 8, CAL high), so MISO's gate sits below its source and MISO leaks
+       from VNVC into SB. At ff_hot with VNVC at 1.8 V it leaked 103 nA and moved the
+       calibration trip by 0.31 mV.
+     - high
+     - G1_FIX
+     - G1_COVER
+   * - G2
+     - Each trial of the search bench started in conduction from an ideal VNVC source, while
+       on chip CAL rises once, the pass device stays off and VNVC follows the harvester.
+     - high
+     - G2_FIX
+     - G2_COVER
+   * - G3
+     - The first decision after CAL rises leaves the state of conduction slowly, and slower
+       the higher VNVC sits (ss_cold sample 25: 3 us at the rail, 10 us with VNVC 0.2 V above
+       it), so the search kept code 8 wrongly on the worst samples.
+     - high
+     - G3_FIX
+     - G3_COVER
+   * - G4
+     - The weak-source row read 10 cycles of a rail that relaxes with 110 ms while the pulse
+       count beats between four and five a half-cycle, so it said where the beat sat, not
+       what the part delivers.
+     - medium
+     - G4_FIX
+     - G4_COVER
+   * - G5
+     - The shift follows absolute temperature while the target does not, so the landing sum
+       with the step term of tt exceeds 2 mV at ss_cold and ff_hot.
+     - medium
+     - The README states the landing sum at tt, ss_cold and ff_hot with every term from a run
+       at that corner, and says plainly by how much 2 mV is not held at ss_cold and ff_hot.
+     - The README's landing budget and the recorded 30-sample searches at ss_cold and ff_hot
+       (make record). The searches at one temperature and operation at another belong to the
+       search logic (pending).
+   * - H1
+     - A worst-case landing bound passed searches whose first bit was wrong.
+     - high
+     - A per-sample agreement figure: the long-settled calibration trips at the chosen code
+       and at the next code up must straddle the shift, as the search rule requires, except
+       where the deciding trip lies within the corner's resolved overdrive.
+     - H1_COVER
+   * - H2
+     - A ramped trip crosses in about 1.5 us at whatever phase of VNVC the deck gives, while a
+       leak can act only near VNVC's peak, so a ramp could pass a circuit that leaks.
+     - high
+     - VCAL is held 0.1 mV to either side of the trip taken with VNVC 50 mV below the rail
+       for one whole harvester cycle after settling, at 800 Hz and 12.8 kHz.
+     - Row calibration_live_input at codes 0, 7 and 15 and both frequencies, every corner.
+   * - H3
+     - The step from conduction was tested milder than on chip, where VNVC climbs to about
+       0.5 V above the rail once the pass device is held off and CAL rises a few
+       microseconds after a turn-on.
+     - high
+     - dec_step steps from conduction into calibration with VNVC then at 0.2 and 0.5 V
+       above the rail, and the search bench raises CAL three clock periods after a PG
+       falling edge.
+     - Rows dec_conduction_settling at codes 0, 8 and 15, every corner, and search_landing.
+   * - H4
+     - The plan's allotments add to about 2.45 mV, so the landing budget does not close at
+       the limits the plan sets, and the shift's temperature law puts it above 2 mV at
+       ss_cold and ff_hot.
+     - medium
+     - H4_FIX
+     - H4_COVER
+   * - H5
+     - The work order contradicted the code contract, and the search bench read DEC 1.5 us
+       after each change while the logic samples it through two flops periods later.
+     - medium
+     - The code contract is stated once in CLK edges in the README, and the search bench
+       replays exactly those edges at each corner's fastest clock period.
+     - Row search_landing and the README's code contract. The logic's own bench belongs to
+       the search logic (pending).

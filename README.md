@@ -31,66 +31,74 @@ device conducts fully and the NVC can lift the rail to a level at which the cont
 
 ## Results
 
-The corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and
-C) of the specification, and the project's own sf_hot (sf, 70 C), where the crossing runs
-once found a fault. Rows without a corner list of their own run at all four. Every figure
-below comes from `signoff run signoff/kustra.toml` on 2026-12-23 under gear integration:
-nvc, active_diode, sub_bias and comparator are simulated from their extracted layouts
-(capacitance only), and bias and trim from their schematics, with the top cell's estimated
-wire loads between blocks. Signoff labels such a mixed netlist schematic.
+Each row of the specification is judged by `signoff run signoff/kustra.toml` at the corners
+in the table: tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C)
+of the specification, and the project's own sf_hot (sf, 70 C), where the crossing runs once
+found a fault. The netlist "extracted core" has kustra_nvc, kustra_active_diode,
+kustra_sub_bias and kustra_comparator simulated from their extracted layouts (capacitance
+only), and kustra_bias and kustra_trim from their schematics, with the top cell's estimated
+wire loads between blocks. Signoff labels such a mixed netlist schematic, because two blocks
+are not drawn yet. The figures come from the run named under the table, integrated with gear
+and trtol=1.
 
-| Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
-|---|---|---|---|---|---|---|
-| PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | at least 70 | 97.57 | 97.48 | 96.30 | 97.39 |
-| Output over input amplitude (%) | pce | at least 80 | 88.09 | 88.10 | 88.10 | 87.87 |
-| Gate pulses in 10 cycles at 3.2 kHz | pce | exactly 20 | 20 | 20 | 20 | 20 |
-| Reverse over forward charge at 12.8 kHz (%) | reverse | at most 3 | 0.134 | 0.112 | 0.169 | 0.138 |
-| Gate pulses in 10 cycles at 12.8 kHz | reverse | exactly 20 | 20 | 20 | 20 | 20 |
-| Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | at most 3 | 0.65 | | | |
-| Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | at most 20 | 1 | 2 | 1 | 1 |
-| Active diode pulsing in the crossing cycle (1 = yes) | startup | 1 | 1 | 1 | 1 | 1 |
-| Bias settling after a 1 us ramp (us) | bias_startup | at most 100 | 19.3 | 23.2 | 17.0 | 21.0 |
-| Bias settling after a 10 ms ramp (us) | bias_startup | at most 100 | 0 | 0 | 0 | 0 |
-| Trimmed offset from target, worst of 30 samples (mV) | trim | at most 2 | 0.78 | | | |
-| Largest trim step, worst of 30 samples (mV) | trim | at most 4 | 2.02 | | | |
-| Trim coverage, mean minus and plus 3 sigma | trim | within -1 and 1 | -0.47 to 0.55 | | | |
-| Untrimmed offset, one sigma (mV) | trim | reported | 2.11 | | | |
-| PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | at least 85 | 95.79 | | | |
-| Model PCE against transistors (points) | model | at most 3 | 0.17 | | | |
+| Row | Figure | Bench | Netlist | Limit | tt | ss_cold | ff_hot | sf_hot |
+|---|---|---|---|---|---|---|---|---|
+| pce | PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | extracted core | at least 70 | 97.57 | 97.48 | 96.30 | 97.39 |
+| output_ratio | Output over input amplitude (%) | pce | extracted core | at least 80 | 88.09 | 88.10 | 88.10 | 87.87 |
+| active_switching | Gate pulses in 10 cycles at 3.2 kHz | pce | extracted core | exactly 20 | 20 | 20 | 20 | 20 |
+| reverse_charge | Reverse over forward charge at 12.8 kHz (%) | reverse | extracted core | at most 3 | 0.134 | 0.112 | 0.169 | 0.138 |
+| single_pulse_fast | Gate pulses in 10 cycles at 12.8 kHz | reverse | extracted core | exactly 20 | 20 | 20 | 20 | 20 |
+| quiescent | Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | extracted core | at most 3 | 0.65 | | | |
+| startup_cycles | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | extracted core | at most 20 | 1 | 2 | 1 | 1 |
+| startup_active | Active diode pulsing in the crossing cycle (1 = yes) | startup | extracted core | 1 | 1 | 1 | 1 | 1 |
+| bias_startup | Bias settling after a 1 us ramp (us) | bias_startup | extracted core | at most 100 | 19.3 | 23.2 | 17.0 | 21.0 |
+| bias_startup | Bias settling after a 10 ms ramp (us) | bias_startup | extracted core | at most 100 | 0 | 0 | 0 | 0 |
+| trimmed_offset | Trimmed offset from target, worst of 30 samples (mV) | trim | extracted core | at most 2 | 0.78 | | | |
+| trim_step | Largest trim step, worst of 30 samples (mV) | trim | extracted core | at most 4 | 2.02 | | | |
+| trim_range | Trim coverage, mean minus and plus 3 sigma | trim | extracted core | within -1 and 1 | -0.47 to 0.55 | | | |
+| untrimmed_offset_sigma | Untrimmed offset, one sigma (mV) | trim | extracted core | reported | 2.11 | | | |
+| pce_low_amplitude | PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | extracted core | at least 85 | 95.79 | | | |
+| model_agreement | Model PCE against transistors (points) | model | model and extracted core | at most 3 | 0.17 | | | |
+
+RUN_NOTE
 
 ## Using the project
 
 You need the sky130A PDK under `$PDK_ROOT`, xschem, ngspice, Magic, Python 3 with numpy,
-pytest and matplotlib (requirements.txt), GNU make, and `signoff`, the sign-off command of this machine,
-which judges every row of the specification and runs DRC, LVS and extraction of the drawn
-cells with Magic, netgen and KLayout. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the pending list in
-signoff/pending, which lists what is not met or not built yet.
+pytest and matplotlib (requirements.txt), GNU make, and `signoff`, the sign-off command of
+this machine. Signoff judges every row of the specification and of the project, and runs
+DRC, LVS and extraction of the drawn cells with Magic, netgen and KLayout. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list, signoff/pending, which also lists what is not built yet.
 
-Run the headline bench at tt, or one drawn block's configuration:
-
-```
-make sim BENCH=pce CORNER=tt
-signoff run signoff/kustra_comparator.toml
-```
-
-Run the tests, which are the unit tests of the measurement code followed by `signoff run`
-on every configuration in signoff/, and print the pending list:
+Run the whole check, which is the unit tests of the measurement code, then `signoff run` on
+every configuration in signoff/, then the pending list:
 
 ```
 make check
 ```
 
-`make test` runs the unit tests alone. `make record` and `make sweep` repeat the recorded
-runs, which take about 10 and 30 minutes on 8 cores. `make piezo` runs the capacitive-source records in about 70
-minutes on 2 cores. `make plots` redraws the datasheet's
-plots from the records, a fresh start-up run and the built layouts. The model's steady state
-for one condition is `python3 -m kustra.model PARAMETER_FILE --amplitude 1.2 --frequency 800`,
-on a parameter file that the `model` bench wrote (doc/records holds one for each corner). The leaf cells are xschem schematics in
-cells/, which the Makefile netlists into build/xschem, and the drawn cells are Magic scripts
-in layout/. The top cell is netlist/kustra.spice. The benches are ngspice decks in benches/,
-and their measurements are in the Python package kustra. sweeps/crossings.toml adds the
-crossing corners for `make sweep` and is not part of the sign-off.
+Run one bench at one corner while you work, for example the headline bench at tt:
+
+```
+make sim BENCH=pce CORNER=tt
+```
+
+`make test` runs the unit tests alone, and `signoff run signoff/kustra_comparator.toml` one
+drawn block's configuration. `make record` and `make sweep` repeat the recorded runs, which
+take about 10 and 30 minutes on 8 cores, and `make piezo` the capacitive-source records, in
+about 70 minutes on 2 cores. `make plots` redraws the datasheet's plots from the records, a
+fresh start-up run and the built layouts. The model's steady state for one condition is
+`python3 -m kustra.model PARAMETER_FILE --amplitude 1.2 --frequency 800`, on a parameter
+file that the `model` bench wrote (doc/records holds one for each corner).
+
+The leaf cells are xschem schematics in cells/, which the Makefile netlists into
+build/xschem, and the drawn cells are Magic scripts in layout/. Every leaf cell's name starts
+with kustra_, so that its subcircuit and its GDS cell cannot collide with another IP's in a
+chip. The top cell is netlist/kustra.spice. The benches are ngspice decks in benches/, and
+their measurements are in the Python package kustra. sweeps/crossings.toml adds the crossing
+corners for `make sweep` and is not part of the sign-off. The IP is licensed under
+Apache-2.0 (LICENSE).
 
 ## Ports
 
