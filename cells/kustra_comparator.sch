@@ -634,7 +634,7 @@ C {lab_pin.sym} 800 270 0 0 {name=l73 sig_type=std_logic lab=VNVC}
 C {lab_pin.sym} 800 330 0 0 {name=l74 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 780 300 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {About 240 kOhm. The branch current of MB gives about 104 mV of hysteresis at code 8 while MSW is off} 740 360 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MISO
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MISOA
 W=16
 L=1
 nf=4
@@ -648,12 +648,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1370 0 0 {name=l200 sig_type=std_logic lab=SN}
-C {lab_pin.sym} -20 1400 0 1 {name=l201 sig_type=std_logic lab=GISO}
-C {lab_pin.sym} 20 1430 0 0 {name=l202 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 20 1400 0 0 {name=l203 sig_type=std_logic lab=VREC}
-T {Cuts MSW and RH off SB in calibration. Body at VREC, so it blocks VNVC at the zero crossings too. L=1, because at L=0.35 it leaked 0.5 uA at ff_hot with VNVC at a zero crossing. W=16 for 1 kOhm at turn-off} -60 1460 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MICO
+C {lab_pin.sym} 20 1370 0 0 {name=l401 sig_type=std_logic lab=SN}
+C {lab_pin.sym} -20 1400 0 1 {name=l402 sig_type=std_logic lab=GISO}
+C {lab_pin.sym} 20 1430 0 0 {name=l403 sig_type=std_logic lab=MI}
+C {lab_pin.sym} 20 1400 0 0 {name=l404 sig_type=std_logic lab=VREC}
+T {Outer half of the T switch that cuts MSW and RH off SB in calibration. L=1, because with VNVC at a zero crossing it holds the whole rail, and W=16 keeps the pair near 1.5 kOhm at turn-off} -60 1460 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3000 0 0 {name=MISOB
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2970 0 0 {name=l405 sig_type=std_logic lab=MI}
+C {lab_pin.sym} -20 3000 0 1 {name=l406 sig_type=std_logic lab=GISO}
+C {lab_pin.sym} 20 3030 0 0 {name=l407 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 20 3000 0 0 {name=l408 sig_type=std_logic lab=VREC}
+T {Inner half of the T switch. MI sits on VREC in calibration, so this device never has more than a few mV across it and L=0.5 is enough} -60 3060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=MTI
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2970 0 0 {name=l409 sig_type=std_logic lab=VREC}
+C {lab_pin.sym} 380 3000 0 1 {name=l410 sig_type=std_logic lab=CALENB}
+C {lab_pin.sym} 420 3030 0 0 {name=l411 sig_type=std_logic lab=MI}
+C {lab_pin.sym} 420 3000 0 0 {name=l412 sig_type=std_logic lab=VREC}
+T {Holds MI on VREC in calibration and takes what MISOA passes from VNVC, up to about 1 uA at ff_hot with VNVC 0.5 V above the rail. 4/0.15 keeps MI within 1.5 mV of VREC there. Standard Vt, so it draws nothing from the rail in operation} 340 3060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MICOA
 W=16
 L=1
 nf=4
@@ -667,11 +705,49 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1370 0 0 {name=l204 sig_type=std_logic lab=SC}
-C {lab_pin.sym} 380 1400 0 1 {name=l205 sig_type=std_logic lab=GICO}
-C {lab_pin.sym} 420 1430 0 0 {name=l206 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 420 1400 0 0 {name=l207 sig_type=std_logic lab=VREC}
-T {Copy of MISO in the calibration path, so both paths carry the same two drops at the trip} 340 1460 0 0 0.12 0.12 {}
+C {lab_pin.sym} 420 1370 0 0 {name=l413 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 380 1400 0 1 {name=l414 sig_type=std_logic lab=GICO}
+C {lab_pin.sym} 420 1430 0 0 {name=l415 sig_type=std_logic lab=MC}
+C {lab_pin.sym} 420 1400 0 0 {name=l416 sig_type=std_logic lab=VREC}
+T {Copy of MISOA in the calibration path, so both paths carry the same drops at the trip} 340 1460 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 3000 0 0 {name=MICOB
+W=16
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 2970 0 0 {name=l417 sig_type=std_logic lab=MC}
+C {lab_pin.sym} 780 3000 0 1 {name=l418 sig_type=std_logic lab=GICO}
+C {lab_pin.sym} 820 3030 0 0 {name=l419 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 820 3000 0 0 {name=l420 sig_type=std_logic lab=VREC}
+T {Copy of MISOB} 740 3060 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MTC
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 2970 0 0 {name=l421 sig_type=std_logic lab=VREC}
+C {lab_pin.sym} 1180 3000 0 1 {name=l422 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 1220 3030 0 0 {name=l423 sig_type=std_logic lab=MC}
+C {lab_pin.sym} 1220 3000 0 0 {name=l424 sig_type=std_logic lab=VREC}
+T {Copy of MTI, holds MC on VREC in operation, off in calibration, so SB sees the same load in both modes} 1140 3060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MCS
 W=4
 L=0.5
@@ -691,47 +767,9 @@ C {lab_pin.sym} 780 1400 0 1 {name=l209 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 820 1430 0 0 {name=l210 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 820 1400 0 0 {name=l211 sig_type=std_logic lab=VCAL}
 T {Calibration switch, a copy of MSW (4/0.5, body at its source), with its gate at VSS as MSW has at turn-off} 740 1460 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1400 0 0 {name=MXA
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1370 0 0 {name=l212 sig_type=std_logic lab=VNVC}
-C {lab_pin.sym} 1180 1400 0 1 {name=l213 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 1220 1430 0 0 {name=l214 sig_type=std_logic lab=GMAX}
-C {lab_pin.sym} 1220 1400 0 0 {name=l215 sig_type=std_logic lab=GMAX}
-T {GMAX follows VNVC above the rail. A gate at VDDC would leave MISO and MICO on at the input peaks at ff_hot} 1140 1460 0 0 0.12 0.12 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MXB
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1370 0 0 {name=l216 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 1580 1400 0 1 {name=l217 sig_type=std_logic lab=VNVC}
-C {lab_pin.sym} 1620 1430 0 0 {name=l218 sig_type=std_logic lab=GMAX}
-C {lab_pin.sym} 1620 1400 0 0 {name=l219 sig_type=std_logic lab=GMAX}
-T {GMAX follows VDDC while VNVC is low} 1540 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 1400 0 0 {name=MDIP
-W=0.42
-L=1
+W=0.84
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -743,11 +781,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1370 0 0 {name=l220 sig_type=std_logic lab=GMAX}
-C {lab_pin.sym} 1980 1400 0 1 {name=l221 sig_type=std_logic lab=CALENB}
-C {lab_pin.sym} 2020 1430 0 0 {name=l222 sig_type=std_logic lab=GISO}
-C {lab_pin.sym} 2020 1400 0 0 {name=l223 sig_type=std_logic lab=GMAX}
-T {Standard Vt keeps it off while GMAX sits up to 0.3 V above VDDC} 1940 1460 0 0 0.12 0.12 {}
+C {lab_pin.sym} 2020 1370 0 0 {name=l425 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1980 1400 0 1 {name=l426 sig_type=std_logic lab=CALENB}
+C {lab_pin.sym} 2020 1430 0 0 {name=l427 sig_type=std_logic lab=GISO}
+C {lab_pin.sym} 2020 1400 0 0 {name=l428 sig_type=std_logic lab=VDDC}
+T {Drives both halves of the T switch to VDDC in calibration, so no gate of the sense path rests on a floating node. About 30 ns into their 0.2 pF at ss_cold} 1940 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 1400 0 0 {name=MDIN
 W=0.42
 L=0.5
@@ -781,11 +819,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 1370 0 0 {name=l228 sig_type=std_logic lab=GMAX}
-C {lab_pin.sym} 2780 1400 0 1 {name=l229 sig_type=std_logic lab=CALEN}
-C {lab_pin.sym} 2820 1430 0 0 {name=l230 sig_type=std_logic lab=GICO}
-C {lab_pin.sym} 2820 1400 0 0 {name=l231 sig_type=std_logic lab=GMAX}
-T {Standard Vt, as MDIP} 2740 1460 0 0 0.12 0.12 {}
+C {lab_pin.sym} 2820 1370 0 0 {name=l429 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 2780 1400 0 1 {name=l430 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 2820 1430 0 0 {name=l431 sig_type=std_logic lab=GICO}
+C {lab_pin.sym} 2820 1400 0 0 {name=l432 sig_type=std_logic lab=VDDC}
+T {Holds MICOA and MICOB off at VDDC in operation. Standard Vt for low leakage} 2740 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MDCN
 W=0.42
 L=0.5

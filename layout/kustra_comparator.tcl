@@ -55,9 +55,13 @@ foreach name {MA1 MB1 MA2 MB2 MA3 MB3 MA4} {
 }
 lappend pair [list dummy XDP2 pfet_01v8_lvt 5 1 VREC] [list tap VREC]
 
-# Isolating switches of the two inputs, in the well of the pair
-lappend pair [list device XMISO pfet_01v8_lvt 16 1 4 GISO {SN SB SN SB SN}] \
-    [list device XMICO pfet_01v8_lvt 16 1 4 GICO {SC SB SC SB SC}] [list tap VREC]
+# T switches of the two inputs and their middle clamps, in the well of the pair
+lappend pair [list device XMISOA pfet_01v8_lvt 16 1 4 GISO {SN MI SN MI SN}] \
+    [list device XMISOB pfet_01v8_lvt 16 0.5 4 GISO {MI SB MI SB MI}] \
+    [list device XMTI pfet_01v8 4 0.15 1 CALENB {VREC MI}] \
+    [list device XMICOA pfet_01v8_lvt 16 1 4 GICO {SC MC SC MC SC}] \
+    [list device XMICOB pfet_01v8_lvt 16 0.5 4 GICO {MC SB MC SB MC}] \
+    [list device XMTC pfet_01v8 4 0.15 1 CALEN {VREC MC}] [list tap VREC]
 lappend rows [list pair p $pair]
 
 # Logic NMOS on the substrate
@@ -111,7 +115,7 @@ lappend rows [list cal_n n [list \
     [list device XMCO1 nfet_01v8_lvt 1.1 8 1 NBIAS {VSS CSK}] \
     [list tap VSS]]]
 
-# Calibration logic PMOS, wells at VDDC, GMAX and VCAL
+# Calibration logic PMOS, wells at VDDC and VCAL
 lappend rows [list cal_p p [list \
     [list tap VDDC] \
     [list device XMKGP pfet_01v8_lvt 0.42 0.35 1 CALEN {GATEB KG}] \
@@ -124,14 +128,9 @@ lappend rows [list cal_p p [list \
     [list device XMCEP1 pfet_01v8_lvt 0.42 0.5 1 CAL {VDDC CALENB}] \
     [list device XMCEP2 pfet_01v8_lvt 0.42 0.5 1 READY {VDDC CALENB}] \
     [list device XMCIP pfet_01v8 0.42 0.5 1 CALENB {VDDC CALEN}] \
+    [list device XMDIP pfet_01v8 0.84 0.5 1 CALENB {VDDC GISO}] \
+    [list device XMDCP pfet_01v8 0.42 1 1 CALEN {VDDC GICO}] \
     [list tap VDDC] \
-    [list well] \
-    [list tap GMAX] \
-    [list device XMXA pfet_01v8_lvt 0.42 1 1 VDDC {VNVC GMAX}] \
-    [list device XMXB pfet_01v8_lvt 0.42 1 1 VNVC {VDDC GMAX}] \
-    [list device XMDIP pfet_01v8 0.42 1 1 CALENB {GMAX GISO}] \
-    [list device XMDCP pfet_01v8 0.42 1 1 CALEN {GMAX GICO}] \
-    [list tap GMAX] \
     [list well] \
     [list tap VCAL] \
     [list device XMCS pfet_01v8_lvt 4 0.5 1 CALENB {VCAL SC}] \
@@ -296,7 +295,7 @@ for {set c 0} {$c < $channel_count} {incr c} {
         dict lappend net_tracks [lindex $track 1] [list $c $track]
     }
 }
-foreach net {ITA ITB NBIAS READY PG CAL VCAL DEC SN SB SC GISO GICO GMAX GATEB STOP SWG HOLD MID
+foreach net {ITA ITB NBIAS READY PG CAL VCAL DEC SN SB SC MI MC GISO GICO GATEB STOP SWG HOLD MID
              CALEN CALENB CEM GPU KG DECB DPU DEM CSK} {
     if {![dict exists $net_tracks $net]} continue
     if {[llength [dict get $net_tracks $net]] > 1 || $net in $port_nets || $net eq "SN"} {
