@@ -47,11 +47,12 @@ def pwl(points):
     return " ".join(f"{time:g}u {value:.6f}" for time, value in points)
 
 
-def circuit(header, netlist, vrail, vnvc, vcal, code, auto_code=None, max_step=None):
+def circuit(header, netlist, vrail, vnvc, vcal, code, auto_code=None, max_step=None, cal=None):
     """Bias, trim and comparator on a held rail, VNVC and VCAL through 100 ohm.
 
     The trim pins hold the code. auto_code, a list of PWL point lists, drives CODE0..3
-    through 1 kOhm with AUTO high instead.
+    through 1 kOhm with AUTO high instead. cal, a PWL point list, drives both CAL inputs
+    through 1 kOhm instead of the two sources that a control block alters.
     """
     lines = [
         f".include {header}",
@@ -69,7 +70,12 @@ def circuit(header, netlist, vrail, vnvc, vcal, code, auto_code=None, max_step=N
         "* Trim pins and the two CAL inputs follow the rail, gain 0 or 1",
     ]
     lines += [f"etrim{bit} trim{bit} 0 vrail 0 {gain}" for bit, gain in enumerate(bits(code))]
-    lines += ["ecalc calc 0 vrail 0 0", "ecalt calt 0 vrail 0 0"]
+    if cal is None:
+        lines += ["ecalc calc 0 vrail 0 0", "ecalt calt 0 vrail 0 0"]
+    else:
+        lines += ["* CAL as a standard-cell output through 1 kOhm",
+                  f"vcalsrc calsrc 0 pwl({pwl(cal)})",
+                  f"rcalc calsrc calc {CODE_OHM}", f"rcalt calsrc calt {CODE_OHM}"]
     if auto_code is None:
         lines += ["eauto auto 0 vrail 0 0"] + [f"vcode{bit} code{bit} 0 0" for bit in range(4)]
     else:

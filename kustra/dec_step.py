@@ -1,4 +1,4 @@
-"""DEC settling after small input steps and code steps in calibration mode."""
+"""DEC settling after small input steps, code steps and the step from conduction."""
 
 import sys
 
@@ -154,6 +154,83 @@ def overdrive_levels(trip, overdrive_mv):
     return [trip - delta, trip + delta, trip - delta, trip + delta]
 
 
+# Step from conduction into calibration
+CONDUCTION_LIMIT_US = 20.0
+TURN_ON_MV = 200.0
+CONDUCT_MV = 20.0
+CONDUCT_FROM_US = 40.0
+CAL_RISE_US = 60.0
+CAL_EDGE_US = 0.005
+CLIMB_DELAY_US = 0.1
+CLIMB_US = 1.0
+CLAMP_MV = (200.0, 500.0)
+CONDUCTION_HOLD_US = 40.0
+
+
+def conduction_settle(time, dec, pg, vddc, start, stop, level):
+    """Time from start to the last crossing of DEC through half the rail before stop, in s.
+
+    PG must be low (pass device on) and DEC low just before start, and DEC must lie in the
+    outer fifth of the rail on the side of level (1 high, 0 low) at stop. DEC that stays low
+    for level 0 settles at once.
+    """
+    half = 0.5 * vddc
+    before = start - 0.5e-6
+    if measure.value_at(time, pg, before) > END_BAND * vddc:
+        raise CalibrationError("PG was not low before CAL rose")
+    if measure.value_at(time, dec, before) > END_BAND * vddc:
+        raise CalibrationError("DEC was not low before CAL rose")
+    end = measure.value_at(time, dec, stop)
+    settled = (end > (1 - END_BAND) * vddc) if level else (end < END_BAND * vddc)
+    if not settled:
+        return None
+    inside = (time >= start) & (time <= stop)
+    above = dec[inside] > half
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if len(changes) == 0:
+        return None if level else 0.0
+    index = np.flatnonzero(inside)
+    first, second = index[changes[-1]], index[changes[-1] + 1]
+    fraction = (half - dec[first]) / (dec[second] - dec[first])
+    return float(time[first] + fraction * (time[second] - time[first]) - start)
+
+
+def conduction_figures(results):
+    """conduction_settle_us, the worst of (clamp, level) cases; every case must settle."""
+    if not results or any(value is None for value in results.values()):
+        raise CalibrationError("DEC did not settle after CAL rose from conduction")
+    return {"conduction_settle_us": max(results.values())}
+
+
+def conduction_deck(header, netlist, vrail, code, vcal_level, clamp_mv, data_name):
+    """Comparator conducting (PG low), then CAL rises and VNVC climbs to clamp_mv above the rail."""
+    on = vrail + TURN_ON_MV / 1e3
+    conduct = vrail + CONDUCT_MV / 1e3
+    climb = CAL_RISE_US + CLIMB_DELAY_US
+    stop = CAL_RISE_US + CONDUCTION_HOLD_US
+    vnvc = [(0, 0), (RAIL_RISE_US, on), (CONDUCT_FROM_US, on), (CONDUCT_FROM_US + 2, conduct),
+            (climb, conduct), (climb + CLIMB_US, vrail + clamp_mv / 1e3)]
+    vcal = [(0, 0), (RAIL_RISE_US, vcal_level)]
+    cal = [(0, 0), (CAL_RISE_US, 0), (CAL_RISE_US + CAL_EDGE_US, vrail)]
+    lines = ["* KUSTRA DEC settling after CAL rises from conduction"]
+    lines += circuit(header, netlist, vrail, vnvc, vcal, code, cal=cal)
+    lines += [".save v(dec) v(pg) v(vrail)", "", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames",
+              f"tran 0.01u {stop:g}u 0 {STEP_MAX_US:g}u",
+              f"wrdata {data_name} v(dec) v(pg) v(vrail)",
+              ".endc", "", load_inverter(), ".end", ""]
+    return "\n".join(lines), stop
+
+
+def read_conduction(path, stop_us, level):
+    table = measure.load_table(path)
+    time = measure.column(table, "time")
+    dec = measure.column(table, "v(dec)")
+    pg = measure.column(table, "v(pg)")
+    vddc = float(np.median(measure.column(table, "v(vrail)")))
+    return conduction_settle(time, dec, pg, vddc, CAL_RISE_US * 1e-6, stop_us * 1e-6, level)
+
+
 STEP_DEC = (0, 1, 0)
 CODE_SEQUENCE = (0, 15, 0)
 CODE_DEC = (1, 0)
@@ -248,6 +325,27 @@ def main():
         print(f"code steps 0, 15, 0: settling {shown} us, ngspice cpu {cpu:.1f} s", flush=True)
 
         results = figures(overdrive_results[ROW_OVERDRIVE_MV], code_results, overdrive_results)
+
+        # Step from conduction at the resolved overdrive, DEC high below the trip
+        if "min_overdrive_mv" not in results:
+            raise CalibrationError("no overdrive settles in time, so the step from conduction has no level")
+        overdrive = results["min_overdrive_mv"] / 1e3
+        conduction = {}
+        for clamp in CLAMP_MV:
+            for level, vcal_level in ((1, trip - overdrive), (0, trip + overdrive)):
+                name = f"dec_conduction_{clamp:g}_{'high' if level else 'low'}"
+                deck, stop = conduction_deck(header, netlist, vrail, code, vcal_level, clamp,
+                                             f"{name}.dat")
+                path = work_dir / f"{name}.sp"
+                path.write_text(deck)
+                _, cpu = run(path, work_dir / f"{name}.log")
+                settled = read_conduction(work_dir / f"{name}.dat", stop, level)
+                conduction[(clamp, level)] = None if settled is None else 1e6 * settled
+                shown = "none" if settled is None else f"{1e6 * settled:.3f} us"
+                print(f"CAL from conduction, VNVC {clamp:g} mV above the rail, VCAL "
+                      f"{1e3 * (vcal_level - trip):+.3f} mV from the trip: DEC settles in {shown}, "
+                      f"ngspice cpu {cpu:.1f} s", flush=True)
+        results.update(conduction_figures(conduction))
     except (CalibrationError, CellError, measure.MeasurementError) as error:
         print(f"dec_step failed: {error}".replace("=", " "), file=sys.stderr)
         return 1

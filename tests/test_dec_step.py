@@ -103,3 +103,98 @@ def test_schedule_holds_each_level():
 def test_read_steps_rejects_missing_file(tmp_path):
     with pytest.raises(measure.MeasurementError):
         dec_step.read_steps(tmp_path / "none.dat", [50.0], [1])
+
+
+# Step from conduction into calibration
+
+CAL_TIME = 60e-6
+CONDUCTION_TIME = np.linspace(50e-6, 100e-6, 50001)
+
+
+def after_cal(delay, level, tau=50e-9):
+    """DEC low before CAL, then towards level with its half-rail crossing delay after CAL."""
+    dec = np.zeros_like(CONDUCTION_TIME)
+    start = CAL_TIME + delay - tau * np.log(2)
+    moving = CONDUCTION_TIME >= start
+    dec[moving] = level * VDDC * (1 - np.exp(-(CONDUCTION_TIME[moving] - start) / tau))
+    return dec
+
+
+PG_LOW = np.where(CONDUCTION_TIME < CAL_TIME + 20e-9, 0.0, VDDC)
+
+
+def test_conduction_settle_known_delay():
+    dec = after_cal(3.2e-6, 1)
+    settled = dec_step.conduction_settle(CONDUCTION_TIME, dec, PG_LOW, VDDC, CAL_TIME, 100e-6, 1)
+    assert settled == pytest.approx(3.2e-6, abs=5e-9)
+
+
+def test_conduction_settle_takes_the_last_crossing():
+    dec = after_cal(1.0e-6, 1)
+    dec[(CONDUCTION_TIME > 62e-6) & (CONDUCTION_TIME < 66.5e-6)] = 0.0
+    settled = dec_step.conduction_settle(CONDUCTION_TIME, dec, PG_LOW, VDDC, CAL_TIME, 100e-6, 1)
+    assert settled == pytest.approx(6.5e-6, abs=5e-9)
+
+
+def test_conduction_settle_low_side():
+    quiet = np.zeros_like(CONDUCTION_TIME)
+    assert dec_step.conduction_settle(CONDUCTION_TIME, quiet, PG_LOW, VDDC, CAL_TIME, 100e-6, 0) == 0.0
+    glitch = quiet.copy()
+    glitch[(CONDUCTION_TIME > 60.5e-6) & (CONDUCTION_TIME < 62e-6)] = VDDC
+    settled = dec_step.conduction_settle(CONDUCTION_TIME, glitch, PG_LOW, VDDC, CAL_TIME, 100e-6, 0)
+    assert settled == pytest.approx(2e-6, abs=5e-9)
+
+
+def test_conduction_on_the_wrong_side_gives_none():
+    dec = after_cal(3.2e-6, 1)
+    assert dec_step.conduction_settle(CONDUCTION_TIME, dec, PG_LOW, VDDC, CAL_TIME, 100e-6, 0) is None
+    quiet = np.zeros_like(CONDUCTION_TIME)
+    assert dec_step.conduction_settle(CONDUCTION_TIME, quiet, PG_LOW, VDDC, CAL_TIME, 100e-6, 1) is None
+
+
+def test_conduction_needs_pg_low_and_dec_low_before_cal():
+    dec = after_cal(3.2e-6, 1)
+    with pytest.raises(dec_step.CalibrationError, match="PG"):
+        dec_step.conduction_settle(CONDUCTION_TIME, dec, np.full_like(dec, VDDC), VDDC,
+                                   CAL_TIME, 100e-6, 1)
+    with pytest.raises(dec_step.CalibrationError, match="DEC"):
+        dec_step.conduction_settle(CONDUCTION_TIME, np.full_like(dec, VDDC), PG_LOW, VDDC,
+                                   CAL_TIME, 100e-6, 1)
+
+
+def test_conduction_figure_is_the_worst_in_both_orders():
+    first = dec_step.conduction_figures({(200, 1): 2.5, (500, 1): 7.5, (200, 0): 0.0})
+    second = dec_step.conduction_figures({(500, 1): 2.5, (200, 1): 7.5, (200, 0): 0.0})
+    assert first["conduction_settle_us"] == pytest.approx(7.5)
+    assert second["conduction_settle_us"] == pytest.approx(7.5)
+
+
+def test_conduction_case_not_settled_leaves_no_figure():
+    with pytest.raises(dec_step.CalibrationError):
+        dec_step.conduction_figures({(200, 1): 2.5, (500, 1): None})
+    with pytest.raises(dec_step.CalibrationError):
+        dec_step.conduction_figures({})
+
+
+def test_conduction_deck_raises_cal_through_a_resistor():
+    deck, stop = dec_step.conduction_deck("header.spice", "netlist.spice", 1.35, 8, 1.3501, 500,
+                                          "case.dat")
+    assert stop == pytest.approx(dec_step.CAL_RISE_US + dec_step.CONDUCTION_HOLD_US)
+    assert "ecalc" not in deck
+    assert "rcalc calsrc calc 1000" in deck
+    assert "rcalt calsrc calt 1000" in deck
+    assert "1.850000" in deck
+    assert "wrdata case.dat v(dec) v(pg) v(vrail)" in deck
+
+
+def test_read_conduction_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        dec_step.read_conduction(tmp_path / "none.dat", 100.0, 1)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(dec) v(pg) v(vrail)\n0 0 0 1.35\n1e-6 x 0 1.35\n")
+    with pytest.raises(measure.MeasurementError):
+        dec_step.read_conduction(garbled, 100.0, 1)
+    no_pg = tmp_path / "no_pg.dat"
+    no_pg.write_text("time v(dec) v(vrail)\n0 0 1.35\n1e-4 0 1.35\n")
+    with pytest.raises(measure.MeasurementError):
+        dec_step.read_conduction(no_pg, 100.0, 1)
