@@ -673,9 +673,9 @@ C {lab_pin.sym} 20 3030 0 0 {name=l407 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 20 3000 0 0 {name=l408 sig_type=std_logic lab=VREC}
 T {Inner half of the T switch. MI sits on VREC in calibration, so this device never has more than a few mV across it and L=0.5 is enough} -60 3060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=MTI
-W=4
-L=0.15
-nf=1
+W=8
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -690,7 +690,7 @@ C {lab_pin.sym} 420 2970 0 0 {name=l409 sig_type=std_logic lab=VREC}
 C {lab_pin.sym} 380 3000 0 1 {name=l410 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 420 3030 0 0 {name=l411 sig_type=std_logic lab=MI}
 C {lab_pin.sym} 420 3000 0 0 {name=l412 sig_type=std_logic lab=VREC}
-T {Holds MI on VREC in calibration and takes what MISOA passes from VNVC, up to about 1 uA at ff_hot with VNVC 0.5 V above the rail. 4/0.15 keeps MI within 1.5 mV of VREC there. Standard Vt, so it draws nothing from the rail in operation} 340 3060 0 0 0.12 0.12 {}
+T {Holds MI on VREC in calibration and takes what MISOA passes from VNVC, up to about 1 uA at ff_hot with VNVC 0.5 V above the rail. 8/0.5 keeps MI within 2.5 mV of VREC there. Standard Vt and L=0.5, because at L=0.15 it drew 10 nA more from the rail in operation at ff_hot} 340 3060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=MICOA
 W=16
 L=1
@@ -730,9 +730,9 @@ C {lab_pin.sym} 820 3030 0 0 {name=l419 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 820 3000 0 0 {name=l420 sig_type=std_logic lab=VREC}
 T {Copy of MISOB} 740 3060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MTC
-W=4
-L=0.15
-nf=1
+W=8
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -744,10 +744,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 2970 0 0 {name=l421 sig_type=std_logic lab=VREC}
-C {lab_pin.sym} 1180 3000 0 1 {name=l422 sig_type=std_logic lab=CALEN}
+C {lab_pin.sym} 1180 3000 0 1 {name=l422 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} 1220 3030 0 0 {name=l423 sig_type=std_logic lab=MC}
 C {lab_pin.sym} 1220 3000 0 0 {name=l424 sig_type=std_logic lab=VREC}
-T {Copy of MTI, holds MC on VREC in operation, off in calibration, so SB sees the same load in both modes} 1140 3060 0 0 0.12 0.12 {}
+T {Copy of MTI, held off, so SB sees the same load on MC in calibration as on MI in operation. A clamp here in operation let MICOB leak 37 nA from the rail into SB at tt} 1140 3060 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MCS
 W=4
 L=0.5

@@ -58,10 +58,10 @@ lappend pair [list dummy XDP2 pfet_01v8_lvt 5 1 VREC] [list tap VREC]
 # T switches of the two inputs and their middle clamps, in the well of the pair
 lappend pair [list device XMISOA pfet_01v8_lvt 16 1 4 GISO {SN MI SN MI SN}] \
     [list device XMISOB pfet_01v8_lvt 16 0.5 4 GISO {MI SB MI SB MI}] \
-    [list device XMTI pfet_01v8 4 0.15 1 CALENB {VREC MI}] \
+    [list device XMTI pfet_01v8 8 0.5 2 CALENB {VREC MI VREC}] \
     [list device XMICOA pfet_01v8_lvt 16 1 4 GICO {SC MC SC MC SC}] \
     [list device XMICOB pfet_01v8_lvt 16 0.5 4 GICO {MC SB MC SB MC}] \
-    [list device XMTC pfet_01v8 4 0.15 1 CALEN {VREC MC}] [list tap VREC]
+    [list device XMTC pfet_01v8 8 0.5 2 VDDC {VREC MC VREC}] [list tap VREC]
 lappend rows [list pair p $pair]
 
 # Logic NMOS on the substrate
