@@ -67,6 +67,8 @@ record: netlists layout
 	  --output doc/records/quiescent_tt_codes.csv
 	$(SWEEP) search_landing --bench search --corner ss_cold,ff_hot --samples 30 --target record \
 	  --output doc/records/search_landing_corners.csv
+	$(SWEEP) calibration_samples --bench calibration --corner ss_cold,ff_hot --at code=7 --samples 30 \
+	  --cores 2 --target record --output doc/records/calibration_samples_corners.csv
 
 # Recorded sweeps, outside CI
 CROSSINGS := ss_cold,ff_hot,ff_hot_high_rc,ss_cold_low_rc,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold

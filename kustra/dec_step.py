@@ -155,10 +155,8 @@ def overdrive_levels(trip, overdrive_mv):
 
 
 # Step from conduction into calibration
-CONDUCTION_LIMIT_US = 20.0
-TURN_ON_MV = 200.0
-CONDUCT_MV = 20.0
-CONDUCT_FROM_US = 40.0
+# Conduction at 0.2 V overdrive, the slowest start: at 20 mV DEC settles 40 % sooner at tt
+CONDUCT_MV = 200.0
 CAL_RISE_US = 60.0
 CAL_EDGE_US = 0.005
 CLIMB_DELAY_US = 0.1
@@ -204,12 +202,10 @@ def conduction_figures(results):
 
 def conduction_deck(header, netlist, vrail, code, vcal_level, clamp_mv, data_name):
     """Comparator conducting (PG low), then CAL rises and VNVC climbs to clamp_mv above the rail."""
-    on = vrail + TURN_ON_MV / 1e3
     conduct = vrail + CONDUCT_MV / 1e3
     climb = CAL_RISE_US + CLIMB_DELAY_US
     stop = CAL_RISE_US + CONDUCTION_HOLD_US
-    vnvc = [(0, 0), (RAIL_RISE_US, on), (CONDUCT_FROM_US, on), (CONDUCT_FROM_US + 2, conduct),
-            (climb, conduct), (climb + CLIMB_US, vrail + clamp_mv / 1e3)]
+    vnvc = [(0, 0), (RAIL_RISE_US, conduct), (climb, conduct), (climb + CLIMB_US, vrail + clamp_mv / 1e3)]
     vcal = [(0, 0), (RAIL_RISE_US, vcal_level)]
     cal = [(0, 0), (CAL_RISE_US, 0), (CAL_RISE_US + CAL_EDGE_US, vrail)]
     lines = ["* KUSTRA DEC settling after CAL rises from conduction"]
