@@ -19,16 +19,18 @@ VRAIL RAIL 0 pwl(0 0 {ramp} {rail})
 RCAL RAIL CAL 1k
 
 * Harvester through 100 ohm: held below the rail (HOLD) or live (LIVE)
+* The live source starts once the rail is up, because a full swing onto a dead rail stalled
+* the time step at ff_hot.
 VHOLD HOLD 0 1
 VLIVE LIVE 0 0
-BSRC SRC INN V = v(HOLD) * v(RAIL) * (1 - {below} / {rail}) + v(LIVE) * {amplitude} * sin(6.283185307 * {freq} * time)
+BSRC SRC INN V = v(HOLD) * v(RAIL) * (1 - {below} / {rail}) + v(LIVE) * pwl(time, 0, 0, 20u, 0, 40u, 1, 1, 1) * {amplitude} * sin(6.283185307 * {freq} * time)
 RSRC SRC INP 100
 RLEAK INN 0 1G
 
 * VCAL about the rail through 100 ohm: a ramp down and up of SWING, plus OFFSET
 VSWING SWING 0 35m
 VOFFSET OFFSET 0 0
-BCAL CALSRC RAIL V = v(OFFSET) + v(SWING) * pwl(time, 0, 1, {start}, 1, {turn}, -1, {ramp_end}, 1)
+BCAL CALSRC RAIL V = v(OFFSET) + v(SWING) * pwl(time, 0, 1, {start}, 1, {turn}, -1, {ramp_end}, 1, 1, 1)
 RCALSRC CALSRC VCAL 100
 
 * Power path held off and the control blocks, DEC into a standard-cell input
