@@ -804,7 +804,7 @@ C {lab_pin.sym} 2420 1370 0 0 {name=l224 sig_type=std_logic lab=GISO}
 C {lab_pin.sym} 2380 1400 0 1 {name=l225 sig_type=std_logic lab=CALENB}
 C {lab_pin.sym} 2420 1430 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 1400 0 0 {name=l227 sig_type=std_logic lab=VSS}
-T {Low Vt keeps MISO on from a 0.6 V rail} 2340 1460 0 0 0.12 0.12 {}
+T {Low Vt keeps MISOA and MISOB on from a 0.6 V rail} 2340 1460 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 1400 0 0 {name=MDCP
 W=0.42
 L=1
