@@ -552,3 +552,56 @@ the bench reading PG at several rail levels, `signoff sim` at tt, ss_cold, ff_ho
 The pass device used as a plain diode lifts the rail to about 0.45 V there, so start-up is
 not affected, and the startup rows are met at every corner. The row cal_start_hold now
 judges PG from a 0.45 V rail until READY.
+
+Isolating switch leaked from VNVC into SB in calibration
+--------------------------------------------------------
+
+The first calibration path cut SB from the sense input with one switch, MISO (W=16 L=1, low
+Vt), whose gate came from GMAX, the higher of VNVC and VDDC. With GMAX following VNVC
+exactly, MISO still passed 25 nA into SB with VNVC at 1.55 V and 97 nA at 1.80 V (hand deck
+from signoff's ff_hot header, schematic comparator, a 0 V source in series with MISO), the
+subthreshold current of a wide low-Vt device at Vgs = 0 with 0.45 V across it, and ITB moved
+15 mV over the sweep. With VNVC equal to VDDC both halves of the maximum selector were off
+and GMAX floated below both. The isolation is now a T switch. MISOA and MISOB sit in series,
+their middle node MI is held on VREC by MTI while CAL is high, and both gates are driven from
+VDDC. The VCAL path has the same devices (MICOA, MICOB and MTC, the last held off so that SB
+sees one load in both modes). The same deck now gives 1.6 to 3.9 nA into SB for VNVC from
+1.30 to 1.80 V, and the live-input row reads 0 at every corner, where the old comparator kept
+DEC on the wrong side for 0.335 of the cycle (ff_hot, code 7, 800 Hz, benches/cal_live.sp by
+hand on the old cell).
+
+First decision after CAL slow to leave conduction
+-------------------------------------------------
+
+From conduction at ss_cold, code 8, VCAL 0.5 mV below the trip, DEC took 1.9 us with VNVC at
+the rail, 18.5 us with VNVC 0.2 V above it and 3.4 us at 0.5 V (hand deck, schematic
+comparator). When CAL rose, MISO's 0.2 pF gate charged from GMAX through MDIP, GMAX fell from
+1.33 to 0.75 V within 0.3 us, where the standard-Vt MDIP nearly cuts off, and recovered only
+through the selector in subthreshold. MISO stayed on for about 12 us and passed 0.77 uA from
+VNVC through RH into SB. With the T switch driven from VDDC the same deck settles in 1.6 us at
+all three levels. The longest step from conduction that remains is 14.0 us (ff_hot, code 15,
+0.05 mV overdrive, row dec_conduction_settling): ITB settles within 2 us, and the rest is STOP
+following NBIAS, which CAL's rise kicks down by 0.7 mV for about 20 us.
+
+Clamp of the T switch drew from the rail
+----------------------------------------
+
+MTI at W=4 L=0.15 (standard Vt) drew 10 nA more at VREC at ff_hot with the input idle, 0.529
+against 0.519 uA (hand decks from the quiescent bench's deck). At W=8 L=0.5 it draws nothing
+measurable, 0.518 uA.
+
+Conduction step started below the code's own offset
+---------------------------------------------------
+
+The first conduction case of dec_step held VNVC 20 mV above the rail. At code 15, whose offset
+is about 21 mV, PG rose before CAL, so tt, ff_hot and sf_hot printed no figure. The case now
+conducts at 0.2 V above the rail, which is also the slowest start (10.6 against 6.4 us at tt,
+code 8).
+
+Live-input deck stalled on a dead rail and ran off its PWL
+----------------------------------------------------------
+
+A full harvester swing onto a rail that was not yet up stopped the time step at 8.6 us (ff_hot,
+code 15, 800 Hz). The harvester now starts 20 to 40 us after the rail. ngspice's B-source
+pwl() extrapolates past its last point, which put 60 V on VNVC, so both PWL functions carry a
+far point.
