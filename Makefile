@@ -65,8 +65,10 @@ record: netlists layout
 	$(SWEEP) quiescent_codes --bench quiescent --corner tt \
 	  --at code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 --target record \
 	  --output doc/records/quiescent_tt_codes.csv
-	$(SWEEP) search_landing --bench search --corner ss_cold,ff_hot --samples 30 --target record \
-	  --output doc/records/search_landing_corners.csv
+	$(SWEEP) search_landing --bench search --corner ss_cold,ff_hot --samples 30 --cores 2 \
+	  --target record --output doc/records/search_landing_corners.csv
+	$(SWEEP) search_800hz --bench search --corner tt,ss_cold,ff_hot --at freq=800 --samples 0 \
+	  --cores 2 --target record --output doc/records/search_800hz.csv
 
 # Recorded sweeps, outside CI
 CROSSINGS := ss_cold,ff_hot,ff_hot_high_rc,ss_cold_low_rc,sf_cold,sf_hot,fs_cold,fs_hot,ss_hot,ff_cold
