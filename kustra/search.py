@@ -15,7 +15,6 @@ from kustra.stdcell import CellError, load_inverter
 
 BITS = (8, 4, 2, 1)
 NOMINAL_CODE = trim.NOMINAL_CODE
-CODES = range(16)
 
 # Code contract, in CLK periods from the edge on which CAL rises with code 8
 FIRST_SAMPLE_PERIODS = 8
@@ -327,7 +326,7 @@ def build_deck(header, netlist, vdd, corner, frequency=FREQUENCY_HZ):
     half = vrail / 2
     period = clock_period_us(corner)
     operation = operation_start_us(frequency)
-    probe_stop = operation + 1e6 / frequency
+    probe_stop = operation + 0.6e6 / frequency
     force_rise, force_hold = RAIL_RISE_US, RAIL_RISE_US + trim.SETTLE_US
     start_us, stop_us = trim.ramp_times()
     ramp_start, turn, trip_stop = trip_times()
@@ -385,6 +384,7 @@ def build_deck(header, netlist, vdd, corner, frequency=FREQUENCY_HZ):
         f"meas tran pg_fall when v(pg)={half:.6f} fall=1 from={operation:g}u",
         f"meas tran ready_probe find v(ready) at={operation:g}u",
         f"let cal_time = pg_fall + {START_LATENCY_PERIODS} * {period:g}e-6",
+        "* Pass CAL's time on as a variable, which keeps six digits (10 ns at 800 Hz)",
         'set tcal = "$&cal_time"',
         "echo cal_rise = $tcal",
         "destroy all",
