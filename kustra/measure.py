@@ -170,6 +170,110 @@ def load_power(time, v_rail, resistance, capacitance, start, stop):
     return (energy_load + energy_stored) / (stop - start)
 
 
+def balance_step(mean_rail, charge, width, conductance):
+    """Rail at which a window's net charge into the storage capacitor would vanish.
+
+    The step follows the given conductance, the slope of the source's current against the
+    rail plus the load's.
+    """
+    if width <= 0 or conductance <= 0:
+        raise MeasurementError("the balance window and the conductance must be positive")
+    return mean_rail + charge / (width * conductance)
+
+
+def balance_rail(first, second):
+    """Rail of zero net charge, interpolated between two (mean rail, net charge) points.
+
+    A higher rail must take more from the capacitor than the source gives, so the charge
+    has to fall as the rail rises; a flat or rising pair gives no figure.
+    """
+    (rail_1, charge_1), (rail_2, charge_2) = first, second
+    if rail_1 == rail_2:
+        raise MeasurementError("the two balance runs sit at the same rail")
+    slope = (charge_2 - charge_1) / (rail_2 - rail_1)
+    if not slope < 0:
+        raise MeasurementError(f"the net charge rises with the rail ({slope:.3g} C/V)")
+    return rail_2 - charge_2 / slope
+
+
+def first_cycle_drop(precharge, start, charge, capacitance, cycles):
+    """Fall of the rail over the first cycle beyond a window's mean net charge a cycle."""
+    if capacitance <= 0 or cycles <= 0:
+        raise MeasurementError("the capacitance and the window's cycle count must be positive")
+    return precharge - start + charge / (capacitance * cycles)
+
+
+def spaced_target(prediction, previous, spacing):
+    """Move a predicted rail by spacing away from the previous run's rail."""
+    if spacing <= 0:
+        raise MeasurementError("the spacing between balance runs must be positive")
+    if prediction == previous:
+        raise MeasurementError("the prediction sits on the previous run's rail")
+    return prediction + math.copysign(spacing, prediction - previous)
+
+
+def half_cycle_counts(pulses, frequency, first, last):
+    """Pulses that begin in each half-cycle first to last - 1, half-cycles from t = 0."""
+    if last <= first:
+        raise MeasurementError("the pulse count needs at least one half-cycle")
+    half = 0.5 / frequency
+    counts = np.zeros(last - first, dtype=int)
+    for start, _ in pulses:
+        index = int(math.floor(start / half + 1e-9)) - first
+        if 0 <= index < counts.size:
+            counts[index] += 1
+    return counts
+
+
+def beat_window(counts):
+    """Half-cycles (start, stop, beats) that hold whole beats of the pulse count.
+
+    A beat ends where the count steps up. The window runs from the first step up to the
+    last, so that both ends sit at the same point of the pattern. A count that never
+    changes has a beat of one cycle and keeps every whole cycle. A count that steps up once
+    or not at all but changes is a run shorter than its beat, and gives no window.
+    """
+    counts = np.asarray(counts)
+    if counts.size < 2:
+        raise MeasurementError("the pulse count needs at least two half-cycles")
+    if np.all(counts == counts[0]):
+        whole = counts.size - counts.size % 2
+        return 0, whole, whole // 2
+    rises = np.nonzero(np.diff(counts) > 0)[0] + 1
+    if rises.size < 2:
+        raise MeasurementError("the pulse count changes but the run holds no whole beat")
+    return int(rises[0]), int(rises[-1]), int(rises.size - 1)
+
+
+def residues(time, v_nvc, v_rail, frequency, start, stop):
+    """VNVC - VREC at every reversal of the source current in [start, stop].
+
+    The current leads the open-circuit voltage by 90 degrees, so it reverses at the
+    voltage's peaks, a quarter and three quarters into each cycle.
+    """
+    quarter = 0.25 / frequency
+    first = math.ceil(start / quarter - 1e-9)
+    instants = [quarter * index for index in range(first, int(stop / quarter + 1e-9) + 1)
+                if index % 2 == 1]
+    if not instants:
+        raise MeasurementError("no reversal of the source current in the window")
+    return np.array([value_at(time, v_nvc, instant) - value_at(time, v_rail, instant)
+                     for instant in instants])
+
+
+def residue_share(ideal_rail, mean_rail, residue, source_conductance, resistance):
+    """Share of the rail's deficit from the ideal bridge that the residue on Cp explains.
+
+    Each half-cycle loses Cp times the residues at its start and at its end, so a mean
+    residue r costs the rail 4 f Cp r of current, and the rail r g / (g + 1/RL).
+    """
+    deficit = ideal_rail - mean_rail
+    if deficit <= 0:
+        raise MeasurementError("the rail is not below the ideal bridge's")
+    drop = residue * source_conductance / (source_conductance + 1.0 / resistance)
+    return 100.0 * drop / deficit, drop
+
+
 def gated_charge_pct(time, i_output, v_gate, v_rail, start, stop, low=0.2):
     """Share of the forward charge into the rail carried while PG is below low x VREC."""
     forward = np.clip(i_output, 0.0, None)

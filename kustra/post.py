@@ -54,42 +54,114 @@ def reverse(folder=None):
     return {"reverse_charge_pct": percent, "gate_pulses": len(pulses)}
 
 
+def check_balance(balance, width, conductance, spacing, cycles, capacitance,
+                  tolerance=1e-4):
+    """The deck's precharges against the balance that its own measures give."""
+    points = [(balance[f"mean_{run}"], balance[f"charge_{run}"]) for run in (1, 2, 3)]
+    target = measure.spaced_target(measure.balance_rail(points[0], points[1]), points[1][0],
+                                   spacing)
+    settled = measure.balance_rail(points[1], points[2])
+
+    # Add the last run's first-cycle drop beyond its mean net charge a cycle
+    offsets = {run: measure.first_cycle_drop(balance[f"precharge_{run}"], balance[f"start_{run}"],
+                                             balance[f"charge_{run}"], capacitance, cycles - 1)
+               for run in (2, 3)}
+    expected = {"precharge_2": measure.balance_step(*points[0], width, conductance),
+                "precharge_3": target + offsets[2],
+                "settled": settled,
+                "precharge_4": settled + offsets[3]}
+    for name, value in expected.items():
+        if abs(balance[name] - value) > tolerance:
+            raise measure.MeasurementError(
+                f"the deck's {name} of {balance[name]:.5f} V differs from the balance's "
+                f"{value:.5f} V")
+    return settled, expected["precharge_4"]
+
+
 def piezo(folder=None):
+    folder = folder or run_folder()
     table, values = read("piezo.dat", ["frequency", "source_capacitance", "capacitance",
-                                       "resistance", "amplitude", "cycles"], folder)
+                                       "resistance", "amplitude", "cycles", "balance_cycles"],
+                         folder)
+    balance = measure.load_conditions(
+        os.path.join(folder, "balance.txt"),
+        ["settled", "precharge_4", "start_2", "start_3"]
+        + [f"{name}_{run}" for run in (1, 2, 3) for name in ("precharge", "mean", "charge")])
     time = measure.column(table, "time")
     v_rail = measure.column(table, "v(RAIL)")
     v_gate = measure.column(table, "v(xdut.PG)")
+    v_nvc = measure.column(table, "v(xdut.VNVC)")
     frequency = values["frequency"]
     resistance = values["resistance"]
-    start, stop = (values["cycles"] - 10) / frequency, values["cycles"] / frequency
+    capacitance = values["capacitance"]
+    period = 1.0 / frequency
 
-    # Compare with the lossless bridge on the same source and load
+    # Check the settled rail and that the measured run starts on it
+    source_conductance = 4.0 * frequency * values["source_capacitance"]
     ideal = measure.ideal_bridge_rail(frequency, values["source_capacitance"],
                                       values["amplitude"], resistance)
-    power = measure.load_power(time, v_rail, resistance, values["capacitance"], start, stop)
-    pulses = measure.gate_pulses(time, v_gate, v_rail, start, stop)
-    figures = {"load_power_pct": 100.0 * power * resistance / ideal ** 2,
-               "gate_pulses": len(pulses),
-               "rail_v": measure.integrate(time, v_rail, start, stop) / (stop - start),
-               "ideal_rail_v": ideal,
-               "load_power_uw": 1e6 * power}
+    settled, precharge = check_balance(balance, (values["balance_cycles"] - 1) * period,
+                                       source_conductance + 1.0 / resistance, 0.01 * ideal,
+                                       values["balance_cycles"], capacitance)
+    if not 0 < settled <= ideal:
+        raise measure.MeasurementError(
+            f"the settled rail of {settled:.4f} V lies outside 0 to the ideal {ideal:.4f} V")
+    if abs(v_rail[0] - precharge) > 1e-3:
+        raise measure.MeasurementError(
+            f"the measured run starts at {v_rail[0]:.4f} V, not at its precharge of "
+            f"{precharge:.4f} V")
 
-    # Average a longer run from cycle 30 on, since the weak harvester's rail can cycle slowly
-    if values["cycles"] >= 40:
-        long_power = measure.load_power(time, v_rail, resistance, values["capacitance"],
-                                        30 / frequency, stop)
-        figures["load_power_long_pct"] = 100.0 * long_power * resistance / ideal ** 2
+    # Find whole beats of the pulse count after the first cycle
+    halves = int(round(2 * values["cycles"]))
+    pulses = measure.gate_pulses(time, v_gate, v_rail, period, halves * period / 2)
+    counts = measure.half_cycle_counts(pulses, frequency, 2, halves)
+    first, last, beats = measure.beat_window(counts)
+    start, stop = (first + 2) * period / 2, (last + 2) * period / 2
+    inside = [pulse for pulse in pulses if start <= pulse[0] < stop]
+
+    # Refuse a window over which the rail still moves, against the charge it carried
+    forward = measure.integrate(time, np.clip(measure.column(table, "i(VSENSE)"), 0.0, None),
+                                start, stop)
+    drift = measure.value_at(time, v_rail, stop) - measure.value_at(time, v_rail, start)
+    if forward > 0 and abs(capacitance * drift) > 0.02 * forward:
+        raise measure.MeasurementError(
+            f"the rail drifts {drift * 1e3:.2f} mV over the window, more than 2 % of the "
+            f"forward charge")
+
+    # Compare with the lossless bridge on the same source and load
+    power = measure.load_power(time, v_rail, resistance, capacitance, start, stop)
+    mean_rail = measure.integrate(time, v_rail, start, stop) / (stop - start)
+    window = counts[first:last]
+    figures = {"load_power_pct": 100.0 * power * resistance / ideal ** 2,
+               "gate_pulses": len(inside),
+               "rail_v": mean_rail,
+               "settled_rail_v": settled,
+               "ideal_rail_v": ideal,
+               "load_power_uw": 1e6 * power,
+               "rail_drift_mv": 1e3 * drift,
+               "window_start_cycles": start / period,
+               "window_cycles": (stop - start) / period,
+               "beat_cycles": (stop - start) / period / beats,
+               "pulses_min": int(window.min()),
+               "pulses_max": int(window.max())}
+
+    # Split the deficit into the residue left on Cp and the rest
+    residue = float(np.mean(measure.residues(time, v_nvc, v_rail, frequency, start, stop)))
+    figures["residue_mv"] = 1e3 * residue
+    if mean_rail < ideal:
+        share, drop = measure.residue_share(ideal, mean_rail, residue, source_conductance,
+                                            resistance)
+        figures["residue_share_pct"] = share
+        figures["residue_drop_mv"] = 1e3 * drop
 
     # Judge the gate only where the comparator switches, since a rail below READY's trip holds PG low
-    if not pulses:
+    if not inside:
         print("partial figures: PG makes no full pulse in the window, so pg_low_charge_pct "
               "and overshoot_mv are not measured")
         return figures
     figures["pg_low_charge_pct"] = measure.gated_charge_pct(
         time, measure.column(table, "i(VSENSE)"), v_gate, v_rail, start, stop)
-    figures["overshoot_mv"] = 1e3 * measure.overshoot(
-        time, measure.column(table, "v(xdut.VNVC)"), v_rail, v_gate, start, stop)
+    figures["overshoot_mv"] = 1e3 * measure.overshoot(time, v_nvc, v_rail, v_gate, start, stop)
     return figures
 
 
