@@ -120,12 +120,13 @@ def piezo(folder=None):
     inside = [pulse for pulse in pulses if start <= pulse[0] < stop]
 
     # Refuse a window over which the rail still moves, against the charge it carried
+    # A locked count whose rail drifts is one phase of a beat longer than the run.
     forward = measure.integrate(time, np.clip(measure.column(table, "i(VSENSE)"), 0.0, None),
                                 start, stop)
     drift = measure.value_at(time, v_rail, stop) - measure.value_at(time, v_rail, start)
-    if forward > 0 and abs(capacitance * drift) > 0.02 * forward:
+    if forward > 0 and abs(capacitance * drift) > 0.005 * forward:
         raise measure.MeasurementError(
-            f"the rail drifts {drift * 1e3:.2f} mV over the window, more than 2 % of the "
+            f"the rail drifts {drift * 1e3:.2f} mV over the window, more than 0.5 % of the "
             f"forward charge")
 
     # Compare with the lossless bridge on the same source and load
