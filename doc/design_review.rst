@@ -8,7 +8,9 @@ The failing cases of R1 to R9 are hand estimates on the plan. Those of C1, C2 an
 come from reruns of the first circuit, and those of D9 and D10 from the plan for the model
 and the drawn core. E1 to E5 were raised against the plan of the second release and F1 to F5
 against its first work, and their failing cases are hand estimates, except where a fix names
-a run. Each figure in the fixes names the run that made it and its netlist: the schematic, or
+a run. G1 to G5 come from a reading of the first release-2 landing with diagnostic runs, and
+H1 to H5 from a reading of the plan to repair it. Each figure in the fixes names the run that
+made it and its netlist: the schematic, or
 the extracted core (nvc, active_diode, sub_bias and comparator drawn, bias and trim from
 their schematics).
 A case that is still open is listed in ``signoff/pending`` as well.
@@ -395,28 +397,45 @@ A case that is still open is listed in ``signoff/pending`` as well.
        from VNVC into SB. At ff_hot with VNVC at 1.8 V it leaked 103 nA and moved the
        calibration trip by 0.31 mV.
      - high
-     - G1_FIX
-     - G1_COVER
+     - The sense input is isolated by a T switch, MISOA and MISOB in series, whose middle node
+       MTI holds on VREC while CAL is high. Both gates are driven from VDDC, and the VCAL path
+       has the same devices, so no gate in the sense path rests on a floating node. The
+       maximum selector that made GMAX is gone.
+     - Row calibration_live_input at codes 0, 7 and 15, 800 Hz and 12.8 kHz, every corner
+       (the old cell kept DEC on the wrong side for 0.335 of the cycle at ff_hot, code 7,
+       800 Hz), and calibration_trip at every corner.
    * - G2
      - Each trial of the search bench started in conduction from an ideal VNVC source, while
        on chip CAL rises once, the pass device stays off and VNVC follows the harvester.
      - high
-     - G2_FIX
-     - G2_COVER
+     - The search bench drives VNVC from a harvester through 100 ohm and the NVC, with the pass
+       device and the substrate-bias pair as on chip. CAL rises once, three clock periods
+       after a turn-on, and each trial's transient replays the trials already decided at the
+       contract's edges.
+     - Rows search_landing and search_agreement on 30 samples at tt.
    * - G3
      - The first decision after CAL rises leaves the state of conduction slowly, and slower
        the higher VNVC sits (ss_cold sample 25: 3 us at the rail, 10 us with VNVC 0.2 V above
        it), so the search kept code 8 wrongly on the worst samples.
      - high
-     - G3_FIX
-     - G3_COVER
+     - The cause was MISO's gate charging from GMAX when CAL rose, which collapsed GMAX for
+       about 12 us while MISO passed 0.77 uA from VNVC into SB (failure notes). The T switch
+       driven from VDDC removes it. The code contract waits W = 8 clock periods from CAL to
+       the first sample, about twice the slowest settling from conduction at the fastest
+       clock.
+     - Row dec_conduction_settling at codes 0, 8 and 15, every corner, and the recorded
+       30-sample searches at ss_cold and ff_hot (make record).
    * - G4
      - The weak-source row read 10 cycles of a rail that relaxes with 110 ms while the pulse
        count beats between four and five a half-cycle, so it said where the beat sat, not
        what the part delivers.
      - medium
-     - G4_FIX
-     - G4_COVER
+     - The piezo bench finds the rectifier's own settled rail from short precharged runs,
+       interpolated to zero net charge into the storage capacitor, and measures a window of
+       whole beats of the pulse count. It gives no figure where the rail moves by more than
+       0.5 % of the window's forward charge. The 85 % limit and the four corners stand.
+     - Rows piezo_power_weak and piezo_active_weak at every corner, and the settled-state
+       tests in tests/test_piezo.py.
    * - G5
      - The shift follows absolute temperature while the target does not, so the landing sum
        with the step term of tt exceeds 2 mV at ss_cold and ff_hot.
@@ -432,7 +451,8 @@ A case that is still open is listed in ``signoff/pending`` as well.
      - A per-sample agreement figure: the long-settled calibration trips at the chosen code
        and at the next code up must straddle the shift, as the search rule requires, except
        where the deciding trip lies within the corner's resolved overdrive.
-     - H1_COVER
+     - Row search_agreement on 30 samples at tt, and the recorded searches at ss_cold and
+       ff_hot with the same figure (make record).
    * - H2
      - A ramped trip crosses in about 1.5 us at whatever phase of VNVC the deck gives, while a
        leak can act only near VNVC's peak, so a ramp could pass a circuit that leaks.
@@ -454,8 +474,11 @@ A case that is still open is listed in ``signoff/pending`` as well.
        the limits the plan sets, and the shift's temperature law puts it above 2 mV at
        ss_cold and ff_hot.
      - medium
-     - H4_FIX
-     - H4_COVER
+     - The README's landing budget takes every term from this release's runs, including
+       calibration against operation under mismatch and the overdrive left at the
+       contract's read time, and states the sum at tt, ss_cold and ff_hot.
+     - Rows calibration_trip_samples (worst of 30 samples at tt, at most 0.2 mV),
+       search_landing and search_agreement, and the README's landing budget.
    * - H5
      - The work order contradicted the code contract, and the search bench read DEC 1.5 us
        after each change while the logic samples it through two flops periods later.
