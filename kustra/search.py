@@ -32,9 +32,10 @@ OSC_FREQUENCIES_KHZ = {
     "sf_hot": (258.8, 222.7),
 }
 
-# Smallest VCAL overdrive that DEC resolves within 1.5 us, worst of codes 0, 6 and 15, from
-# signoff sim signoff/kustra.toml dec_step --corner tt,ss_cold,ff_hot,sf_hot --at code=0,6,15
-RESOLVED_OVERDRIVE_MV = {"tt": 0.3, "ss_cold": 0.5, "ff_hot": 0.05, "sf_hot": 0.2}
+# Overdrive that DEC resolves by the contract's read time, two periods (at least 7.7 us) after a
+# code change: 0.05 mV steps, the smallest that the bench tries, settle within 3.4 us at every
+# corner and code in signoff sim signoff/kustra.toml dec_step --corner tt,ss_cold,ff_hot,sf_hot
+RESOLVED_OVERDRIVE_MV = {"tt": 0.05, "ss_cold": 0.05, "ff_hot": 0.05, "sf_hot": 0.05}
 
 # Harvester and rail
 FREQUENCY_HZ = 12.8e3

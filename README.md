@@ -43,24 +43,26 @@ and trtol=1.
 
 | Row | Figure | Bench | Netlist | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|---|---|
-| pce | PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | extracted core | at least 70 | 97.57 | 97.48 | 96.30 | 97.39 |
-| output_ratio | Output over input amplitude (%) | pce | extracted core | at least 80 | 88.09 | 88.10 | 88.10 | 87.87 |
+| pce | PCE at 1.5 V, 3.2 kHz, 5.5 kOhm, 2 uF (%) | pce | extracted core | at least 70 | 97.56 | 97.48 | 96.28 | 97.38 |
+| output_ratio | Output over input amplitude (%) | pce | extracted core | at least 80 | 88.06 | 88.07 | 88.07 | 87.84 |
 | active_switching | Gate pulses in 10 cycles at 3.2 kHz | pce | extracted core | exactly 20 | 20 | 20 | 20 | 20 |
 | reverse_charge | Reverse over forward charge at 12.8 kHz (%) | reverse | extracted core | at most 3 | 0.134 | 0.112 | 0.169 | 0.138 |
 | single_pulse_fast | Gate pulses in 10 cycles at 12.8 kHz | reverse | extracted core | exactly 20 | 20 | 20 | 20 | 20 |
 | quiescent | Quiescent current at 1.3 V, input idle, code 7 (uA) | quiescent | extracted core | at most 3 | 0.65 | | | |
 | startup_cycles | Start-up cycles to 80% at 1.2 V, 200 nF, 55 kOhm | startup | extracted core | at most 20 | 1 | 2 | 1 | 1 |
 | startup_active | Active diode pulsing in the crossing cycle (1 = yes) | startup | extracted core | 1 | 1 | 1 | 1 | 1 |
-| bias_startup | Bias settling after a 1 us ramp (us) | bias_startup | extracted core | at most 100 | 19.3 | 23.2 | 17.0 | 21.0 |
+| bias_startup | Bias settling after a 1 us ramp (us) | bias_startup | extracted core | at most 100 | 19.8 | 21.6 | 16.4 | 19.4 |
 | bias_startup | Bias settling after a 10 ms ramp (us) | bias_startup | extracted core | at most 100 | 0 | 0 | 0 | 0 |
-| trimmed_offset | Trimmed offset from target, worst of 30 samples (mV) | trim | extracted core | at most 2 | 0.78 | | | |
-| trim_step | Largest trim step, worst of 30 samples (mV) | trim | extracted core | at most 4 | 2.02 | | | |
-| trim_range | Trim coverage, mean minus and plus 3 sigma | trim | extracted core | within -1 and 1 | -0.47 to 0.55 | | | |
-| untrimmed_offset_sigma | Untrimmed offset, one sigma (mV) | trim | extracted core | reported | 2.11 | | | |
-| pce_low_amplitude | PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | extracted core | at least 85 | 95.79 | | | |
+| trimmed_offset | Trimmed offset from target, worst of 30 samples (mV) | trim | extracted core | at most 2 | 0.80 | | | |
+| trim_step | Largest trim step, worst of 30 samples (mV) | trim | extracted core | at most 4 | 2.01 | | | |
+| trim_range | Trim coverage, mean minus and plus 3 sigma | trim | extracted core | within -1 and 1 | -0.37 to 0.61 | | | |
+| untrimmed_offset_sigma | Untrimmed offset, one sigma (mV) | trim | extracted core | reported | 2.04 | | | |
+| pce_low_amplitude | PCE at 1.2 V, 3.2 kHz (%, stretch) | pce | extracted core | at least 85 | 95.76 | | | |
 | model_agreement | Model PCE against transistors (points) | model | model and extracted core | at most 3 | 0.17 | | | |
 
-RUN_NOTE
+The figures come from `signoff run signoff/kustra.toml` of 2026-12-23 (commit d17de42) on the extracted core.
+That run met every row of the specification. Its only misses were the project rows of the
+weak capacitive source at sf_hot, which is pending (Capacitive source).
 
 ## Using the project
 
@@ -129,94 +131,148 @@ chose it for that part. The datasheet, doc/datasheet.md, gives the procedure ste
 
 While CAL and READY are high, the comparator holds PG high, cuts its sense input from VNVC and
 ties it to VCAL through copies of the switches of the operating path, and gives its decision
-on DEC, high when the code's offset exceeds the shift. A group of 5 trim units sits on ITB
-while the trim's CAL is low and moves to ITA while it is high, which sets the shift at five
-trim steps, half a centre step above the target (design value 8.34 mV at tt). With READY low
-CAL does nothing. The top cell kustra ties CAL low, VCAL to VREC and the CODE inputs to
-code 7, and AUTO must be tied low.
+on DEC, high when the code's offset exceeds the shift. The sense input is cut by a T switch:
+MISOA and MISOB sit in series between SN and SB, their middle node is held on VREC by MTI
+while CAL is high, and both gates are driven from VDDC. Whatever the outer half passes while
+VNVC swings with the harvester, from about 0 V to 0.5 V above the rail, flows into VREC, and
+the inner half never has more than a few millivolts across it. The VCAL path holds the same
+devices (MICOA, MICOB and MTC, the last kept off so that SB sees one load in both modes). A
+group of 5 trim units sits on ITB while the trim's CAL is low and moves to ITA while it is
+high, which sets the shift at five trim steps, half a centre step above the target (design
+value 8.34 mV at tt). With READY low CAL does nothing. The top cell kustra ties CAL low, VCAL
+to VREC and the CODE inputs to code 7, and AUTO must be tied low.
 
-The search bench (kustra/search.py) runs the search that a later release puts into logic, on
-the transistors: CAL rises at the nominal code, and three settling times later a 4-bit
-successive approximation starts, MSB first, which reads DEC one settling time (1.5 us) after
-each code change and keeps a trial bit while DEC reads low. Each trial is a transient of its
-own from a settled previous code, VNVC stays 0.2 V above the rail during the trials as it does
-while the pass device conducts, and DEC drives a sky130_fd_sc_hd__inv_1 and 20 fF. The bench
-then measures the offset in operation at the chosen code as the trim bench does. CAL must rise
-ahead of the first trial, because a calibration entered during conduction starts with the
-decision far on the "on" side (failure notes), and the logic must keep that order.
+### Code contract
+
+The search logic of a later release keeps this sequence, counted in edges of its clock CLK
+from the edge on which CAL rises. A trial bit is kept while DEC reads low.
+
+| Edge | Action |
+|---|---|
+| 0 | CAL rises together with the first trial code 8 on CODE0 to CODE3 |
+| 8 (W) | The first of two synchroniser flops samples trial 1's DEC |
+| 10 | Bit 3 is kept or dropped, and trial 2's code appears on CODE |
+| 12, 16, 20 | The first flop samples trials 2, 3 and 4, two periods after each code change |
+| 14, 18 | Trials 3 and 4 begin, k = 4 periods after the previous one |
+| 22 | DONE rises, CAL falls and CODE carries the result |
+
+CAL rises at the logic's latency after a turn-on of the pass device, taken as 3 clock periods
+(the oscillator's start and the start flag's synchroniser). While CAL is high CODE carries the
+trial code, while CAL and DONE are low it carries the nominal code, and after DONE the result
+until READY falls. W = 8 periods is 30.9 us at the fastest clock (258.8 kHz, sf_hot, 0.9 V
+rail), against at most 14.0 us that DEC needs to leave conduction (dec_conduction_settling).
+Two periods, at least 7.7 us, cover the slowest step within calibration mode, 3.4 us for a
+0.05 mV step (ss_cold, code 15). The whole search takes 22 periods, 143 us at the slowest
+clock (153.5 kHz, ss_cold, 1.8 V rail).
+
+### Search bench
+
+The search bench (kustra/search.py) replays this sequence on the transistors. A floating
+harvester at the corner's amplitude and 12.8 kHz drives the NVC through 100 ohm, with the pass
+device and the substrate-bias pair as on chip, and the rail is held at 0.88 x the amplitude,
+the headline bench's rail. On the calibration bench's 0.9 x the amplitude (1.35 V) the NVC
+rises only about 140 mV above the rail at 12.8 kHz at tt, short of the turn-on threshold, so
+no turn-on would start a search. After one harvester cycle the bench finds a turn-on, raises
+CAL with code 8 three periods later and steps CODE at the contract's edges at the corner's
+fastest clock. Each trial is a transient from the start that replays the trials already
+decided, and DEC, which drives a sky130_fd_sc_hd__inv_1 and 20 fF, is read where the first
+flop samples it. CAL and CODE are driven through 1 kOhm with 2 ns edges. The bench then
+measures the offset in operation at the chosen code, and the long-settled calibration trips
+(group on, VCAL down and up at 0.02 mV/us) at the chosen code and the next code up. The
+search rule requires the first below the rail and the second above it, so a sample whose
+trips say otherwise by more than 0.05 mV, the overdrive that DEC resolves by the read time,
+counts as a disagreement.
+Code 0 is checked against code 1 alone, and code 15 against itself.
+
+At 12.8 kHz a conduction on this rail lasts about 6.4 us at tt, so CAL rises after the pass
+device has turned off. At 800 Hz it rises within the conduction (search bench at `--at
+freq=800`, recorded). The step from conduction itself is the row dec_conduction_settling, at
+every corner.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
-| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.085 | 0.191 | 0.080 | 0.175 |
-| Shift at codes 0, 6 and 15 (mV), design value 8.34 at tt | calibration | reported | 8.25 to 8.42 | 7.59 to 7.72 | 9.15 to 9.36 | 8.79 to 8.96 |
-| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.098 | | | |
-| DEC settling, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 1.14 | 1.34 | 0.72 | 1.00 |
-| Smallest VCAL overdrive that settles within 1.5 us, worst code (mV) | dec_step | reported | 0.3 | 0.5 | 0.05 | 0.2 |
-| Landing error of the search, worst of 30 samples (mV) | search | at most 2 | 1.79 | | | |
-| PG over the rail from 0.45 V until READY, CAL high from power-up | cal_hold | at most 0.2 | 0.005 | 0.0003 | 0.006 | 0.0009 |
+| Calibration trip against turn-off offset, codes 0, 6 and 15, worst (mV) | calibration | at most 0.3 | 0.082 | 0.272 | 0.051 | 0.207 |
+| The same at code 7, worst of 30 samples (mV) | calibration | at most 0.2 at tt | 0.168 | 0.305 | 0.171 | |
+| Shift at codes 0, 6 and 15 (mV), design value 8.34 at tt | calibration | reported | 8.27 to 8.44 | 7.61 to 7.74 | 9.20 to 9.41 | 8.82 to 8.99 |
+| Shift, one sigma of 30 samples (mV) | trim | at most 0.2 | 0.096 | | | |
+| DEC on the wrong side during a live harvester cycle, 800 Hz and 12.8 kHz, codes 0, 7 and 15 | cal_live | 0 | 0 | 0 | 0 | 0 |
+| DEC settling after 0.5 mV steps and code steps, codes 0, 6 and 15, worst (us) | dec_step | at most 1.5 | 0.95 | 1.28 | 0.77 | 0.97 |
+| DEC settling after 0.05 mV steps, worst code (us) | dec_step | reported | 1.69 | 3.41 | 1.08 | 1.89 |
+| DEC settling from conduction, codes 0, 8 and 15, worst (us) | dec_step | at most 20 | 10.6 | 7.3 | 14.0 | 11.8 |
+| Landing error of the search, worst of 30 samples (mV) | search | at most 2 | 1.173 | 1.756 | 1.544 | |
+| Samples whose static trips disagree with the search | search | 0 | 0 | 0 | 0 | |
+| PG over the rail from 0.45 V until READY, CAL high from power-up | cal_hold | at most 0.2 | 0.0001 | 0.0003 | 0.0002 | 0.00004 |
 | PG over the rail after READY, CAL high | cal_hold | at least 0.8 | 0.999 | 0.999 | 0.999 | 0.999 |
 
-The figures come from `signoff run signoff/kustra.toml` on 2026-12-23 (comparator extracted,
-bias and trim from their schematics), except the cal_hold rows, whose window was moved from
-0.3 to 0.45 V after that run (`signoff sim signoff/kustra.toml cal_hold --corner
-tt,ss_cold,ff_hot,sf_hot`, failure notes). Over the 30 samples at tt the search chose codes 4
-to 9. The shift follows absolute temperature, as the trim's steps do, so it lies below its
-design value at ss_cold and above it at ff_hot and sf_hot.
+The figures come from `signoff run signoff/kustra.toml` of 2026-12-23 (commit d17de42) (comparator extracted,
+bias and trim from their schematics). The 30-sample figures at ss_cold and ff_hot are
+recorded by `make record` (doc/records/calibration_samples_corners.csv and
+doc/records/search_landing_corners.csv) on the same cells. Over the 30 samples at tt the
+search chose codes 5 to 9. The shift follows absolute temperature, as the trim's steps do, so
+it lies below its design value at ss_cold and above it at ff_hot and sf_hot.
 
 ### Landing budget
 
-The search lands on the largest code whose offset does not exceed the shift, so at tt its
-error from the target is bounded by the closed sum below, each term from the row or bench
-named beside it.
+The search lands on the largest code whose offset does not exceed the shift, so its error
+from the target is bounded by a closed sum. Each term below comes from a run at that corner,
+except the shift's mismatch, which is measured at tt alone and used at every corner, and the
+step term at ss_cold and ff_hot, which comes from the trim table of `make record`
+(doc/records/trim_corners.csv, 30 samples, recorded on the comparator before the T switch,
+whose trim law it does not touch).
 
-| Term | Source | tt (mV) |
-|---|---|---|
-| Largest step of 30 samples, less the half centre step by which the shift is placed (2.017 - 0.84) | trim_step | 1.18 |
-| Shift against its design value, worst of codes 0, 6 and 15 | calibration | 0.09 |
-| Shift mismatch, 3 sigma of 30 samples | calibration_shift_sigma | 0.29 |
-| Calibration trip against operation, worst code | calibration_trip | 0.09 |
-| Overdrive left unresolved at the read time | dec_step | 0.30 |
-| Sum | | 1.95 |
+| Term | Source | tt (mV) | ss_cold (mV) | ff_hot (mV) |
+|---|---|---|---|---|
+| Largest step of 30 samples, less the half centre step by which the shift is placed | trim_step, trim table | 2.01 - 0.84 = 1.17 | 1.87 - 0.84 = 1.03 | 2.18 - 0.84 = 1.34 |
+| Shift against its design value, worst of codes 0, 6 and 15 | calibration | 0.10 | 0.73 | 1.07 |
+| Shift mismatch, 3 sigma of 30 samples | calibration_shift_sigma | 0.29 | 0.29 | 0.29 |
+| Calibration against operation, worst of 30 samples at code 7 | calibration_trip_samples | 0.17 | 0.31 | 0.17 |
+| Overdrive left unresolved at the read time (0.05 mV settles in at most 3.4 us) | dec_step | 0.05 | 0.05 | 0.05 |
+| Sum | | 1.78 | 2.41 | 2.92 |
 
-The sum closes within the 2 mV of the row at tt, and the worst of 30 samples is 1.79 mV. At
-the other corners the shift's own error grows to 0.75 mV at ss_cold and 1.02 mV at ff_hot, and
-the unresolved overdrive to 0.5 mV at ss_cold, so the same sum with the step term of tt is 2.91
-and 2.62 mV there. The
-30-sample runs at ss_cold and ff_hot are recorded (make record,
-doc/records/search_landing_corners.csv). They land up to 2.70 mV from the target at ss_cold, on
-9 of the 30 samples beyond 2 mV, and up to 2.11 mV at ff_hot, on 1 sample, which the sum does
-not explain. On sample 7 at ss_cold, whose offset in operation is 9.94 mV at code 8 against a
-shift of 7.58 mV (trim bench on that sample), DEC still reads low at code 8 18 us after the
-code change, with VNVC at the rail as well as 0.2 V above it (hand runs of the search deck that
-signoff wrote). The live input also moves the decision without mismatch: at tt, where code 8
-lies 0.80 mV above the shift in the calibration bench (`signoff sim signoff/kustra.toml
-calibration --corner tt --at code=8`), DEC reads high at code 8 with VNVC at the rail and low
-with VNVC 50 or 200 mV above it, so the search lands on code 7 or on code 8 (hand runs of the
-search deck that signoff wrote). The calibration and dec_step benches hold VNVC at the rail and
-cannot see this. The path by which VNVC reaches the decision has not been traced, and the item
-is pending.
+The sum closes within 2 mV at tt. At ss_cold it exceeds 2 mV by 0.41 mV and at ff_hot by
+0.92 mV, so 2 mV is not held there by design. The shift is five trim units in weak inversion
+and follows absolute temperature, while the target does not move, so it sits 0.73 mV low at
+0 C and 1.07 mV high at 70 C, and calibration against operation under mismatch is also
+widest at ss_cold. The recorded searches land closer than the sum, at most 1.756 mV from the target at ss_cold
+and 1.544 mV at ff_hot over 30 samples (make record), and every sample agrees with its static
+trips, so the sum is a bound rather than an expected error.
 
 ## Capacitive source
 
 The piezo bench drives the rectifier from a sine current in parallel with the harvester's own
-capacitance Cp, from a rail precharged to the ideal bridge's, and measures the last 10 of 30
-cycles. It judges the source by energy, against an ideal bridge on the same source, whose rail
-is 4 f Cp Voc / (1/RL + 4 f Cp), and by the share of the forward charge carried with PG low.
-The pulse count is reported only, because a source whose current lies below the turn-off
-current needs several pulses a half-cycle.
+capacitance Cp and judges the settled state. Three short runs of 5 cycles from precharged
+rails give the net charge into the storage capacitor, and the rail is interpolated to where
+it is zero. The measured run starts from that rail, and its window runs from the first
+half-cycle in which the pulse count steps up to the last, so that it holds whole beats of the
+count (every whole cycle where the count does not change). Post gives no figure where the rail
+moves by more than 0.5 % of the window's forward charge. The source is judged by energy,
+against an ideal bridge on the same source, whose rail is 4 f Cp Voc / (1/RL + 4 f Cp), and by
+the share of the forward charge carried with PG low. The pulse count is reported only,
+because a source whose current lies below the turn-off current needs several pulses a
+half-cycle. The headline harvester's measured run is 20 cycles, the weak harvester's 100.
 
 | Figure | Bench | Limit | tt | ss_cold | ff_hot | sf_hot |
 |---|---|---|---|---|---|---|
-| Load power against the ideal bridge, 130 nF, 1.5 V, 3.2 kHz, 5.5 kOhm (%) | piezo | at least 85 | 96.67 | 97.47 | 96.78 | 96.52 |
-| Forward charge with PG low, same source (%) | piezo | at least 90 | 99.98 | 99.99 | 99.97 | 99.98 |
-| Load power against the ideal bridge, 22 nF, 1.2 V, 800 Hz, 55 kOhm (%) | piezo | at least 85 | 91.18 | 84.76 | 83.23 | 72.53 |
-| Forward charge with PG low, same source (%) | piezo | at least 90 | 99.97 | 99.99 | 99.90 | 99.97 |
+| Load power against the ideal bridge, 130 nF, 1.5 V, 3.2 kHz, 5.5 kOhm (%) | piezo | at least 85 | 96.27 | 97.12 | 96.40 | 96.05 |
+| Forward charge with PG low, same source (%) | piezo | at least 90 | 99.98 | 99.98 | 99.97 | 99.97 |
+| Settled rail, same source (V), ideal bridge 1.352 V | piezo | reported | 1.329 | 1.334 | 1.330 | 1.328 |
+| Load power against the ideal bridge, 22 nF, 1.2 V, 800 Hz, 55 kOhm (%) | piezo | at least 85 | 92.16 | 89.38 | 91.40 | no figure |
+| Forward charge with PG low, same source (%) | piezo | at least 90 | 99.97 | 99.99 | 99.90 | no figure |
+| Settled rail, same source (V), ideal bridge 0.954 V | piezo | reported | 0.915 | 0.905 | 0.911 | |
+| Pulses a half-cycle, same source | piezo | reported | 4 | 3 | 4 | 3, then 4 |
+| Residue on Cp, share of the rail's deficit, same source (%) | piezo | reported | 76 | 86 | 59 | |
 
-The weak source misses its load-power row at ss_cold, ff_hot and sf_hot, and the row is
-pending. After the last pulse of each half-cycle Cp keeps a residue of up to the turn-on
-threshold (about 130 mV), which is lost twice, and the 10-cycle window catches the slow swing
-of the rail between four and five pulses a half-cycle. The three attempts are in doc/attempts.
-The datasheet describes the source and the recorded grid.
+The figures come from `signoff run signoff/kustra.toml` of 2026-12-23 (commit d17de42) on the
+extracted core. On its settled rail the weak harvester meets 85 % at tt, ss_cold and ff_hot.
+Its earlier 10-cycle figures read one phase of a slow relaxation (doc/attempts). At sf_hot the
+measured run starts in the 3-pulse state with Cp discharged, falls from 0.940 to 0.883 V over
+26 cycles, steps once to 4 pulses and climbs to 0.927 V by cycle 100, so it holds no whole beat
+and the bench gives no figure. The two weak-source rows are pending there. Most of what the
+weak harvester loses is the residue that Cp keeps above the rail after the last pulse of each
+half-cycle, up to the turn-on threshold. The weak point costs about 620 s of CPU at ss_cold,
+over the budget of a transient bench, because the short balance runs misjudge this soft source
+and the measured run must be long to pass its drift check (pending). The datasheet describes
+the source and the recorded grid, which was last run with the 10-cycle window.
 
 ## Oscillator
 
@@ -249,40 +305,40 @@ The project adds rows of its own in the same run, besides those of the sections 
 | Bias current on a 0.6 V rail (nA) | low_rail | at least 53.5 | | 69.1 | | |
 | READY, PG on and PG off over a 0.6 V rail | low_rail | 0.8, 0.2, 0.8 | | 1.00, 0.00, 1.00 | | |
 | Gate pulses in 10 cycles at 1.8 V and 800 Hz | pce | exactly 20 | | | | 20 |
-| Model against transistors, pass current at turn-off at 12.8 kHz (%) | model | at most 25 | 20.1 | | | |
-| Model against transistors, turn-on lag at 3.2 kHz (%) | model | at most 25 | 3.2 | | | |
+| Model against transistors, pass current at turn-off at 12.8 kHz (%) | model | at most 25 | 22.6 | | | |
+| Model against transistors, turn-on lag at 3.2 kHz (%) | model | at most 25 | 3.9 | | | |
 
 The model rows compare the Python model (kustra/model.py), whose parameters the `model`
 bench takes from block simulations at the same corner, with the transistors in the same run.
 They are judged at tt. The model bench at the other corners was last run with the first
 release's comparator and trim (make sweep), and the datasheet gives those figures as such.
 
-The run ends with SIGNOFF FAIL, because two rows missed. piezo_power_weak is pending (above).
-cal_start_hold missed at ss_cold in that run, where the window then began on a 0.3 V rail, on
-which the start-up hold itself is too weak at ss_cold with CAL low as well. The window now
-begins at 0.45 V, the rail that the pass device reaches as a plain diode, and the row is met at
-every corner (table above). Both planted circuit faults are caught. bias_startup_gate fails
-bias_startup, and trim2_steering_swapped, which swaps SEL2 and SEL2_N on the steering gates
-of the 4-unit group, fails trim_step. On the first release's trim the same fault moved the
-model's turn-off threshold at code 6 from +7.5 to -1.7 mV, and the model then predicted 1.87%
-reverse charge at 12.8 kHz against 1.78% on the transistors (model bench at tt on a patched
-copy, extracted core). That model run has not been repeated on the release-2 trim. The layout
-fault well_tap_on_vrec of signoff/kustra_active_diode.toml is caught by LVS.
+The run ends with SIGNOFF FAIL, because the weak capacitive source gave no figure at sf_hot,
+where its settled run held no whole beat (Capacitive source). Both planted circuit faults
+are caught. bias_startup_gate fails bias_startup, and trim2_steering_swapped, which swaps
+SEL2 and SEL2_N on the steering gates of the 4-unit group, fails trim_step. On the first
+release's trim the same fault moved the model's turn-off threshold at code 6 from +7.5 to
+-1.7 mV, and the model then predicted 1.87% reverse charge at 12.8 kHz against 1.78% on the
+transistors (model bench at tt on a patched copy, extracted core). That model run has not
+been repeated on the release-2 trim. The layout fault well_tap_on_vrec of
+signoff/kustra_active_diode.toml is caught by LVS.
 
 Each drawn block has a configuration of kind analog with DRC, LVS and one row on the block
 alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`):
 
 | Figure | Configuration | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| NVC resistance at 1.5 V drive and 1.5 mA (ohm) | nvc | at most 9 | 6.45 | 7.34 | 5.95 |
-| Pass device on-resistance at 1.5 mA (ohm) | active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
-| VMAX below the higher side, full swings at 1.2 V (mV) | sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
-| Comparator turn-off offset at code 7 (mV) | comparator | 2 to 13 | 7.23 | 7.56 | 4.19 |
+| NVC resistance at 1.5 V drive and 1.5 mA (ohm) | kustra_nvc | at most 9 | 6.45 | 7.34 | 5.95 |
+| Pass device on-resistance at 1.5 mA (ohm) | kustra_active_diode | 10 to 20 | 14.1 | 16.4 | 12.2 |
+| VMAX below the higher side, full swings at 1.2 V (mV) | kustra_sub_bias | at most 100 | 20.2 | 41.6 | 11.4 |
+| Comparator turn-off offset at code 7 (mV) | kustra_comparator | 2 to 13 | 6.56 | 7.89 | 4.59 |
 
 The nvc, active_diode and sub_bias figures are those of the first release, whose cells did not
-change. Every met row keeps at least 10% of its limit as margin at its worst corner, except
-the search's landing error (1.79 against 2 mV at tt). The tightest of the others are the
-output ratio (87.87% at sf_hot against 80%) and the comparator's offset at ff_hot (4.19 mV
+change, and the comparator's come from `signoff run signoff/kustra_comparator.toml` on the
+repaired comparator (SIGNOFF PASS). Every met row keeps at least 10% of its limit as margin at
+its worst corner, except calibration_trip (0.272 against 0.3 mV at ss_cold, code 15) and
+calibration_trip_samples (0.168 against 0.2 mV at tt). The tightest of the others are the
+output ratio (87.84% at sf_hot against 80%) and the comparator's offset at ff_hot (4.59 mV
 against 2 mV). The pulse-count rows are exact counts and have no margin to speak of.
 
 ### Integration
@@ -320,11 +376,14 @@ while the diode is off, not late turn-off.
 ### Recorded runs
 
 These runs are not part of CI. `make record`, `make sweep` and `make piezo` repeat them on the
-extracted core and write the tables in doc/records, failures included. `make record` was rerun
-on 2026-12-23 with the release-2 comparator and trim. The records of `make sweep` (quiescent
-split, latch, loads, step checks, crossings and the model sweep) and of `make piezo` come from
-the first release's comparator and trim, except crossings_osc and osc_samples_tt, which come
-from this release's oscillator. They have not been rerun with the final cells. The model sweep exits non-zero
+extracted core and write the tables in doc/records, failures included. The search and
+calibration records of `make record` come from the repaired comparator with the T switch. Its
+trim table, reverse codes and quiescent codes come from the comparator before the T switch,
+which changes neither the trim law nor the current drawn while CAL is low. The records of
+`make sweep` (quiescent split, latch, loads, step checks, crossings and the model sweep) and of
+`make piezo` come from the first release's comparator and trim, except crossings_osc and
+osc_samples_tt, which come from this release's oscillator. They have not been rerun with the
+final cells. The model sweep exits non-zero
 after it has written its records when a row failed, so `make sweep` ends with an error while
 1.2 V into 500 Ohm is refused.
 
@@ -333,7 +392,9 @@ after it has written its records when a row failed, so `make sweep` ends with an
 | Trim table, 30 samples at tt, ss_cold and ff_hot, code chosen at tt (make record) | lowest trimmed offset 6.74, 6.07 and 5.13 mV, largest step 2.02, 1.87 and 2.18 mV, coverage within -0.35 and 0.42 |
 | Reverse bench at ss_cold, codes 5, 6 and 7 (make record) | 0.241, 0.117 and 0.112%, 20 pulses each |
 | Quiescent bench at tt, codes 0 to 15 (make record) | 0.58 to 0.71 uA, no latch at any code |
-| Search in calibration mode, 30 samples at ss_cold and ff_hot (make record) | landing error at most 2.70 mV at ss_cold (9 of 30 samples above 2 mV, codes 4 to 9) and 2.11 mV at ff_hot (1 of 30 above 2 mV, codes 6 to 11). Open, see Calibration mode |
+| Replayed search, 30 samples at ss_cold and ff_hot (make record, doc/records/search_landing_corners.csv) | landing error at most 1.756 mV at ss_cold (codes 4 to 9) and 1.544 mV at ff_hot (codes 6 to 9), no disagreement with the static trips |
+| Replayed search at 800 Hz, tt, ss_cold and ff_hot, no mismatch (make record, doc/records/search_800hz.csv) | codes 7, 6 and 8, landing error 0.492, 1.572 and 1.111 mV, no disagreement |
+| Calibration against operation, code 7, 30 samples at ss_cold and ff_hot (make record, doc/records/calibration_samples_corners.csv) | worst 0.305 and 0.171 mV |
 | Quiescent bench at each corner | 0.61, 0.52 and 0.78 uA at tt, ss_cold and ff_hot, of which 0.37, 0.32 and 0.47 uA at VREC and 0.24, 0.20 and 0.31 uA at VDDC |
 | Latch bench at code 1 (offset -4.5 mV at tt), both entries | 0.67, 0.56 and 0.85 uA at tt, ss_cold and ff_hot, no latch |
 | PCE bench at tt over loads, 1.5 V | 78.2, 92.0, 96.0, 97.7 and 97.4% PCE and 54.4, 70.5, 80.3, 88.5 and 92.0% output at 0.5, 1, 2, 5.5 and 15.5 kOhm, 20 pulses each |
@@ -385,19 +446,22 @@ start-up. A bench with several rows runs once for each combination of their cond
 | latch | 2 (both entries) | 40 |
 | restart | 1 | 32 |
 | model | 1 (seven block runs, then the pce and reverse decks) | 101 |
-| piezo | 2 (headline harvester, 52 s alone, and weak harvester, 118 s alone) | 174 |
+| piezo | 2 (headline harvester, about 80 s, and weak harvester, about 620 s, on the settled rail) | about 700 |
 | osc | 2 (0.9 and 1.8 V rails) | 36 |
-| calibration | 3 (codes 0, 6 and 15) | 17 |
-| dec_step | 3 (codes 0, 6 and 15) | 51 |
-| search | 1 sample (15 short trial runs in one deck, 4 of them run, and one ramp) | 11 |
+| calibration | 3 (codes 0, 6 and 15), and 30 samples at tt at code 7 | 17 a run of three codes |
+| dec_step | 4 (codes 0, 6 and 15, and code 8 for the step from conduction) | 37 at code 8 |
+| search | 1 sample (the replayed search, the operating ramp and two static trips in one deck) | 45 |
+| cal_live | 6 (800 Hz and 12.8 kHz, codes 0, 7 and 15) | 17 a run |
 | cal_hold | 1 | 4 |
 
-The rows above the piezo bench were timed in the first release, and the trim bench of this
-release prints 31.7 s of ngspice time for one sample at ss_cold, with two calibration ramps
-added. The whole `signoff run signoff/kustra.toml` of 2026-12-23 took 13 minutes 18 seconds on
-8 cores (87.7 CPU minutes), its planted faults included. A whole `.ci/run` in a fresh clone
-with an empty HOME (commit 324191a), unit tests, every configuration and all three planted
-faults included, took 17 minutes 11 seconds on 8 cores.
+The rows above the piezo bench were timed in the first release. The piezo, dec_step,
+search and cal_live times were taken on this release's benches with the same command, on a
+machine that other runs shared, so they are upper bounds. The whole `signoff run
+signoff/kustra.toml` of 2026-12-23 (commit d17de42) took 39 minutes on 6 cores beside other
+runs (199 CPU minutes), its planted faults included. The whole `.ci/run` time is in the
+closing lines of this section.
+
+CI_TIME
 
 ## Layout
 

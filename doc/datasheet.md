@@ -147,9 +147,12 @@ A piezoelectric harvester is a sine current in parallel with its own capacitance
 stiff voltage. The testbench benches/piezo.sp models it as a floating current source with Cp
 across INP and INN. Its deck parameter vdd is the open-circuit amplitude Voc, so the source
 current is 2 pi f Cp Voc, and the parameters cp, freq, rload and cload set the rest of each
-point. The rail starts precharged to the ideal bridge's rail, the testbench runs 30 cycles, and
-the last 10 whole cycles are measured, with the change of the storage capacitor's energy
-added to the load's.
+point. The testbench judges the settled state. Three short runs of 5 cycles from precharged
+rails give the net charge into the storage capacitor, and the rail is interpolated to where it
+is zero. The measured run starts from that rail (20 cycles for the headline harvester, 100 for
+the weak one), and its window holds whole beats of the pulse count, with the change of the
+storage capacitor's energy added to the load's. No figure is given where the rail moves by
+more than 0.5 % of the window's forward charge.
 
 Two things differ from the 100 Ohm source. At every turn-on, Cp dumps the comparator's turn-on
 overdrive into the rail. And where the source current is below the turn-off current, the
@@ -162,7 +165,7 @@ behaviour, so this source is judged by energy and the pulse count is only report
 | load_power_pct | Load power against that of an ideal bridge on the same source, whose rail is 4 f Cp Voc / (1/RL + 4 f Cp) |
 | pg_low_charge_pct | Share of the forward charge into VREC carried while PG is below 0.2 x VREC, the pass device's channel rather than its body diode |
 | overshoot_mv | Largest VNVC - VREC while PG is above 0.8 x VREC |
-| gate_pulses | Full PG pulses in the 10 cycles, reported only |
+| gate_pulses | Full PG pulses in the window, reported only |
 
 Where PG makes no full pulse in the window, the testbench prints the load power alone and says
 so, because a rail below READY's trip holds PG low without the comparator.
@@ -185,46 +188,34 @@ ideal bridge's load power and at least 90% of the forward charge with PG low.
 ### Results
 
 Every figure in this section comes from the extracted core with bias and trim from their
-schematics, which signoff labels schematic. The figures at tt, ss_cold and ff_hot come from
-`signoff sim sweeps/piezo.toml piezo --corner tt,ss_cold,ff_hot` (run by `make piezo`, and
-holding the rows of signoff/kustra.toml), and those at sf_hot from
-`signoff sim signoff/kustra.toml piezo --corner sf_hot`, both on 2026-12-23.
+schematics, which signoff labels schematic, in `signoff run signoff/kustra.toml` of 2026-12-23
+(commit d17de42).
 
 | Figure | Point | tt | ss_cold | ff_hot | sf_hot | Limit |
 |---|---|---|---|---|---|---|
-| Load power against the ideal bridge (%) | headline | 96.79 | 97.42 | 97.03 | 96.66 | at least 85 |
-| Forward charge with PG low (%) | headline | 99.99 | 99.99 | 99.99 | 99.99 | at least 90 |
-| Largest VNVC - VREC with PG high (mV) | headline | 144.2 | 142.7 | 146.8 | 148.9 | |
-| PG pulses in 10 cycles | headline | 20 | 20 | 20 | 20 | |
-| Rail (V), ideal bridge 1.352 V | headline | 1.330 | 1.334 | 1.332 | 1.329 | |
-| Load power against the ideal bridge (%) | weak | 81.31 | 92.20 | 76.50 | 86.46 | at least 85 |
-| Forward charge with PG low (%) | weak | 99.99 | 99.99 | 99.98 | 99.98 | at least 90 |
-| Largest VNVC - VREC with PG high (mV) | weak | 116.3 | 114.8 | 119.6 | 122.0 | |
-| PG pulses in 10 cycles | weak | 80 | 80 | 80 | 80 | |
-| Rail (V), ideal bridge 0.954 V | weak | 0.914 | 0.934 | 0.906 | 0.925 | |
+| Load power against the ideal bridge (%) | headline | 96.27 | 97.12 | 96.40 | 96.05 | at least 85 |
+| Forward charge with PG low (%) | headline | 99.98 | 99.98 | 99.97 | 99.97 | at least 90 |
+| Largest VNVC - VREC with PG high (mV) | headline | 165.9 | 163.9 | 169.6 | 171.6 | |
+| Settled rail (V), ideal bridge 1.352 V | headline | 1.329 | 1.334 | 1.330 | 1.328 | |
+| Load power against the ideal bridge (%) | weak | 92.16 | 89.38 | 91.40 | no figure | at least 85 |
+| Forward charge with PG low (%) | weak | 99.97 | 99.99 | 99.90 | no figure | at least 90 |
+| Settled rail (V), ideal bridge 0.954 V | weak | 0.915 | 0.905 | 0.911 | | |
+| PG pulses a half-cycle | weak | 4 | 3 | 4 | 3, then 4 | |
 
-The weak point misses its power row at tt and ff_hot, and the row stays in as a miss. The
-comparator works as intended there. Every half-cycle is carried by four pulses of about
-2.3 nC, PG falls when VNVC is about 96 mV above VREC and rises at about 16 mV (tt), and
-99.99% of the charge flows with PG low. The loss is the turn-on threshold. When the source's
-current reverses, the last pulse has ended and Cp is left above the rail by up to the turn-on
-threshold, on average 66 mV at tt, 77 mV at ff_hot, 44 mV at sf_hot and 25 mV at ss_cold, and
-that charge never reaches the rail. Because the rail sits only about 0.29 V below the
-open-circuit amplitude, this costs about a quarter of the charge at tt. At tt, of the 52.8 nC
-that the source moves each half-cycle, 40.2 nC reverse Cp, 2.9 nC stay on it and 9.3 nC reach
-VREC, while the load takes 10.4 nC, so the rail still falls by 1.2 mV a cycle at the end of the
-run. The headline harvester makes one pulse a half-cycle and leaves 17 mV on Cp.
+On its settled rail the weak harvester meets its rows at tt, ss_cold and ff_hot. The
+comparator works as intended there. Every half-cycle is carried by three or four pulses, and
+almost all of the charge flows with PG low. The loss is the turn-on threshold. When the
+source's current reverses, the last pulse has ended and Cp is left above the rail by up to the
+turn-on threshold, and that charge never reaches the rail. This residue explains 76, 86 and
+59 % of the rail's deficit from the ideal bridge at tt, ss_cold and ff_hot. At sf_hot the
+measured run starts in the 3-pulse state, falls from 0.940 to 0.883 V over 26 cycles, steps
+once to 4 pulses and climbs to 0.927 V by cycle 100, so it holds no whole beat and the bench
+gives no figure. That point is open. The earlier 10-cycle window read one phase of the
+weak point's slow relaxation and gave 91.18, 84.76, 83.23 and 72.53 % at tt, ss_cold, ff_hot
+and sf_hot (doc/attempts), which the settled figures replace.
 
-The 10-cycle window does not settle the weak point, because its rail relaxes slowly between
-two pulse patterns. With four pulses a half-cycle the rail falls, from 0.93 to 0.88 V over
-about 50 cycles at tt, and each 10-cycle window reads 80.8 to 81.3%. Near 0.88 V a fifth
-pulse fires before the source's peak, the windows read 97.8 to 100.5% while the rail climbs
-back to 0.91 V, and the pattern repeats. Averaged over cycles 30 to 120, the load power is
-86.96% at tt and 86.73% at ff_hot (figure load_power_long_pct of
-`signoff sim signoff/kustra.toml piezo --corner tt,ff_hot --at cp=22n --at vdd=1.2 --at freq=800 --at rload=55k --at cycles=120`),
-against 81.31 and 76.50% in the rows' 30-cycle runs. The rows' window sees the four-pulse
-phase only, so it reads the weak point low by about 6 points at tt and 10 at ff_hot. A row
-that averages the whole relaxation needs about 120 cycles, four times the CPU time.
+The mismatch samples, the grid and the step check below were run with that earlier 10-cycle
+window, and have not been rerun with the settled-rail bench.
 
 With 30 mismatch samples at tt (`signoff sim sweeps/piezo_samples.toml piezo --corner tt
 --samples 30`, run by `make piezo`, doc/records/piezo_samples_tt.csv):
@@ -544,8 +535,8 @@ low. The block ports are listed in the port order of the cells:
 
 | Cell | Ports |
 |---|---|
-| comparator | VNVC VREC VDDC NBIAS READY ITA ITB PG VSS CAL VCAL DEC |
-| trim | VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO CAL CODE0 CODE1 CODE2 CODE3 |
+| kustra_comparator | VNVC VREC VDDC NBIAS READY ITA ITB PG VSS CAL VCAL DEC |
+| kustra_trim | VDDC NBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITA ITB VSS AUTO CAL CODE0 CODE1 CODE2 CODE3 |
 
 | Port | Cell | Function |
 |---|---|---|
@@ -556,13 +547,16 @@ low. The block ports are listed in the port order of the cells:
 | CAL | trim | High moves the calibration group from ITB to ITA |
 | CODE0 to CODE3 | trim | Code from the search, CODE3 the most significant bit |
 
-While CAL and READY are high, the comparator holds PG high, so the pass device is off. MISO
-cuts SB, the source of the sense side of the common-gate pair, from MSW and the hysteresis
-resistor, and SB is tied to VCAL through MCS, a copy of MSW, and MICO, a copy of MISO. Both
-paths then carry the same two switch drops at the trip, and the calibration path has no
-hysteresis resistor, as the operating path has none at turn-off. The gates of MISO and MICO
-are driven to the higher of VNVC and VDDC, so that the live input cannot leak into SB at its
-peaks or at its zero crossings. A copy of the keeper MKS holds STOP as MKS does up to turn-off,
+While CAL and READY are high, the comparator holds PG high, so the pass device is off. A T
+switch cuts SB, the source of the sense side of the common-gate pair, from MSW and the
+hysteresis resistor: MISOA and MISOB sit in series, and MTI holds their middle node on VREC
+while CAL is high. Whatever the outer half passes while VNVC swings with the harvester flows
+into VREC, and the inner half never has more than a few millivolts across it. SB is tied to
+VCAL through MCS, a copy of MSW, and MICOA and MICOB, copies of the T switch, with MTC, a copy
+of MTI that is held off, so that SB sees the same load in both modes. Both paths then carry
+the same switch drops at the trip, and the calibration path has no hysteresis resistor, as the
+operating path has none at turn-off. The gates of the T switches are driven from VDDC, so no
+gate of the sense path rests on a node that floats when VNVC equals VDDC. A copy of the keeper MKS holds STOP as MKS does up to turn-off,
 and MKSP is held off, so that DEC has no hysteresis and follows its input both ways. DEC is
 taken from a copy of the gate that drives GATEB. At turn-off the keeper loop regenerates about
 0.55 mV above the static trip that this copy sees, so a small sink of about 7 nA (MCO1) is
@@ -585,30 +579,38 @@ The calibration bench, `signoff sim signoff/kustra.toml calibration --corner tt,
 at 0.2 mV/us through 100 Ohm, and the calibration trip with VCAL falling at the same rate
 through 100 Ohm, CAL high and the group off. Both trips are read at the source side of the
 100 Ohm. It then repeats the calibration ramp with the group on, and the difference is the
-shift. The figures below come from `signoff run signoff/kustra.toml` on 2026-12-23 (comparator
+shift. The figures below come from `signoff run signoff/kustra.toml` of 2026-12-23 (commit d17de42) (comparator
 extracted, bias and trim from their schematics).
 
 | Corner | Code | Offset in operation (mV) | Calibration trip (mV) | Difference (mV) | Shift (mV) |
 |---|---|---|---|---|---|
-| tt | 0 | -4.117 | -4.172 | -0.055 | 8.42 |
-| tt | 6 | 5.821 | 5.736 | -0.085 | 8.25 |
-| tt | 15 | 20.794 | 20.712 | -0.082 | 8.37 |
-| ss_cold | 0 | -3.631 | -3.731 | -0.100 | 7.72 |
-| ss_cold | 6 | 5.463 | 5.387 | -0.076 | 7.59 |
-| ss_cold | 15 | 19.389 | 19.198 | -0.191 | 7.72 |
-| ff_hot | 0 | -6.746 | -6.666 | +0.080 | 9.36 |
-| ff_hot | 6 | 4.261 | 4.323 | +0.062 | 9.15 |
-| ff_hot | 15 | 20.938 | 20.878 | -0.060 | 9.25 |
-| sf_hot | 0 | -4.108 | -4.100 | +0.008 | 8.96 |
-| sf_hot | 6 | 6.524 | 6.463 | -0.061 | 8.79 |
-| sf_hot | 15 | 22.645 | 22.470 | -0.175 | 8.96 |
+| tt | 0 | -3.974 | -3.990 | -0.016 | 8.44 |
+| tt | 6 | 6.005 | 5.941 | -0.064 | 8.27 |
+| tt | 15 | 21.032 | 20.950 | -0.082 | 8.39 |
+| ss_cold | 0 | -3.500 | -3.568 | -0.068 | 7.74 |
+| ss_cold | 6 | 5.697 | 5.570 | -0.127 | 7.61 |
+| ss_cold | 15 | 19.682 | 19.410 | -0.272 | 7.74 |
+| ff_hot | 0 | -6.514 | -6.463 | +0.051 | 9.41 |
+| ff_hot | 6 | 4.635 | 4.590 | -0.045 | 9.20 |
+| ff_hot | 15 | 21.264 | 21.260 | -0.004 | 9.31 |
+| sf_hot | 0 | -3.879 | -3.866 | +0.013 | 8.99 |
+| sf_hot | 6 | 6.809 | 6.726 | -0.083 | 8.82 |
+| sf_hot | 15 | 22.981 | 22.774 | -0.207 | 8.98 |
 
 The row calibration_trip holds the difference within 0.3 mV at every corner, and the largest
-of these runs is 0.191 mV at ss_cold and code 15. The shift follows the trim's own law and scales
-with absolute temperature, so it moves by less than 0.2 mV over the codes at each corner. The trim search also takes the shift at the nominal code 7 on each
-of its 30 mismatch samples (row calibration_shift_sigma, sigma at most 0.2 mV), and without
-mismatch it gives 8.24, 7.59, 9.13 and 8.78 mV at tt, ss_cold, ff_hot and sf_hot against the
-design value of 8.34 mV (`signoff sim signoff/kustra.toml trim --corner tt,ss_cold,ff_hot,sf_hot --samples 0`).
+of these runs is 0.272 mV at ss_cold and code 15. The shift follows the trim's own law and
+scales with absolute temperature, so it moves by less than 0.2 mV over the codes at each
+corner. Under mismatch, at the nominal code 7, the difference is at most 0.168 mV over 30
+samples at tt (row calibration_trip_samples, at most 0.2 mV), and 0.305 and 0.171 mV at
+ss_cold and ff_hot (make record, doc/records/calibration_samples_corners.csv). The shift's
+sigma over 30 samples at tt is 0.096 mV (row calibration_shift_sigma).
+
+The live input must not reach the decision. The bench benches/cal_live.sp takes the
+calibration trip with VNVC held 50 mV below the rail, then holds VCAL 0.1 mV to either side
+of it while a 1.8 V harvester drives the NVC through 100 Ohm with PG held high by CAL, so
+that VNVC swings from about 0 V to 0.45 V above the rail. Over one whole harvester cycle after
+settling DEC never leaves its side, at 800 Hz and 12.8 kHz, codes 0, 7 and 15 and every
+corner (row calibration_live_input).
 
 ### DEC settling
 
@@ -619,55 +621,48 @@ then over 2 mV at 0.02 mV/us about the first result. It then holds VCAL 0.5 mV b
 and steps it to 0.5 mV above, below and above again, with 100 ns edges through 100 Ohm and
 10 us between steps. In a second run it steps CODE0 to CODE3 from code 0 to 15 and back with
 AUTO high, VCAL on the rail and 1 ns edges through 1 kOhm. DEC drives the input of the kit's
-sky130_fd_sc_hd__inv_1 transistor netlist (with the drain areas that the project's cells use)
-and 20 fF of wire. The settling time of a step is the time until DEC passes half the rail, and
-a step counts only if DEC ends it in the outer fifth of the rail on the right side. The bench
-prints the longest settling time of the 0.5 mV steps and the code steps as settle_us, and no
-figure if DEC misses any of them. It repeats the VCAL steps at 0.3, 0.2, 0.1 and 0.05 mV and
-prints the smallest of these overdrives whose three steps all settle within the row's 1.5 us
-as min_overdrive_mv. The trip that the ramps find is itself good to about 0.05 to 0.1 mV, so
-the smallest overdrives are a guide only.
+sky130_fd_sc_hd__inv_1 transistor netlist and 20 fF of wire. The settling time of a step is
+the time until DEC passes half the rail, and a step counts only if DEC ends it in the outer
+fifth of the rail on the right side. The bench repeats the VCAL steps at 0.3, 0.2, 0.1 and
+0.05 mV. At codes 0, 8 and 15 it also steps from conduction: the comparator holds PG low with
+VNVC 0.2 V above the rail, CAL rises through 1 kOhm with a 5 ns edge, VNVC stays there or
+climbs to 0.5 V above the rail within 1 us, and VCAL sits at a small overdrive to either side
+of the trip. The figure is the time to DEC's last crossing of half the rail.
 
-| Corner | settle_us, codes 0, 6, 15 | Longest (us) | Smallest overdrive within 1.5 us, worst code (mV) |
+| Corner | 0.5 mV and code steps, worst (us) | 0.05 mV steps, worst (us) | From conduction, codes 0, 8, 15 (us) |
 |---|---|---|---|
-| tt | 0.798, 0.769, 1.137 | 1.137 | 0.3 |
-| ss_cold | 0.970, 0.964, 1.341 | 1.341 | 0.5 |
-| ff_hot | 0.645, 0.645, 0.723 | 0.723 | 0.05 |
-| sf_hot | 0.771, 0.771, 1.003 | 1.003 | 0.2 |
+| tt | 0.95 | 1.69 | 6.3, 10.6, 8.6 |
+| ss_cold | 1.28 | 3.41 | 7.3, 5.7, 5.8 |
+| ff_hot | 0.77 | 1.08 | 7.7, 11.4, 14.0 |
+| sf_hot | 0.97 | 1.89 | 6.8, 11.8, 9.7 |
 
-These figures come from `signoff run signoff/kustra.toml` on 2026-12-23 (comparator extracted,
-bias and trim from their schematics). The slowest step is the first one at code 15, where DEC
-falls as ITB rises. The row dec_settling holds settle_us to 1.5 us at every
-corner, so a search that reads DEC 1.5 us after each trial sees the decision of that trial,
-provided the oscillator's period is at least 2 us (500 kHz). The oscillator's shortest period
-is 3.86 us. A calibration entered while the pass device conducts needs longer, about 2.6 us at
-tt, so the search raises CAL three settling times ahead of its first trial (see Trim search). A decision within about 0.5 mV of
-the shift at ss_cold and code 15 may not have settled by then, and that overdrive belongs to
-the search's landing error.
+These figures come from `signoff run signoff/kustra.toml` of 2026-12-23 (commit d17de42). The rows dec_settling
+(at most 1.5 us) and dec_conduction_settling (at most 20 us) hold them at every corner. The
+settling from conduction is set by STOP following NBIAS, which CAL's rise kicks down by about
+0.7 mV for about 20 us at ff_hot. The search waits 8 clock periods (at least 30.9 us) for it,
+and two periods (at least 7.7 us) for every later trial, so even a 0.05 mV overdrive has
+settled when DEC is sampled.
 
 ### Trim search
 
-The trim search that a later release puts into logic must keep this order, which the search
-bench (`signoff sim signoff/kustra.toml search --corner tt`, kustra/search.py) runs on the
-transistors, one mismatch sample a run:
+The search logic of a later release keeps the code contract of the README (Calibration mode
+and the trim search). In short, CAL rises with code 8 on CODE0 to CODE3, three clock periods
+after a turn-on of the pass device. The first of two synchroniser flops samples DEC 8 periods
+later. Each later trial holds its code for 4 periods, and DEC is sampled 2 periods after each
+code change. A trial bit stays while DEC reads low. DONE rises 22 periods after CAL, CAL falls
+and CODE carries the result until READY falls. The search takes 143 us at the slowest clock.
 
-1. Raise CAL on the comparator and the trim with the nominal code on CODE0 to CODE3 and AUTO
-   high, and wait three settling times (4.5 us).
-2. For each bit from CODE3 to CODE0, set the bit on top of the bits kept so far, wait one
-   settling time (1.5 us), read DEC, and keep the bit if DEC is low.
-3. Lower CAL and apply the result.
-
-The bench holds VNVC 0.2 V above the rail during the trials, as while the pass device conducts,
-and runs each trial as a transient of its own from the settled previous code. It then measures
-the offset in operation at the chosen code with the slow ramp of the trim bench. Over 30
-samples at tt the search chose codes 4 to 9 and landed at most 1.79 mV from the target (row
-search_landing, `signoff run signoff/kustra.toml`, 2026-12-23, comparator extracted, bias and
-trim from their schematics). The README gives the landing budget term by term. The same run
-at ss_cold and ff_hot (doc/records/search_landing_corners.csv, make record) lands up to 2.70 and
-2.11 mV from the target, beyond 2 mV on 9 and 1 of the 30 samples. A VNVC only 50 mV above
-the rail already moves the calibration decision by more than 0.8 mV at tt, so a search that
-runs while the input swings above the rail can land one code high. That is open, and until it
-is traced you must treat a searched code with care.
+The search bench (`signoff sim signoff/kustra.toml search --corner tt`, kustra/search.py)
+replays that sequence on the transistors, one mismatch sample a run, with a harvester at
+12.8 kHz driving the NVC through 100 Ohm on a rail held at 0.88 x the amplitude. It measures
+the offset in operation at the chosen code and checks the search against the long-settled
+calibration trips at the chosen code and the next one up. Over 30 samples at tt the search
+chose codes 5 to 9 and landed at most 1.173 mV from the target (row search_landing), and
+every sample agreed with its static trips (row search_agreement). At ss_cold and ff_hot the
+same run lands up to 1.756 and 1.544 mV from the target, again with no disagreement (doc/records/search_landing_corners.csv,
+make record). The README gives the landing budget at each corner. The shift follows absolute
+temperature while the target does not, so a part searched at 0 C can land up to about 2.4 mV
+from the target and one searched at 70 C up to about 2.9 mV by that budget.
 
 ## Model and sweeps
 
