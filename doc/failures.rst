@@ -605,3 +605,34 @@ A full harvester swing onto a rail that was not yet up stopped the time step at 
 code 15, 800 Hz). The harvester now starts 20 to 40 us after the rail. ngspice's B-source
 pwl() extrapolates past its last point, which put 60 V on VNVC, so both PWL functions carry a
 far point.
+
+No turn-on on the calibration bench's rail
+------------------------------------------
+
+The first replayed search held the rail at 0.9 x the amplitude, as the calibration bench does.
+At 1.35 V the NVC rises only about 140 mV above the rail at 12.8 kHz at tt without mismatch,
+short of the turn-on threshold and its delay, so PG never fell in 250 us and no search could
+start. The search bench holds the rail at 0.88 x the amplitude, the headline bench's rail, and
+takes the landing offset and the static trips on that rail.
+
+CAL rises after the conduction at 12.8 kHz
+------------------------------------------
+
+On the search bench's 1.32 V rail a conduction lasts about 6.4 us at 12.8 kHz at tt, while CAL
+rises three clock periods, about 15 us, after the turn-on, so the pass device has already
+turned off. At 800 Hz CAL rises within the conduction. The step from conduction is therefore
+judged by the row dec_conduction_settling at every corner, and the 800 Hz search is recorded.
+
+Piezo balance runs misjudged the source
+---------------------------------------
+
+The first settled-rail bench interpolated between two precharged runs. Cp starts discharged,
+so each run's mean rail lay about 3 mV below its precharge, the second and third runs landed
+on the same rail and post refused the pair. Each precharge now adds the previous run's
+first-cycle drop, and the third run is pushed 1 % of the ideal rail further. At ss_cold the
+second run had 4 pulses a half-cycle and the third 3, so the interpolated rail missed the
+3-pulse balance by a few millivolts, which the 0.5 % drift check caught in a 20-cycle window.
+The measured run is 100 cycles, which dilutes that error rather than removing it. A control
+script that called sgn() printed "no function as sgn with that arity" and ngspice went on with
+the old value, so the deck uses x/abs(x). Two signoff runs of one bench at once share a run
+folder, and the second empties the first's.

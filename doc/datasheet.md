@@ -854,7 +854,8 @@ no part of it. These limits of this release remain:
   oscillator, which is characterised at the corners, over the crossings and with 30 mismatch
   samples at tt, but not with ripple on the rail.
 - The code is found in simulation, as described under Trim. The search in calibration mode
-  runs in a Python bench on the transistors, and its logic follows in a later release. At
-  ss_cold it lands beyond 2 mV of the target on 9 of 30 samples (see Trim search).
-- The weak capacitive harvester misses its load-power row at ss_cold, ff_hot and sf_hot in the
-  final run (see Capacitive source and the README).
+  runs in a Python bench on the transistors, and its logic follows in a later release. It
+  lands within 2 mV of the target on every one of 30 samples at tt, ss_cold and ff_hot, but
+  its closed landing budget exceeds 2 mV at ss_cold and ff_hot (see Trim search).
+- The weak capacitive harvester gives no settled figure at sf_hot, and its settled-rail run is
+  long (see Capacitive source and the README).
