@@ -313,8 +313,9 @@ bench takes from block simulations at the same corner, with the transistors in t
 They are judged at tt. The model bench at the other corners was last run with the first
 release's comparator and trim (make sweep), and the datasheet gives those figures as such.
 
-The run ends with SIGNOFF FAIL, because the weak capacitive source gave no figure at sf_hot,
-where its settled run held no whole beat (Capacitive source). Both planted circuit faults
+The run ends with SIGNOFF OPEN, because the weak capacitive source gave no figure at sf_hot,
+where its settled run held no whole beat (Capacitive source), and both of its rows are on the
+pending list. Both planted circuit faults
 are caught. bias_startup_gate fails bias_startup, and trim2_steering_swapped, which swaps
 SEL2 and SEL2_N on the steering gates of the 4-unit group, fails trim_step. On the first
 release's trim the same fault moved the model's turn-off threshold at code 6 from +7.5 to
@@ -461,7 +462,10 @@ signoff/kustra.toml` of 2026-12-23 (commit d17de42) took 39 minutes on 6 cores b
 runs (199 CPU minutes), its planted faults included. The whole `.ci/run` time is in the
 closing lines of this section.
 
-CI_TIME
+A whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit ac30e2e),
+with the unit tests, every configuration and all three planted faults, took 24 minutes
+24 seconds on 8 cores, of which the kustra configuration's rows took 18.6 minutes and its
+faults 5. Its figures are those of the tables above, digit for digit.
 
 ## Layout
 
