@@ -160,7 +160,7 @@ CAL rises at the logic's latency after a turn-on of the pass device, taken as 3 
 (the oscillator's start and the start flag's synchroniser). While CAL is high CODE carries the
 trial code, while CAL and DONE are low it carries the nominal code, and after DONE the result
 until READY falls. W = 8 periods is 30.9 us at the fastest clock (258.8 kHz, sf_hot, 0.9 V
-rail), against at most 14.0 us that DEC needs to leave conduction (dec_conduction_settling).
+rail, row osc_frequency of the run named under the tables below), against at most 14.0 us that DEC needs to leave conduction (dec_conduction_settling).
 Two periods, at least 7.7 us, cover the slowest step within calibration mode, 3.4 us for a
 0.05 mV step (ss_cold, code 15). The whole search takes 22 periods, 143 us at the slowest
 clock (153.5 kHz, ss_cold, 1.8 V rail).
@@ -184,8 +184,8 @@ trips say otherwise by more than 0.05 mV, the overdrive that DEC resolves by the
 counts as a disagreement.
 Code 0 is checked against code 1 alone, and code 15 against itself.
 
-At 12.8 kHz a conduction on this rail lasts about 6.4 us at tt, so CAL rises after the pass
-device has turned off. At 800 Hz it rises within the conduction (search bench at `--at
+At 12.8 kHz a conduction on this rail lasts about 6.4 us at tt (search bench at tt without
+mismatch, extracted core), so CAL rises after the pass device has turned off. At 800 Hz it rises within the conduction (search bench at `--at
 freq=800`, recorded). The step from conduction itself is the row dec_conduction_settling, at
 every corner.
 

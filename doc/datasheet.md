@@ -49,7 +49,7 @@ ESD protection of its own, so you must place the chip's pad clamps on INP, INN a
 
 | Pin | Min | Max | Note |
 |---|---|---|---|
-| INP, INN | -0.3 V | 1.95 V | Below VSS the drain junctions of the NVC's NMOS pair and the substrate are forward biased. In operation the low terminal sits below VSS by the pass current times the NMOS on-resistance (about 20 mV at 10 mA) |
+| INP, INN | -0.3 V | 1.95 V | Below VSS the drain junctions of the NVC's NMOS pair and the substrate are forward biased. In operation the low terminal sits below VSS by the pass current times the NMOS on-resistance (about 20 mV at 10 mA, a hand estimate from the NVC's resistance row) |
 | INP - INN | -1.95 V | 1.95 V | Peak differential amplitude, which VNVC and VREC follow |
 | INP, INN current | | 10 mA peak | Current density of the NVC's and the pass device's straps |
 | VREC, VDDC | -0.3 V | 1.95 V | VDDC must be tied to VREC at chip level. Below VSS the n-well junctions conduct |
