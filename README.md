@@ -124,8 +124,9 @@ ITA centre the trim window on the target (`signoff sim signoff/kustra.toml trim 
 codes 0 to 2 give a negative offset at tt and codes 0 to 3 at ff_hot. The code of a part can
 be found in simulation by the trim bench, which measures the offset at every code at tt and
 chooses the code nearest the target, or on chip by the search in calibration mode below, which
-a later release puts into logic. You must set a code below 7 by hand only where the trim bench
-chose it for that part. The datasheet, doc/datasheet.md, gives the procedure step by step.
+a later release puts into logic. Set a code other than 7 only where the trim bench chose it for
+that part, because high codes chatter at 800 Hz into a light load. The datasheet,
+doc/datasheet.md, gives the procedure step by step.
 
 ## Calibration mode and the trim search
 

@@ -63,7 +63,7 @@ ESD protection of its own, so you must place the chip's pad clamps on INP, INN a
 | Input amplitude | 1.2 to 1.8 V | Peak of the differential input, 1.5 V at the headline condition |
 | Input frequency | 0.8 to 12.8 kHz | 3.2 kHz at the headline condition |
 | Source resistance | 100 Ohm | Every testbench drives the input through 100 Ohm with real edges, and takes input power at INP and INN |
-| Load resistance | 0.5 to 15.5 kOhm | Recorded at tt, 5.5 kOhm at the headline condition. At 1.2 V and 500 Ohm the rail does not start (see Load) |
+| Load resistance | 0.5 to 15.5 kOhm | Recorded at tt, 5.5 kOhm at the headline condition. At 1.2 V the rail does not start into 500 Ohm at tt, nor into 1 kOhm at ss_cold (see Load) |
 | Storage capacitor | 200 nF and 2 uF | 2 uF in the efficiency testbenches, 200 nF with 55 kOhm in the start-up testbench |
 | Temperature | 0 to 70 C | |
 
@@ -108,9 +108,8 @@ half-cycle nor chatters. These rows run at one corner each:
 | PG pulses in 3 cycles | 1.8 V, 800 Hz, 5.5 kOhm, code 10 | ff_hot | 6 | exactly 6 | pulses_slow |
 | PG pulses in 10 cycles | 1.8 V, 800 Hz, 5.5 kOhm | sf_hot | 20 | exactly 20 | pce |
 
-The row at ff_hot and 800 Hz runs where the pass device has its lowest on-resistance and the
-comparator's hysteresis the least margin against chatter. It uses code 10, which gives a higher
-offset than the nominal code (11.8 mV at ff_hot without mismatch).
+The row at ff_hot and 800 Hz runs where the pass device has its lowest on-resistance. It uses
+code 10, which gives a higher offset than the nominal code (11.8 mV at ff_hot without mismatch).
 
 Each drawn block also has its own configuration of kind analog, with DRC, LVS and one row on the
 block alone, simulated from its extracted layout (`signoff run signoff/NAME.toml`). The run date
@@ -134,7 +133,9 @@ extracted core). At 1.5 V, PCE is 78.2, 92.0, 96.0, 97.7 and 97.4% and the outpu
 70.5, 80.3, 88.5 and 92.0% of the amplitude at 0.5, 1, 2, 5.5 and 15.5 kOhm, with 20 PG pulses
 at every load. At 1.2 V, PCE runs from 76.3% at 1 kOhm to 96.7% at 15.5 kOhm with 20 pulses.
 At 1.2 V and 500 Ohm the rail stays at 0.34 V and the comparator never takes over (35.1% PCE,
-no PG pulses). Avoid loads below 1 kOhm at the low end of the amplitude range.
+no PG pulses). These load figures are from tt. At ss_cold a discharged rail at 1.2 V into 1 kOhm
+stays low and the comparator never takes over, so at the low end of the amplitude range keep the
+load well above 1 kOhm.
 
 At 800 Hz the recorded crossing runs (`make sweep`, doc/records/crossings_pce_800hz.csv, ten
 process and temperature corners, 1.2 and 1.8 V, 5.5 and 15.5 kOhm, extracted core) give PCE
@@ -431,10 +432,11 @@ the same unit (code 6 nominal) one sample sat 22 mV high at code 8 and the cover
 Without mismatch, codes 0 to 2 give a negative offset at tt, ss_cold and sf_hot, and codes 0
 to 3 at ff_hot (trim bench with `--samples 0`, the run
 above). With a negative offset the pass device can stay on and drain the rail back into the
-source, so never set these codes by hand. Mismatch widens the range. Set a code below the
-nominal code 7 only when the trim search has chosen it for that part. The per-code record of
-the 30 samples (doc/records/trim_codes_tt.csv) and the trim table below were rerun by
-`make record` on 2026-12-23 with the release-2 trim.
+source, so never set these codes by hand. Mismatch widens the range. Set a code other than the
+nominal code 7 only when the trim search has chosen it for that part. A code that puts the
+offset well above the target makes PG pulse several times a half-cycle at 800 Hz into a light
+load (15.5 kOhm). The per-code record of the 30 samples (doc/records/trim_codes_tt.csv) and the
+trim table below were rerun by `make record` on 2026-12-23 with the release-2 trim.
 
 ### Offset over temperature
 
@@ -475,12 +477,12 @@ timing capacitors.
 | CLK | digital output | VSS to VDDC | Clock for standard cells on VDDC |
 | VSS | ground | | |
 
-While EN is high, CLK runs with a duty cycle of 49 to 50%. The first rising edge follows EN by
-one low phase plus the settling of the mirror. When EN falls during a high phase of CLK, that
-high phase ends at its normal length and CLK then stays low, so the cell makes no runt pulse
-when a registered DONE stops it just after a rising edge. When EN falls during a low phase, CLK
-stays low. While EN is low the mirror carries no current, both capacitors are empty and CLK is
-held low.
+While EN is high, CLK runs with a duty cycle of 49 to 50%. After power-up the first rising edge
+can come with EN. At later enables it follows EN by one low phase plus the settling of the
+mirror. When EN falls during a high phase of CLK, that high phase ends at its normal length and
+CLK then stays low, so the cell makes no runt pulse when a registered DONE stops it just after a
+rising edge. When EN falls during a low phase, CLK stays low. While EN is low the mirror carries
+no current, both capacitors are empty and CLK is held low.
 
 The figures below come from `signoff sim signoff/kustra.toml osc --corner CORNER`, which runs
 both rails of the rows, on the schematics of osc and bias and the kit's SPICE netlists of the
